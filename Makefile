@@ -1,0 +1,39 @@
+# Jeweltx
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SHARED_LOCK := ../shared/lock
+
+.PHONY: sim test pytest signoff window buffer attenuator mc lock clean
+
+# Whole circuit at the typical corner
+sim:
+	$(SIGNOFF) sim signoff/jeweltx.toml tx --corner tt
+
+# Tests and sign-off, as CI runs them
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "make: signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "make: open items in signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
+
+# Block benches at the typical corner
+window buffer attenuator mc:
+	$(SIGNOFF) sim signoff/jeweltx.toml $@ --corner tt
+
+# Copy the locked limits; CI never runs this
+lock:
+	rsync -rl --exclude pending $(SHARED_LOCK)/ .
+
+clean:
+	rm -rf build tests/cases/out

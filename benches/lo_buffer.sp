@@ -1,0 +1,176 @@
+Jeweltx LO buffer bench: skew, duty cycle, power and parked current, loaded by the real output stage
+.option num_threads=1
+
+* LO: 2.44 GHz, 0 to vdd, 30 ps 10-90% edges (37.5 ps 0-100%), 50 Ohm per side, LON late by lo_skew.
+* The control section repeats per, tdel and the measuring window; keep them in step.
+.param per={1/2.44e9} tedge=37.5p tdel=100p
+.param lo_skew=5p en_on=1
+
+* Supplies; the buffer has its own source so that its power is measured alone
+Vsupply vdd 0 {vdd}
+Vbuf vdd_buf 0 {vdd}
+Ven en 0 {en_on*vdd}
+
+* LO sources behind 50 Ohm per side
+Vlop lop_src 0 PULSE(0 {vdd} {tdel} {tedge} {tedge} {per/2-tedge} {per})
+Vlon lon_src 0 PULSE({vdd} 0 {tdel+lo_skew} {tedge} {tedge} {per/2-tedge} {per})
+Rlop lop_src lop 50
+Rlon lon_src lon 50
+
+* The block
+Xbuffer vdd_buf 0 en lop lon
++ gatep0 gatep1 gatep2 gatep3 gatep4 gatep5 gatep6 gatep7 gatep8 gatep9 gatep10 gatep11 gatep12 gatep13 gatep14
++ gaten0 gaten1 gaten2 gaten3 gaten4 gaten5 gaten6 gaten7 gaten8 gaten9 gaten10 gaten11 gaten12 gaten13 gaten14
++ lo_buffer
+
+* Its real load: the output stage at code 15 with the drains held at vdd, and its cascode bias
+Xbias vdd 0 en vcas voff cascode_bias
+Xstage vdd 0
++ gatep0 gatep1 gatep2 gatep3 gatep4 gatep5 gatep6 gatep7 gatep8 gatep9 gatep10 gatep11 gatep12 gatep13 gatep14
++ gaten0 gaten1 gaten2 gaten3 gaten4 gaten5 gaten6 gaten7 gaten8 gaten9 gaten10 gaten11 gaten12 gaten13 gaten14
++ vdd vdd vdd vdd vcas voff drainp drainn output_stage
+Vdrainp drainp 0 {vdd}
+Vdrainn drainn 0 {vdd}
+
+* Estimated wire load, 4 fF on every GATE net, as at the top level
+Xwire_gatep0 gatep0 0 cparasitic c=4f
+Xwire_gatep1 gatep1 0 cparasitic c=4f
+Xwire_gatep2 gatep2 0 cparasitic c=4f
+Xwire_gatep3 gatep3 0 cparasitic c=4f
+Xwire_gatep4 gatep4 0 cparasitic c=4f
+Xwire_gatep5 gatep5 0 cparasitic c=4f
+Xwire_gatep6 gatep6 0 cparasitic c=4f
+Xwire_gatep7 gatep7 0 cparasitic c=4f
+Xwire_gatep8 gatep8 0 cparasitic c=4f
+Xwire_gatep9 gatep9 0 cparasitic c=4f
+Xwire_gatep10 gatep10 0 cparasitic c=4f
+Xwire_gatep11 gatep11 0 cparasitic c=4f
+Xwire_gatep12 gatep12 0 cparasitic c=4f
+Xwire_gatep13 gatep13 0 cparasitic c=4f
+Xwire_gatep14 gatep14 0 cparasitic c=4f
+Xwire_gaten0 gaten0 0 cparasitic c=4f
+Xwire_gaten1 gaten1 0 cparasitic c=4f
+Xwire_gaten2 gaten2 0 cparasitic c=4f
+Xwire_gaten3 gaten3 0 cparasitic c=4f
+Xwire_gaten4 gaten4 0 cparasitic c=4f
+Xwire_gaten5 gaten5 0 cparasitic c=4f
+Xwire_gaten6 gaten6 0 cparasitic c=4f
+Xwire_gaten7 gaten7 0 cparasitic c=4f
+Xwire_gaten8 gaten8 0 cparasitic c=4f
+Xwire_gaten9 gaten9 0 cparasitic c=4f
+Xwire_gaten10 gaten10 0 cparasitic c=4f
+Xwire_gaten11 gaten11 0 cparasitic c=4f
+Xwire_gaten12 gaten12 0 cparasitic c=4f
+Xwire_gaten13 gaten13 0 cparasitic c=4f
+Xwire_gaten14 gaten14 0 cparasitic c=4f
+
+.control
+save v(vdd) v(lop) v(gatep0) v(gaten0) v(gatep14) v(gaten14) i(vbuf)
+
+* Run 1: EN high, LON 5 ps late. Measured over nper LO periods from t0, after 4 periods of start-up.
+* Each period: the first GATEP rise after t0 + k*per, the GATEN fall that opposes it (searched
+* from a quarter period before), the GATEP fall after it and the GATEN rise that opposes that.
+* No edge position is assumed, so the chain delay may be anything.
+tran 0.5p 4.7n 0 1p
+let per = 1/2.44e9
+let tdel = 100e-12
+let nper = 6
+let t0 = tdel + 4*per
+let t1 = t0 + nper*per
+meas tran vsup find v(vdd) at=$&t0
+let vh = vsup/2
+let k = 0
+let sum_r = 0
+let sum_f = 0
+let sum_dp = 0
+let sum_dn = 0
+let sum_u = 0
+while k < nper
+  let tk = t0 + k*per
+  meas tran tpr when v(gatep0)=$&vh rise=1 td=$&tk
+  let tq = tpr - per/4
+  meas tran tnf when v(gaten0)=$&vh fall=1 td=$&tq
+  meas tran tpf when v(gatep0)=$&vh fall=1 td=$&tpr
+  let tq = tpf - per/4
+  meas tran tnr when v(gaten0)=$&vh rise=1 td=$&tq
+  meas tran tnf2 when v(gaten0)=$&vh fall=1 td=$&tnr
+  let tq = tpr - per/4
+  meas tran tur when v(gatep14)=$&vh rise=1 td=$&tq
+  let sum_r = sum_r + tnf - tpr
+  let sum_f = sum_f + tnr - tpf
+  let sum_dp = sum_dp + tpf - tpr
+  let sum_dn = sum_dn + tnf2 - tnr
+  let sum_u = sum_u + abs(tur - tpr)
+  let k = k + 1
+end
+* GATEN edge minus the opposite GATEP edge, signed like the pins' skew (LON late is +)
+let skew_rise_ps = 1e12*sum_r/nper
+let skew_fall_ps = 1e12*sum_f/nper
+let skew_ps = (skew_rise_ps + skew_fall_ps)/2
+let skew_abs_ps = abs(skew_ps)
+let skew_cut = 5/skew_abs_ps
+let duty_p_pct = 100*sum_dp/(nper*per)
+let duty_n_pct = 100*sum_dn/(nper*per)
+let unit_spread_ps = 1e12*sum_u/nper
+meas tran t_pin when v(lop)=$&vh rise=1 td=$&t0
+meas tran t_gate when v(gatep0)=$&vh rise=1 td=$&t_pin
+let delay_ps = 1e12*(t_gate - t_pin)
+meas tran ibuf avg i(vbuf) from=$&t0 to=$&t1
+let buffer_mw = -1e3*ibuf*vsup
+meas tran gate_max_v max v(gatep0) from=$&t0 to=$&t1
+meas tran gate_min_v min v(gatep0) from=$&t0 to=$&t1
+let v20 = 0.2*vsup
+let v80 = 0.8*vsup
+meas tran t20r when v(gatep0)=$&v20 rise=1 td=$&t0
+meas tran t80r when v(gatep0)=$&v80 rise=1 td=$&t20r
+meas tran t80f when v(gatep0)=$&v80 fall=1 td=$&t80r
+meas tran t20f when v(gatep0)=$&v20 fall=1 td=$&t80f
+let gate_rise_ps = 1e12*(t80r - t20r)
+let gate_fall_ps = 1e12*(t20f - t80f)
+print skew_rise_ps skew_fall_ps skew_ps skew_abs_ps skew_cut
+print duty_p_pct duty_n_pct unit_spread_ps delay_ps buffer_mw
+print gate_max_v gate_min_v gate_rise_ps gate_fall_ps
+
+* Run 2: no skew at the pins, for the residual that the buffer adds by itself
+alterparam lo_skew=0
+reset
+tran 0.5p 4.7n 0 1p
+let per = 1/2.44e9
+let tdel = 100e-12
+let nper = 6
+let t0 = tdel + 4*per
+meas tran vsup find v(vdd) at=$&t0
+let vh = vsup/2
+let k = 0
+let sum_r = 0
+let sum_f = 0
+while k < nper
+  let tk = t0 + k*per
+  meas tran tpr when v(gatep0)=$&vh rise=1 td=$&tk
+  let tq = tpr - per/4
+  meas tran tnf when v(gaten0)=$&vh fall=1 td=$&tq
+  meas tran tpf when v(gatep0)=$&vh fall=1 td=$&tpr
+  let tq = tpf - per/4
+  meas tran tnr when v(gaten0)=$&vh rise=1 td=$&tq
+  let sum_r = sum_r + tnf - tpr
+  let sum_f = sum_f + tnr - tpf
+  let k = k + 1
+end
+let skew0_ps = 1e12*(sum_r + sum_f)/(2*nper)
+let skew0_abs_ps = abs(skew0_ps)
+print skew0_ps skew0_abs_ps
+
+* Run 3: EN low from the operating point, LO running (5 ps skew); block supply current over whole periods
+alterparam lo_skew=5p
+alterparam en_on=0
+reset
+tran 1p 2.2n
+let per = 1/2.44e9
+let tdel = 100e-12
+let t0 = tdel + 2*per
+let t1 = t0 + 4*per
+meas tran ioff avg i(vbuf) from=$&t0 to=$&t1
+meas tran gate_off_max_v max v(gatep0) from=$&t0 to=$&t1
+let buffer_off_ua = -1e6*ioff
+print buffer_off_ua gate_off_max_v
+.endc

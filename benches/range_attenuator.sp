@@ -1,0 +1,195 @@
+Jeweltx range attenuator bench, code 15, high range, low range and straight wiring
+.option num_threads=1
+.include $ROOT/benches/balun.sp
+
+* Supply and range pins
+Vsupply vdd 0 {vdd}
+Vrange_high range_high 0 {vdd}
+Vrange_low range_low 0 0
+
+* Drive the LO at 2.44 GHz with 20 ps edges, P low and N high at the operating point
+Vlop lop 0 pulse(0 {vdd} 0 20p 20p 184.918p 409.836p)
+Vlon lon 0 pulse({vdd} 0 0 20p 20p 184.918p 409.836p)
+
+* Attenuator in the high range
+Rgatep_high lop gatep_high 20
+Rgaten_high lon gaten_high 20
+Xbias_high vdd 0 vdd vcas_high voff_high cascode_bias
+Xstage_high vdd 0
++ gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high
++ gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high
++ vdd vdd vdd vdd vcas_high voff_high drainp_high drainn_high output_stage
+Xdut_high vdd 0 range_high drainp_high drainn_high outp_high outn_high range_attenuator
+Xbalun_high outp_high outn_high vdd ant_high 0 balun
+Rant_high ant_high 0 50
+Xwire_drainp_high drainp_high 0 cparasitic c=20f
+Xwire_drainn_high drainn_high 0 cparasitic c=20f
+Xwire_outp_high outp_high 0 cparasitic c=20f
+Xwire_outn_high outn_high 0 cparasitic c=20f
+
+* Attenuator in the low range
+Rgatep_low lop gatep_low 20
+Rgaten_low lon gaten_low 20
+Xbias_low vdd 0 vdd vcas_low voff_low cascode_bias
+Xstage_low vdd 0
++ gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low
++ gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low
++ vdd vdd vdd vdd vcas_low voff_low drainp_low drainn_low output_stage
+Xdut_low vdd 0 range_low drainp_low drainn_low outp_low outn_low range_attenuator
+Xbalun_low outp_low outn_low vdd ant_low 0 balun
+Rant_low ant_low 0 50
+Xwire_drainp_low drainp_low 0 cparasitic c=20f
+Xwire_drainn_low drainn_low 0 cparasitic c=20f
+Xwire_outp_low outp_low 0 cparasitic c=20f
+Xwire_outn_low outn_low 0 cparasitic c=20f
+
+* Straight wiring, drains on the balun, tuned on its own for 2.44 GHz
+Rgatep_ref lop gatep_ref 20
+Rgaten_ref lon gaten_ref 20
+Xbias_ref vdd 0 vdd vcas_ref voff_ref cascode_bias
+Xstage_ref vdd 0
++ gatep_ref gatep_ref gatep_ref gatep_ref gatep_ref gatep_ref gatep_ref gatep_ref gatep_ref gatep_ref gatep_ref gatep_ref gatep_ref gatep_ref gatep_ref
++ gaten_ref gaten_ref gaten_ref gaten_ref gaten_ref gaten_ref gaten_ref gaten_ref gaten_ref gaten_ref gaten_ref gaten_ref gaten_ref gaten_ref gaten_ref
++ vdd vdd vdd vdd vcas_ref voff_ref outp_ref outn_ref output_stage
+Xbalun_ref outp_ref outn_ref vdd ant_ref 0 balun
+Rant_ref ant_ref 0 50
+Xtune_ref_p outp_ref outn_ref cap_cmim w=20.3u l=20.3u
+Xtune_ref_n outn_ref outp_ref cap_cmim w=20.3u l=20.3u
+* Load the joined nets with both wire estimates
+Xwire_outp_ref outp_ref 0 cparasitic c=20f
+Xwire_outn_ref outn_ref 0 cparasitic c=20f
+Xwire_drainp_ref outp_ref 0 cparasitic c=20f
+Xwire_drainn_ref outn_ref 0 cparasitic c=20f
+
+* Read |Vth| from a diode-connected replica at 100 nA times W/L, the kit model at the corner
+Ivth vth_gate 0 3.846u
+Xvth vth_gate vth_gate vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* Settle 12 LO periods, measure over the next 8
+.save v(ant_high) v(ant_low) v(ant_ref) v(vdd) v(vth_gate)
+.save v(drainn_high) v(drainn_low) v(drainp_high) v(drainp_low) v(outn_high) v(outn_low)
++ v(outp_high) v(outp_low) v(xdut_high.bypass_gn) v(xdut_high.bypass_gp) v(xdut_high.drain_arm_gn) v(xdut_high.drain_arm_gp)
++ v(xdut_high.drain_arm_mid) v(xdut_high.drain_arm_n) v(xdut_high.drain_arm_p) v(xdut_high.out_arm_gn) v(xdut_high.out_arm_gp) v(xdut_high.out_arm_mid)
++ v(xdut_high.out_arm_n) v(xdut_high.out_arm_p) v(xdut_low.bypass_gn) v(xdut_low.bypass_gp) v(xdut_low.drain_arm_gn) v(xdut_low.drain_arm_gp)
++ v(xdut_low.drain_arm_mid) v(xdut_low.drain_arm_n) v(xdut_low.drain_arm_p) v(xdut_low.out_arm_gn) v(xdut_low.out_arm_gp) v(xdut_low.out_arm_mid)
++ v(xdut_low.out_arm_n) v(xdut_low.out_arm_p)
+.tran 1p 8.196721n 0 1p
+
+* Antenna fundamental over 8 LO periods
+.meas tran ant_high_cos integ par('v(ant_high)*cos(1.533097e10*time)') from=4.918033n to=8.196721n
+.meas tran ant_high_sin integ par('v(ant_high)*sin(1.533097e10*time)') from=4.918033n to=8.196721n
+.meas tran ant_low_cos integ par('v(ant_low)*cos(1.533097e10*time)') from=4.918033n to=8.196721n
+.meas tran ant_low_sin integ par('v(ant_low)*sin(1.533097e10*time)') from=4.918033n to=8.196721n
+.meas tran ant_ref_cos integ par('v(ant_ref)*cos(1.533097e10*time)') from=4.918033n to=8.196721n
+.meas tran ant_ref_sin integ par('v(ant_ref)*sin(1.533097e10*time)') from=4.918033n to=8.196721n
+
+* Convert to dBm in 50 Ohm, amplitude is 2/Tw times the integral
+.meas tran pout_high_dbm param='10*log10(10*(ant_high_cos^2+ant_high_sin^2)*(2/3.278689e-9)^2)'
+.meas tran pout_low_dbm param='10*log10(10*(ant_low_cos^2+ant_low_sin^2)*(2/3.278689e-9)^2)'
+.meas tran pout_straight_dbm param='10*log10(10*(ant_ref_cos^2+ant_ref_sin^2)*(2/3.278689e-9)^2)'
+.meas tran range_ratio_db param='pout_high_dbm-pout_low_dbm'
+.meas tran high_range_loss_db param='pout_straight_dbm-pout_high_dbm'
+
+* Drain DC levels and the series arm drop
+.meas tran drainp_high_v avg v(drainp_high) from=4.918033n to=8.196721n
+.meas tran drainn_high_v avg v(drainn_high) from=4.918033n to=8.196721n
+.meas tran drainp_low_v avg v(drainp_low) from=4.918033n to=8.196721n
+.meas tran drainn_low_v avg v(drainn_low) from=4.918033n to=8.196721n
+.meas tran series_drop_p avg par('v(outp_low)-v(drainp_low)') from=4.918033n to=8.196721n
+.meas tran series_drop_n avg par('v(outn_low)-v(drainn_low)') from=4.918033n to=8.196721n
+.meas tran series_drop_v param='max(series_drop_p,series_drop_n)'
+
+* Switch margins, source taken as the higher terminal of each PMOS
+.meas tran vth_pmos avg par('v(vdd)-v(vth_gate)') from=4.918033n to=8.196721n
+
+* Bypass switch P
+.meas tran bypass_p_on_vgs min par('max(v(drainp_high),v(outp_high))-v(xdut_high.bypass_gp)') from=4.918033n to=8.196721n
+.meas tran bypass_p_on_overdrive param='bypass_p_on_vgs-vth_pmos'
+.meas tran bypass_p_off_vgs max par('max(v(drainp_low),v(outp_low))-v(xdut_low.bypass_gp)') from=4.918033n to=8.196721n
+.meas tran bypass_p_off_margin param='vth_pmos-bypass_p_off_vgs'
+.meas tran bypass_p_vgs_high max par('abs(v(xdut_high.bypass_gp)-v(outp_high))') from=4.918033n to=8.196721n
+.meas tran bypass_p_vgd_high max par('abs(v(xdut_high.bypass_gp)-v(drainp_high))') from=4.918033n to=8.196721n
+.meas tran bypass_p_vds_high max par('abs(v(drainp_high)-v(outp_high))') from=4.918033n to=8.196721n
+.meas tran bypass_p_vgs_low max par('abs(v(xdut_low.bypass_gp)-v(outp_low))') from=4.918033n to=8.196721n
+.meas tran bypass_p_vgd_low max par('abs(v(xdut_low.bypass_gp)-v(drainp_low))') from=4.918033n to=8.196721n
+.meas tran bypass_p_vds_low max par('abs(v(drainp_low)-v(outp_low))') from=4.918033n to=8.196721n
+.meas tran bypass_p_vgs_peak param='max(bypass_p_vgs_high,bypass_p_vgs_low)'
+.meas tran bypass_p_vgd_peak param='max(bypass_p_vgd_high,bypass_p_vgd_low)'
+.meas tran bypass_p_vds_peak param='max(bypass_p_vds_high,bypass_p_vds_low)'
+
+* Bypass switch N
+.meas tran bypass_n_on_vgs min par('max(v(drainn_high),v(outn_high))-v(xdut_high.bypass_gn)') from=4.918033n to=8.196721n
+.meas tran bypass_n_on_overdrive param='bypass_n_on_vgs-vth_pmos'
+.meas tran bypass_n_off_vgs max par('max(v(drainn_low),v(outn_low))-v(xdut_low.bypass_gn)') from=4.918033n to=8.196721n
+.meas tran bypass_n_off_margin param='vth_pmos-bypass_n_off_vgs'
+.meas tran bypass_n_vgs_high max par('abs(v(xdut_high.bypass_gn)-v(outn_high))') from=4.918033n to=8.196721n
+.meas tran bypass_n_vgd_high max par('abs(v(xdut_high.bypass_gn)-v(drainn_high))') from=4.918033n to=8.196721n
+.meas tran bypass_n_vds_high max par('abs(v(drainn_high)-v(outn_high))') from=4.918033n to=8.196721n
+.meas tran bypass_n_vgs_low max par('abs(v(xdut_low.bypass_gn)-v(outn_low))') from=4.918033n to=8.196721n
+.meas tran bypass_n_vgd_low max par('abs(v(xdut_low.bypass_gn)-v(drainn_low))') from=4.918033n to=8.196721n
+.meas tran bypass_n_vds_low max par('abs(v(drainn_low)-v(outn_low))') from=4.918033n to=8.196721n
+.meas tran bypass_n_vgs_peak param='max(bypass_n_vgs_high,bypass_n_vgs_low)'
+.meas tran bypass_n_vgd_peak param='max(bypass_n_vgd_high,bypass_n_vgd_low)'
+.meas tran bypass_n_vds_peak param='max(bypass_n_vds_high,bypass_n_vds_low)'
+
+* Drain arm switch P
+.meas tran drain_arm_p_on_vgs min par('max(v(xdut_low.drain_arm_p),v(xdut_low.drain_arm_mid))-v(xdut_low.drain_arm_gp)') from=4.918033n to=8.196721n
+.meas tran drain_arm_p_on_overdrive param='drain_arm_p_on_vgs-vth_pmos'
+.meas tran drain_arm_p_off_vgs max par('max(v(xdut_high.drain_arm_p),v(xdut_high.drain_arm_mid))-v(xdut_high.drain_arm_gp)') from=4.918033n to=8.196721n
+.meas tran drain_arm_p_off_margin param='vth_pmos-drain_arm_p_off_vgs'
+.meas tran drain_arm_p_vgs_high max par('abs(v(xdut_high.drain_arm_gp)-v(xdut_high.drain_arm_mid))') from=4.918033n to=8.196721n
+.meas tran drain_arm_p_vgd_high max par('abs(v(xdut_high.drain_arm_gp)-v(xdut_high.drain_arm_p))') from=4.918033n to=8.196721n
+.meas tran drain_arm_p_vds_high max par('abs(v(xdut_high.drain_arm_p)-v(xdut_high.drain_arm_mid))') from=4.918033n to=8.196721n
+.meas tran drain_arm_p_vgs_low max par('abs(v(xdut_low.drain_arm_gp)-v(xdut_low.drain_arm_mid))') from=4.918033n to=8.196721n
+.meas tran drain_arm_p_vgd_low max par('abs(v(xdut_low.drain_arm_gp)-v(xdut_low.drain_arm_p))') from=4.918033n to=8.196721n
+.meas tran drain_arm_p_vds_low max par('abs(v(xdut_low.drain_arm_p)-v(xdut_low.drain_arm_mid))') from=4.918033n to=8.196721n
+.meas tran drain_arm_p_vgs_peak param='max(drain_arm_p_vgs_high,drain_arm_p_vgs_low)'
+.meas tran drain_arm_p_vgd_peak param='max(drain_arm_p_vgd_high,drain_arm_p_vgd_low)'
+.meas tran drain_arm_p_vds_peak param='max(drain_arm_p_vds_high,drain_arm_p_vds_low)'
+
+* Drain arm switch N
+.meas tran drain_arm_n_on_vgs min par('max(v(xdut_low.drain_arm_n),v(xdut_low.drain_arm_mid))-v(xdut_low.drain_arm_gn)') from=4.918033n to=8.196721n
+.meas tran drain_arm_n_on_overdrive param='drain_arm_n_on_vgs-vth_pmos'
+.meas tran drain_arm_n_off_vgs max par('max(v(xdut_high.drain_arm_n),v(xdut_high.drain_arm_mid))-v(xdut_high.drain_arm_gn)') from=4.918033n to=8.196721n
+.meas tran drain_arm_n_off_margin param='vth_pmos-drain_arm_n_off_vgs'
+.meas tran drain_arm_n_vgs_high max par('abs(v(xdut_high.drain_arm_gn)-v(xdut_high.drain_arm_mid))') from=4.918033n to=8.196721n
+.meas tran drain_arm_n_vgd_high max par('abs(v(xdut_high.drain_arm_gn)-v(xdut_high.drain_arm_n))') from=4.918033n to=8.196721n
+.meas tran drain_arm_n_vds_high max par('abs(v(xdut_high.drain_arm_n)-v(xdut_high.drain_arm_mid))') from=4.918033n to=8.196721n
+.meas tran drain_arm_n_vgs_low max par('abs(v(xdut_low.drain_arm_gn)-v(xdut_low.drain_arm_mid))') from=4.918033n to=8.196721n
+.meas tran drain_arm_n_vgd_low max par('abs(v(xdut_low.drain_arm_gn)-v(xdut_low.drain_arm_n))') from=4.918033n to=8.196721n
+.meas tran drain_arm_n_vds_low max par('abs(v(xdut_low.drain_arm_n)-v(xdut_low.drain_arm_mid))') from=4.918033n to=8.196721n
+.meas tran drain_arm_n_vgs_peak param='max(drain_arm_n_vgs_high,drain_arm_n_vgs_low)'
+.meas tran drain_arm_n_vgd_peak param='max(drain_arm_n_vgd_high,drain_arm_n_vgd_low)'
+.meas tran drain_arm_n_vds_peak param='max(drain_arm_n_vds_high,drain_arm_n_vds_low)'
+
+* Balun arm switch P
+.meas tran out_arm_p_on_vgs min par('max(v(xdut_low.out_arm_p),v(xdut_low.out_arm_mid))-v(xdut_low.out_arm_gp)') from=4.918033n to=8.196721n
+.meas tran out_arm_p_on_overdrive param='out_arm_p_on_vgs-vth_pmos'
+.meas tran out_arm_p_off_vgs max par('max(v(xdut_high.out_arm_p),v(xdut_high.out_arm_mid))-v(xdut_high.out_arm_gp)') from=4.918033n to=8.196721n
+.meas tran out_arm_p_off_margin param='vth_pmos-out_arm_p_off_vgs'
+.meas tran out_arm_p_vgs_high max par('abs(v(xdut_high.out_arm_gp)-v(xdut_high.out_arm_mid))') from=4.918033n to=8.196721n
+.meas tran out_arm_p_vgd_high max par('abs(v(xdut_high.out_arm_gp)-v(xdut_high.out_arm_p))') from=4.918033n to=8.196721n
+.meas tran out_arm_p_vds_high max par('abs(v(xdut_high.out_arm_p)-v(xdut_high.out_arm_mid))') from=4.918033n to=8.196721n
+.meas tran out_arm_p_vgs_low max par('abs(v(xdut_low.out_arm_gp)-v(xdut_low.out_arm_mid))') from=4.918033n to=8.196721n
+.meas tran out_arm_p_vgd_low max par('abs(v(xdut_low.out_arm_gp)-v(xdut_low.out_arm_p))') from=4.918033n to=8.196721n
+.meas tran out_arm_p_vds_low max par('abs(v(xdut_low.out_arm_p)-v(xdut_low.out_arm_mid))') from=4.918033n to=8.196721n
+.meas tran out_arm_p_vgs_peak param='max(out_arm_p_vgs_high,out_arm_p_vgs_low)'
+.meas tran out_arm_p_vgd_peak param='max(out_arm_p_vgd_high,out_arm_p_vgd_low)'
+.meas tran out_arm_p_vds_peak param='max(out_arm_p_vds_high,out_arm_p_vds_low)'
+
+* Balun arm switch N
+.meas tran out_arm_n_on_vgs min par('max(v(xdut_low.out_arm_n),v(xdut_low.out_arm_mid))-v(xdut_low.out_arm_gn)') from=4.918033n to=8.196721n
+.meas tran out_arm_n_on_overdrive param='out_arm_n_on_vgs-vth_pmos'
+.meas tran out_arm_n_off_vgs max par('max(v(xdut_high.out_arm_n),v(xdut_high.out_arm_mid))-v(xdut_high.out_arm_gn)') from=4.918033n to=8.196721n
+.meas tran out_arm_n_off_margin param='vth_pmos-out_arm_n_off_vgs'
+.meas tran out_arm_n_vgs_high max par('abs(v(xdut_high.out_arm_gn)-v(xdut_high.out_arm_mid))') from=4.918033n to=8.196721n
+.meas tran out_arm_n_vgd_high max par('abs(v(xdut_high.out_arm_gn)-v(xdut_high.out_arm_n))') from=4.918033n to=8.196721n
+.meas tran out_arm_n_vds_high max par('abs(v(xdut_high.out_arm_n)-v(xdut_high.out_arm_mid))') from=4.918033n to=8.196721n
+.meas tran out_arm_n_vgs_low max par('abs(v(xdut_low.out_arm_gn)-v(xdut_low.out_arm_mid))') from=4.918033n to=8.196721n
+.meas tran out_arm_n_vgd_low max par('abs(v(xdut_low.out_arm_gn)-v(xdut_low.out_arm_n))') from=4.918033n to=8.196721n
+.meas tran out_arm_n_vds_low max par('abs(v(xdut_low.out_arm_n)-v(xdut_low.out_arm_mid))') from=4.918033n to=8.196721n
+.meas tran out_arm_n_vgs_peak param='max(out_arm_n_vgs_high,out_arm_n_vgs_low)'
+.meas tran out_arm_n_vgd_peak param='max(out_arm_n_vgd_high,out_arm_n_vgd_low)'
+.meas tran out_arm_n_vds_peak param='max(out_arm_n_vds_high,out_arm_n_vds_low)'
+
+.end

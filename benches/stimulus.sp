@@ -1,0 +1,33 @@
+* Jeweltx bench stimulus and load
+* LO, supplies and pins around the whole driver, with the bench balun and
+* the 50 Ohm antenna. The pins start at high range and code 15.
+.include $ROOT/benches/balun.sp
+.include $ROOT/ip/jeweltx.sp
+
+* LO at 2.44 GHz, 30 ps 10-90% edges, LON 5 ps late
+.param period=409.836p edge=37.5p skew=5p start=100p
+.param width='period/2-edge'
+
+* Supplies, the centre tap on its own source for the stage's DC power
+Vsupply vdd 0 {vdd}
+Vcentre ct 0 {vdd}
+
+* Pins, each set by a 0 or 1 parameter that a bench may alter before a reset
+.param en_on=1 range_on=1 code0_on=1 code1_on=1 code2_on=1 code3_on=1
+Ven en 0 {vdd*en_on}
+Vrange range 0 {vdd*range_on}
+Vcode0 code0 0 {vdd*code0_on}
+Vcode1 code1 0 {vdd*code1_on}
+Vcode2 code2 0 {vdd*code2_on}
+Vcode3 code3 0 {vdd*code3_on}
+
+* LO sources of 50 Ohm per side
+Vlop lop_source 0 pulse(0 {vdd} {start} {edge} {edge} {width} {period})
+Vlon lon_source 0 pulse({vdd} 0 {start+skew} {edge} {edge} {width} {period})
+Rlop lop_source lop 50
+Rlon lon_source lon 50
+
+* Driver, balun and antenna
+Xdut vdd 0 en range code0 code1 code2 code3 lop lon outp outn jeweltx
+Xbalun outp outn ct ant 0 balun
+Rantenna ant 0 50
