@@ -107,10 +107,13 @@ end
 let skew_rise_ps = 1e12*sum_r/nper
 let skew_fall_ps = 1e12*sum_f/nper
 let skew_ps = (skew_rise_ps + skew_fall_ps)/2
+* Judge each edge pair apart, because opposite edge skews cancel in skew_ps
+let skew_edge_ps = max(abs(skew_rise_ps), abs(skew_fall_ps))
 let skew_abs_ps = abs(skew_ps)
 let skew_cut = 5/skew_abs_ps
 let duty_p_pct = 100*sum_dp/(nper*per)
 let duty_n_pct = 100*sum_dn/(nper*per)
+let duty_difference_pct = duty_p_pct - duty_n_pct
 let unit_spread_ps = 1e12*sum_u/nper
 meas tran t_pin when v(lop)=$&vh rise=1 td=$&t0
 meas tran t_gate when v(gatep0)=$&vh rise=1 td=$&t_pin
@@ -127,8 +130,8 @@ meas tran t80f when v(gatep0)=$&v80 fall=1 td=$&t80r
 meas tran t20f when v(gatep0)=$&v20 fall=1 td=$&t80f
 let gate_rise_ps = 1e12*(t80r - t20r)
 let gate_fall_ps = 1e12*(t20f - t80f)
-print skew_rise_ps skew_fall_ps skew_ps skew_abs_ps skew_cut
-print duty_p_pct duty_n_pct unit_spread_ps delay_ps buffer_mw
+print skew_rise_ps skew_fall_ps skew_edge_ps skew_ps skew_abs_ps skew_cut
+print duty_p_pct duty_n_pct duty_difference_pct unit_spread_ps delay_ps buffer_mw
 print gate_max_v gate_min_v gate_rise_ps gate_fall_ps
 
 * Run 2: no skew at the pins, for the residual that the buffer adds by itself

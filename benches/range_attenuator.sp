@@ -65,15 +65,21 @@ Xwire_drainn_ref outn_ref 0 cparasitic c=20f
 Ivth vth_gate 0 3.846u
 Xvth vth_gate vth_gate vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* Settle 12 LO periods, measure over the next 8
-.save v(ant_high) v(ant_low) v(ant_ref) v(vdd) v(vth_gate)
+* Replicate the bypass and a series arm at 1 mA for the on-resistance
+Ibypass_test bypass_test 0 1m
+Xbypass_replica bypass_test 0 vdd vdd sg13_lv_pmos w=720u l=0.13u ng=144 as=138.3p ad=136.8p ps=785.32u pd=774.72u
+Iseries_test series_test 0 1m
+Xseries_replica vdd series_test 0 rppd w=10u l=1.0u b=0
+
+* Settle 12 LO periods, measure over the next 8, and run on for the settling check
+.save v(ant_high) v(ant_low) v(ant_ref) v(vdd) v(vth_gate) v(bypass_test) v(series_test)
 .save v(drainn_high) v(drainn_low) v(drainp_high) v(drainp_low) v(outn_high) v(outn_low)
 + v(outp_high) v(outp_low) v(xdut_high.bypass_gn) v(xdut_high.bypass_gp) v(xdut_high.drain_arm_gn) v(xdut_high.drain_arm_gp)
-+ v(xdut_high.drain_arm_mid) v(xdut_high.drain_arm_n) v(xdut_high.drain_arm_p) v(xdut_high.out_arm_gn) v(xdut_high.out_arm_gp) v(xdut_high.out_arm_mid)
++ v(xdut_high.drain_arm_n) v(xdut_high.drain_arm_p) v(xdut_high.out_arm_gn) v(xdut_high.out_arm_gp)
 + v(xdut_high.out_arm_n) v(xdut_high.out_arm_p) v(xdut_low.bypass_gn) v(xdut_low.bypass_gp) v(xdut_low.drain_arm_gn) v(xdut_low.drain_arm_gp)
-+ v(xdut_low.drain_arm_mid) v(xdut_low.drain_arm_n) v(xdut_low.drain_arm_p) v(xdut_low.out_arm_gn) v(xdut_low.out_arm_gp) v(xdut_low.out_arm_mid)
++ v(xdut_low.drain_arm_n) v(xdut_low.drain_arm_p) v(xdut_low.out_arm_gn) v(xdut_low.out_arm_gp)
 + v(xdut_low.out_arm_n) v(xdut_low.out_arm_p)
-.tran 1p 8.196721n 0 1p
+.tran 1p 9.957377n 0 1p
 
 * Antenna fundamental over 8 LO periods
 .meas tran ant_high_cos integ par('v(ant_high)*cos(1.533097e10*time)') from=4.918033n to=8.196721n
@@ -90,6 +96,18 @@ Xvth vth_gate vth_gate vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps
 .meas tran range_ratio_db param='pout_high_dbm-pout_low_dbm'
 .meas tran high_range_loss_db param='pout_straight_dbm-pout_high_dbm'
 
+* Compare the carrier over two windows of 8 LO periods after 3.4 ns
+.meas tran early_high_cos integ par('v(ant_high)*cos(1.533097e10*time)') from=3.4n to=6.678689n
+.meas tran early_high_sin integ par('v(ant_high)*sin(1.533097e10*time)') from=3.4n to=6.678689n
+.meas tran late_high_cos integ par('v(ant_high)*cos(1.533097e10*time)') from=6.678689n to=9.957377n
+.meas tran late_high_sin integ par('v(ant_high)*sin(1.533097e10*time)') from=6.678689n to=9.957377n
+.meas tran early_low_cos integ par('v(ant_low)*cos(1.533097e10*time)') from=3.4n to=6.678689n
+.meas tran early_low_sin integ par('v(ant_low)*sin(1.533097e10*time)') from=3.4n to=6.678689n
+.meas tran late_low_cos integ par('v(ant_low)*cos(1.533097e10*time)') from=6.678689n to=9.957377n
+.meas tran late_low_sin integ par('v(ant_low)*sin(1.533097e10*time)') from=6.678689n to=9.957377n
+.meas tran settle_high_db param='10*log10((late_high_cos^2+late_high_sin^2)/(early_high_cos^2+early_high_sin^2))'
+.meas tran settle_low_db param='10*log10((late_low_cos^2+late_low_sin^2)/(early_low_cos^2+early_low_sin^2))'
+
 * Drain DC levels and the series arm drop
 .meas tran drainp_high_v avg v(drainp_high) from=4.918033n to=8.196721n
 .meas tran drainn_high_v avg v(drainn_high) from=4.918033n to=8.196721n
@@ -98,6 +116,23 @@ Xvth vth_gate vth_gate vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps
 .meas tran series_drop_p avg par('v(outp_low)-v(drainp_low)') from=4.918033n to=8.196721n
 .meas tran series_drop_n avg par('v(outn_low)-v(drainn_low)') from=4.918033n to=8.196721n
 .meas tran series_drop_v param='max(series_drop_p,series_drop_n)'
+
+* Bypass on-resistance over the series arm
+.meas tran bypass_ron avg par('(v(vdd)-v(bypass_test))/1m') from=4.918033n to=8.196721n
+.meas tran series_arm_r avg par('(v(vdd)-v(series_test))/1m') from=4.918033n to=8.196721n
+.meas tran bypass_ron_ratio param='bypass_ron/series_arm_r'
+
+* Shunt stacks over their arms in the low range, in fundamental
+.meas tran drain_stack_cos integ par('(v(drainp_low)-v(xdut_low.drain_arm_p)+v(xdut_low.drain_arm_n)-v(drainn_low))*cos(1.533097e10*time)') from=4.918033n to=8.196721n
+.meas tran drain_stack_sin integ par('(v(drainp_low)-v(xdut_low.drain_arm_p)+v(xdut_low.drain_arm_n)-v(drainn_low))*sin(1.533097e10*time)') from=4.918033n to=8.196721n
+.meas tran drain_arm_cos integ par('(v(drainp_low)-v(drainn_low))*cos(1.533097e10*time)') from=4.918033n to=8.196721n
+.meas tran drain_arm_sin integ par('(v(drainp_low)-v(drainn_low))*sin(1.533097e10*time)') from=4.918033n to=8.196721n
+.meas tran drain_arm_ron_ratio param='sqrt((drain_stack_cos^2+drain_stack_sin^2)/(drain_arm_cos^2+drain_arm_sin^2))'
+.meas tran out_stack_cos integ par('(v(outp_low)-v(xdut_low.out_arm_p)+v(xdut_low.out_arm_n)-v(outn_low))*cos(1.533097e10*time)') from=4.918033n to=8.196721n
+.meas tran out_stack_sin integ par('(v(outp_low)-v(xdut_low.out_arm_p)+v(xdut_low.out_arm_n)-v(outn_low))*sin(1.533097e10*time)') from=4.918033n to=8.196721n
+.meas tran out_arm_cos integ par('(v(outp_low)-v(outn_low))*cos(1.533097e10*time)') from=4.918033n to=8.196721n
+.meas tran out_arm_sin integ par('(v(outp_low)-v(outn_low))*sin(1.533097e10*time)') from=4.918033n to=8.196721n
+.meas tran out_arm_ron_ratio param='sqrt((out_stack_cos^2+out_stack_sin^2)/(out_arm_cos^2+out_arm_sin^2))'
 
 * Switch margins, source taken as the higher terminal of each PMOS
 .meas tran vth_pmos avg par('v(vdd)-v(vth_gate)') from=4.918033n to=8.196721n
@@ -133,61 +168,61 @@ Xvth vth_gate vth_gate vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps
 .meas tran bypass_n_vds_peak param='max(bypass_n_vds_high,bypass_n_vds_low)'
 
 * Drain arm switch P
-.meas tran drain_arm_p_on_vgs min par('max(v(xdut_low.drain_arm_p),v(xdut_low.drain_arm_mid))-v(xdut_low.drain_arm_gp)') from=4.918033n to=8.196721n
+.meas tran drain_arm_p_on_vgs min par('max(v(drainp_low),v(xdut_low.drain_arm_p))-v(xdut_low.drain_arm_gp)') from=4.918033n to=8.196721n
 .meas tran drain_arm_p_on_overdrive param='drain_arm_p_on_vgs-vth_pmos'
-.meas tran drain_arm_p_off_vgs max par('max(v(xdut_high.drain_arm_p),v(xdut_high.drain_arm_mid))-v(xdut_high.drain_arm_gp)') from=4.918033n to=8.196721n
+.meas tran drain_arm_p_off_vgs max par('max(v(drainp_high),v(xdut_high.drain_arm_p))-v(xdut_high.drain_arm_gp)') from=4.918033n to=8.196721n
 .meas tran drain_arm_p_off_margin param='vth_pmos-drain_arm_p_off_vgs'
-.meas tran drain_arm_p_vgs_high max par('abs(v(xdut_high.drain_arm_gp)-v(xdut_high.drain_arm_mid))') from=4.918033n to=8.196721n
-.meas tran drain_arm_p_vgd_high max par('abs(v(xdut_high.drain_arm_gp)-v(xdut_high.drain_arm_p))') from=4.918033n to=8.196721n
-.meas tran drain_arm_p_vds_high max par('abs(v(xdut_high.drain_arm_p)-v(xdut_high.drain_arm_mid))') from=4.918033n to=8.196721n
-.meas tran drain_arm_p_vgs_low max par('abs(v(xdut_low.drain_arm_gp)-v(xdut_low.drain_arm_mid))') from=4.918033n to=8.196721n
-.meas tran drain_arm_p_vgd_low max par('abs(v(xdut_low.drain_arm_gp)-v(xdut_low.drain_arm_p))') from=4.918033n to=8.196721n
-.meas tran drain_arm_p_vds_low max par('abs(v(xdut_low.drain_arm_p)-v(xdut_low.drain_arm_mid))') from=4.918033n to=8.196721n
+.meas tran drain_arm_p_vgs_high max par('abs(v(xdut_high.drain_arm_gp)-v(xdut_high.drain_arm_p))') from=4.918033n to=8.196721n
+.meas tran drain_arm_p_vgd_high max par('abs(v(xdut_high.drain_arm_gp)-v(drainp_high))') from=4.918033n to=8.196721n
+.meas tran drain_arm_p_vds_high max par('abs(v(drainp_high)-v(xdut_high.drain_arm_p))') from=4.918033n to=8.196721n
+.meas tran drain_arm_p_vgs_low max par('abs(v(xdut_low.drain_arm_gp)-v(xdut_low.drain_arm_p))') from=4.918033n to=8.196721n
+.meas tran drain_arm_p_vgd_low max par('abs(v(xdut_low.drain_arm_gp)-v(drainp_low))') from=4.918033n to=8.196721n
+.meas tran drain_arm_p_vds_low max par('abs(v(drainp_low)-v(xdut_low.drain_arm_p))') from=4.918033n to=8.196721n
 .meas tran drain_arm_p_vgs_peak param='max(drain_arm_p_vgs_high,drain_arm_p_vgs_low)'
 .meas tran drain_arm_p_vgd_peak param='max(drain_arm_p_vgd_high,drain_arm_p_vgd_low)'
 .meas tran drain_arm_p_vds_peak param='max(drain_arm_p_vds_high,drain_arm_p_vds_low)'
 
 * Drain arm switch N
-.meas tran drain_arm_n_on_vgs min par('max(v(xdut_low.drain_arm_n),v(xdut_low.drain_arm_mid))-v(xdut_low.drain_arm_gn)') from=4.918033n to=8.196721n
+.meas tran drain_arm_n_on_vgs min par('max(v(drainn_low),v(xdut_low.drain_arm_n))-v(xdut_low.drain_arm_gn)') from=4.918033n to=8.196721n
 .meas tran drain_arm_n_on_overdrive param='drain_arm_n_on_vgs-vth_pmos'
-.meas tran drain_arm_n_off_vgs max par('max(v(xdut_high.drain_arm_n),v(xdut_high.drain_arm_mid))-v(xdut_high.drain_arm_gn)') from=4.918033n to=8.196721n
+.meas tran drain_arm_n_off_vgs max par('max(v(drainn_high),v(xdut_high.drain_arm_n))-v(xdut_high.drain_arm_gn)') from=4.918033n to=8.196721n
 .meas tran drain_arm_n_off_margin param='vth_pmos-drain_arm_n_off_vgs'
-.meas tran drain_arm_n_vgs_high max par('abs(v(xdut_high.drain_arm_gn)-v(xdut_high.drain_arm_mid))') from=4.918033n to=8.196721n
-.meas tran drain_arm_n_vgd_high max par('abs(v(xdut_high.drain_arm_gn)-v(xdut_high.drain_arm_n))') from=4.918033n to=8.196721n
-.meas tran drain_arm_n_vds_high max par('abs(v(xdut_high.drain_arm_n)-v(xdut_high.drain_arm_mid))') from=4.918033n to=8.196721n
-.meas tran drain_arm_n_vgs_low max par('abs(v(xdut_low.drain_arm_gn)-v(xdut_low.drain_arm_mid))') from=4.918033n to=8.196721n
-.meas tran drain_arm_n_vgd_low max par('abs(v(xdut_low.drain_arm_gn)-v(xdut_low.drain_arm_n))') from=4.918033n to=8.196721n
-.meas tran drain_arm_n_vds_low max par('abs(v(xdut_low.drain_arm_n)-v(xdut_low.drain_arm_mid))') from=4.918033n to=8.196721n
+.meas tran drain_arm_n_vgs_high max par('abs(v(xdut_high.drain_arm_gn)-v(xdut_high.drain_arm_n))') from=4.918033n to=8.196721n
+.meas tran drain_arm_n_vgd_high max par('abs(v(xdut_high.drain_arm_gn)-v(drainn_high))') from=4.918033n to=8.196721n
+.meas tran drain_arm_n_vds_high max par('abs(v(drainn_high)-v(xdut_high.drain_arm_n))') from=4.918033n to=8.196721n
+.meas tran drain_arm_n_vgs_low max par('abs(v(xdut_low.drain_arm_gn)-v(xdut_low.drain_arm_n))') from=4.918033n to=8.196721n
+.meas tran drain_arm_n_vgd_low max par('abs(v(xdut_low.drain_arm_gn)-v(drainn_low))') from=4.918033n to=8.196721n
+.meas tran drain_arm_n_vds_low max par('abs(v(drainn_low)-v(xdut_low.drain_arm_n))') from=4.918033n to=8.196721n
 .meas tran drain_arm_n_vgs_peak param='max(drain_arm_n_vgs_high,drain_arm_n_vgs_low)'
 .meas tran drain_arm_n_vgd_peak param='max(drain_arm_n_vgd_high,drain_arm_n_vgd_low)'
 .meas tran drain_arm_n_vds_peak param='max(drain_arm_n_vds_high,drain_arm_n_vds_low)'
 
 * Balun arm switch P
-.meas tran out_arm_p_on_vgs min par('max(v(xdut_low.out_arm_p),v(xdut_low.out_arm_mid))-v(xdut_low.out_arm_gp)') from=4.918033n to=8.196721n
+.meas tran out_arm_p_on_vgs min par('max(v(outp_low),v(xdut_low.out_arm_p))-v(xdut_low.out_arm_gp)') from=4.918033n to=8.196721n
 .meas tran out_arm_p_on_overdrive param='out_arm_p_on_vgs-vth_pmos'
-.meas tran out_arm_p_off_vgs max par('max(v(xdut_high.out_arm_p),v(xdut_high.out_arm_mid))-v(xdut_high.out_arm_gp)') from=4.918033n to=8.196721n
+.meas tran out_arm_p_off_vgs max par('max(v(outp_high),v(xdut_high.out_arm_p))-v(xdut_high.out_arm_gp)') from=4.918033n to=8.196721n
 .meas tran out_arm_p_off_margin param='vth_pmos-out_arm_p_off_vgs'
-.meas tran out_arm_p_vgs_high max par('abs(v(xdut_high.out_arm_gp)-v(xdut_high.out_arm_mid))') from=4.918033n to=8.196721n
-.meas tran out_arm_p_vgd_high max par('abs(v(xdut_high.out_arm_gp)-v(xdut_high.out_arm_p))') from=4.918033n to=8.196721n
-.meas tran out_arm_p_vds_high max par('abs(v(xdut_high.out_arm_p)-v(xdut_high.out_arm_mid))') from=4.918033n to=8.196721n
-.meas tran out_arm_p_vgs_low max par('abs(v(xdut_low.out_arm_gp)-v(xdut_low.out_arm_mid))') from=4.918033n to=8.196721n
-.meas tran out_arm_p_vgd_low max par('abs(v(xdut_low.out_arm_gp)-v(xdut_low.out_arm_p))') from=4.918033n to=8.196721n
-.meas tran out_arm_p_vds_low max par('abs(v(xdut_low.out_arm_p)-v(xdut_low.out_arm_mid))') from=4.918033n to=8.196721n
+.meas tran out_arm_p_vgs_high max par('abs(v(xdut_high.out_arm_gp)-v(xdut_high.out_arm_p))') from=4.918033n to=8.196721n
+.meas tran out_arm_p_vgd_high max par('abs(v(xdut_high.out_arm_gp)-v(outp_high))') from=4.918033n to=8.196721n
+.meas tran out_arm_p_vds_high max par('abs(v(outp_high)-v(xdut_high.out_arm_p))') from=4.918033n to=8.196721n
+.meas tran out_arm_p_vgs_low max par('abs(v(xdut_low.out_arm_gp)-v(xdut_low.out_arm_p))') from=4.918033n to=8.196721n
+.meas tran out_arm_p_vgd_low max par('abs(v(xdut_low.out_arm_gp)-v(outp_low))') from=4.918033n to=8.196721n
+.meas tran out_arm_p_vds_low max par('abs(v(outp_low)-v(xdut_low.out_arm_p))') from=4.918033n to=8.196721n
 .meas tran out_arm_p_vgs_peak param='max(out_arm_p_vgs_high,out_arm_p_vgs_low)'
 .meas tran out_arm_p_vgd_peak param='max(out_arm_p_vgd_high,out_arm_p_vgd_low)'
 .meas tran out_arm_p_vds_peak param='max(out_arm_p_vds_high,out_arm_p_vds_low)'
 
 * Balun arm switch N
-.meas tran out_arm_n_on_vgs min par('max(v(xdut_low.out_arm_n),v(xdut_low.out_arm_mid))-v(xdut_low.out_arm_gn)') from=4.918033n to=8.196721n
+.meas tran out_arm_n_on_vgs min par('max(v(outn_low),v(xdut_low.out_arm_n))-v(xdut_low.out_arm_gn)') from=4.918033n to=8.196721n
 .meas tran out_arm_n_on_overdrive param='out_arm_n_on_vgs-vth_pmos'
-.meas tran out_arm_n_off_vgs max par('max(v(xdut_high.out_arm_n),v(xdut_high.out_arm_mid))-v(xdut_high.out_arm_gn)') from=4.918033n to=8.196721n
+.meas tran out_arm_n_off_vgs max par('max(v(outn_high),v(xdut_high.out_arm_n))-v(xdut_high.out_arm_gn)') from=4.918033n to=8.196721n
 .meas tran out_arm_n_off_margin param='vth_pmos-out_arm_n_off_vgs'
-.meas tran out_arm_n_vgs_high max par('abs(v(xdut_high.out_arm_gn)-v(xdut_high.out_arm_mid))') from=4.918033n to=8.196721n
-.meas tran out_arm_n_vgd_high max par('abs(v(xdut_high.out_arm_gn)-v(xdut_high.out_arm_n))') from=4.918033n to=8.196721n
-.meas tran out_arm_n_vds_high max par('abs(v(xdut_high.out_arm_n)-v(xdut_high.out_arm_mid))') from=4.918033n to=8.196721n
-.meas tran out_arm_n_vgs_low max par('abs(v(xdut_low.out_arm_gn)-v(xdut_low.out_arm_mid))') from=4.918033n to=8.196721n
-.meas tran out_arm_n_vgd_low max par('abs(v(xdut_low.out_arm_gn)-v(xdut_low.out_arm_n))') from=4.918033n to=8.196721n
-.meas tran out_arm_n_vds_low max par('abs(v(xdut_low.out_arm_n)-v(xdut_low.out_arm_mid))') from=4.918033n to=8.196721n
+.meas tran out_arm_n_vgs_high max par('abs(v(xdut_high.out_arm_gn)-v(xdut_high.out_arm_n))') from=4.918033n to=8.196721n
+.meas tran out_arm_n_vgd_high max par('abs(v(xdut_high.out_arm_gn)-v(outn_high))') from=4.918033n to=8.196721n
+.meas tran out_arm_n_vds_high max par('abs(v(outn_high)-v(xdut_high.out_arm_n))') from=4.918033n to=8.196721n
+.meas tran out_arm_n_vgs_low max par('abs(v(xdut_low.out_arm_gn)-v(xdut_low.out_arm_n))') from=4.918033n to=8.196721n
+.meas tran out_arm_n_vgd_low max par('abs(v(xdut_low.out_arm_gn)-v(outn_low))') from=4.918033n to=8.196721n
+.meas tran out_arm_n_vds_low max par('abs(v(outn_low)-v(xdut_low.out_arm_n))') from=4.918033n to=8.196721n
 .meas tran out_arm_n_vgs_peak param='max(out_arm_n_vgs_high,out_arm_n_vgs_low)'
 .meas tran out_arm_n_vgd_peak param='max(out_arm_n_vgd_high,out_arm_n_vgd_low)'
 .meas tran out_arm_n_vds_peak param='max(out_arm_n_vds_high,out_arm_n_vds_low)'

@@ -40,8 +40,12 @@ on the schematic.
      - Attenuator switches on the swinging drain nodes conduct when off
        and see VDD plus the swing across the oxide when on.
      - Risks steps, hd3 and pout at the slow corners
-     - Every switch gate is fed through a large rppd and follows the RF
-       swing. The bridged shunt switches are stacks of two.
+     - Every switch gate is fed through rppd so that it follows the RF
+       swing. The shunt gates are also coupled to their outer node, and
+       the two bypass gates to each other, which holds each bypass gate
+       at about 0.7 of its channel's swing. The bridged shunt switches
+       are stacks of two. The off margin at fast_hot is 0.05 V against
+       the 0.1 V budget and is open.
      - ``attenuator`` prints the on overdrive, the off margin and the
        switch peaks
    * - R4
@@ -66,9 +70,11 @@ on the schematic.
      - Risks hd2_high at the fast corners
      - HD2 budgeted in dBc at the fastest corner's power, residual skew
        at most 1.0 ps, balun set for a loaded Q of 3 (13.2 dB rejection
-       of the differential second harmonic at 150 Ohm).
-     - ``buffer`` prints the residual skew with 5 ps at the pins,
-       ``tx`` and ``mc`` give hd2_high_dbm
+       of the differential second harmonic at 150 Ohm). The skew budget
+       is held edge by edge, because the mean of the two edge pairs
+       hides a difference of duty between the halves.
+     - ``buffer`` prints skew_edge_ps and duty_difference_pct with 5 ps
+       at the pins, ``tx`` and ``mc`` give hd2_high_dbm
    * - R7
      - A compression parameter taken from output_stage alone lets the
        model show a 0.4 dB last step where the transistors give 0.1 dB.
@@ -103,9 +109,34 @@ on the schematic.
      - Device reliability at the fast corners, and it bounds the power
        window
      - The off cascode's drain to source voltage is now an upper bound
-       of the power window, and tx measures the device peaks at code 14
-       as well as 15. With the replica bias the spread is 6.2 dB while
-       this bound leaves a window of about 3 dB at 150 Ohm, so the case
-       is still open at the fast corners.
+       of the power window, the load was chosen as 150 Ohm because it
+       gives the widest window, and tx measures the device peaks at
+       code 14 as well as 15. The case held: the parked cascode reaches
+       1.735 V at fast_cold. With the replica bias the spread is 6.2 dB
+       in DC and 8.7 dB in the whole circuit, while this bound leaves a
+       window of about 3 dB, so the case is still open.
      - ``tx`` prints off_cascode_vds_max_v at code 14, held by the row
        off_cascode_voltage (pending)
+   * - A1
+     - Change after the review: in the high range each off shunt stack at
+       the midpoint of its bridged arm drew its capacitive current
+       through the arm halves, and the attenuator lost 1.61 dB at tt
+       against its 0.3 dB budget.
+     - Costs output power at every corner
+     - The two switches of each shunt arm now sit at its outer ends, on
+       DRAINP/N and OUTP/N, with the arm resistors between them around a
+       midpoint held at VDD through 1 kOhm. An off switch then loads the
+       node as a plain capacitance that the tuning absorbs. The switches
+       now see the drain swing directly, so their peaks and off margins
+       were run again at five corners. The loss is 1.21 dB at tt and is
+       still open.
+     - ``attenuator`` prints high_range_loss_db and the switch margins,
+       ``tx`` prints switch_high_gate_max_v and switch_high_vds_max_v
+   * - A2
+     - Change after the review: 15 cross-coupled pairs a half on the unit
+       gates took 3.26 mW or more at tt against the 3 mW budget of the
+       buffer.
+     - Budget of the LO buffer
+     - The unit drivers carry no pair. The pair on the third stage holds
+       the edge that every unit driver sees.
+     - ``buffer`` prints buffer_mw and skew_edge_ps

@@ -39,3 +39,72 @@ The balun for 150 Ohm has primary halves of 0.88 nH and a secondary of 1.32 nH (
 ### Cascode gates settled in 4 ns
 
 The first tx run at tt never settled. The carrier rose by 0.3 dB over the last 16 LO periods and harmonics.py refused the run. The cascode gate node of each group is decoupled by its own MIM capacitor and was fed from VCAS through a single PMOS whose n-well sat at VDD. At 0.6 V on both sides of that device its body effect left it barely on, about 4 kOhm against 0.9 pF of gate and decoupling capacitance, so the node recovered from the start-up step with a time constant of about 4 ns. The switch is now a pass gate whose PMOS sits in an n-well at VCAS and whose NMOS is driven by CODE. The node now follows VCAS within 1 mV after 5 ns and the run settles.
+
+### Later runs of the tx bench kept the state of the first
+
+The tx bench runs four transients in one deck. In its first form the low-range run, started after `alter` of the RANGE source, began at the high range's carrier and decayed over 10 ns, so harmonics.py refused it. The EN-low run showed 1.4 mA flowing from the centre tap into VDD at its first time point, which an operating point of the same circuit on its own does not show. A second `tran` in the same circuit had started from the state of the run before. The pins are now set by parameters, and each further run changes them with `alterparam` and starts after a `reset`, so every run begins at its own operating point.
+
+### Attenuator switch gates settled in 14 ns
+
+The first attenuator fed its switch gates through 20 kOhm. Against about 0.7 pF of switch gate that is a time constant of 14 ns, longer than the whole run, and the gates carried their start-up offset into the measured windows. The gate resistors are now 1 kOhm. That is still ten times the reactance of the gate at 2.44 GHz, so the gates follow the RF swing, and it settles in under 1 ns.
+
+### The fast_hot run drifted for 10 ns
+
+With the 1 kOhm gate resistors, tx at fast_hot still drifted by 0.08 dB between its two windows. The switch gates rectify part of the RF swing, and their average sat up to 30 mV above VDD. The rectified current returns through the RANGE inverter and buffer, which were 1u/0.5u devices. A few kOhm of output resistance behind about 3 pF of switch gates settled in about 25 ns. The inverter and buffer are now 12u/6u, and the run settles within 0.005 dB by 6 ns. The midpoint of each off shunt stack was also pumped to 1.41 V at fast_hot, 90 mV above VDD, with no DC path of its own. Each midpoint now has 1 kOhm to VDD. The midpoint is a virtual ground for the differential signal, so the resistor carries only common mode.
+
+### The slow corners deliver less current in the transient than in the DC window
+
+At slow_cold the window bench gives 398 uA a unit with the LO gate held at VDD, but the whole circuit draws only 3.7 mA from the centre tap, 62% of the 6.0 mA that the DC figure implies. At tt the ratio is 86%. At slow_cold the unit gates rise in about 80 ps (20 to 80%) and peak at 1.03 V, so the LO transistors conduct fully for a smaller part of each half period. The transient spread from slow_cold to fast_cold is 8.7 dB at the antenna against 6.2 dB in DC. Two attempts on the drive were run on the whole circuit at slow_cold, tt and fast_cold (a scratch copy of the tx stimulus, not kept). Unit drivers of 2.5u/1.7u with a third stage of 11u/5.5u raised slow_cold from -5.9 to -5.0 dBm and tt from -0.33 to -0.08 dBm, but the LO buffer then takes 3.35 mW at tt against its 3 mW budget, so it was not kept. LO transistors of 10u with the same drivers lowered slow_cold to -6.7 dBm, because the larger gates slowed the edges further and the replica moved VCAS down by 20 mV.
+
+## LO buffer
+
+The buffer's chains and cross-coupled pairs are sized in ip/lo_buffer.sp. The unit drivers carry no pair of their own. A pair on every unit gate, 15 a half, was tried at 0.6u/0.4u and at 1.0u/0.6u and took 3.26 and 3.59 mW at tt against the 3 mW budget, with the slow_cold edge slowed from 80 to 94 ps, so the pair on the third stage aligns the edge that all 30 unit drivers see. This departs from the plan's pairs after every stage, and the table in doc/design_review.rst records it.
+
+### The average skew hid a per-edge error
+
+The buffer bench first reported the skew as the mean of the rising-edge and falling-edge pairs, 0.21 ps at tt. Taken edge by edge, the P rising edge trailed the opposite N falling edge by 4.4 ps at tt while the falling pair led by about the same, so the halves differed in duty cycle. A difference of duty between the halves converts the common-mode second harmonic into a differential one, and under mismatch it grew to 14.7 ps in seed 12 at slow_cold, where the mc bench gave -37.8 dBm of HD2 against the -43 dBm limit. The bench now prints each edge pair and the worse of the two as skew_edge_ps, and the duty difference of the halves.
+
+### Attempts on the mismatch skew
+
+Each attempt ran copies of the signoff decks for the buffer bench at slow_cold with mismatch seeds 1 to 12 or a subset, outside signoff. The worst figure is the largest per-edge skew over the seeds run.
+
+| Attempt | tt power (mW) | Worst per-edge skew (ps) |
+|---|---|---|
+| First cut | 2.72 | 14.7 |
+| Pairs of 0.6u/0.4u on every unit gate | 3.26 | 11.5 (seeds 1 to 5 and 12) |
+| Pairs of 1.0u/0.6u on every unit gate | 3.59 | 16.6 |
+| Second and third stage pairs doubled, header and footer doubled | 2.94 | 16.4 |
+| No pairs at all | | 24.2 |
+| Pairs at 0.26 um length and twice the width | | latched at slow_cold |
+| Larger NAND and second stage | 2.84 | 13.4 (9 seeds) |
+| Unit driver PMOS of 2u | | 25 systematic |
+| Faster second and third stages | 2.88 | 12.6 |
+| The same with a 1.1u unit driver NMOS (kept) | 2.92 | 10.0 |
+| The same with a 3u/2.2u NAND | 3.00 | 8.6 (9 seeds) |
+
+The kept design puts the systematic per-edge skew of tt (+1.17 ps) and slow_cold (-1.64 ps) on either side of zero. Without mismatch the worst per-edge skew is 1.17 ps at tt, 2.65 ps at slow_cold, 4.17 ps at slow_hot, 0.43 ps at fast_cold and 1.22 ps at fast_hot, against the 1.0 ps budget. Under mismatch at slow_cold the duty difference of the halves now spans -6.6% to +5.5%, against -13.3% to +12.1% before. These figures come from `signoff sim signoff/jeweltx.toml buffer` at the five corners and with `--samples 12` at slow_cold, on the schematic. The remaining offsets come from mismatch in the chain and the unit drivers, which the slow edges at slow_cold magnify. Stronger pairs latch or widen the duty spread, and pairs on the unit gates cost more power than the budget allows.
+
+## Range attenuator
+
+### Loss in the high range
+
+The attenuator's loss in the high range is measured by its block bench against the same stage wired straight to a balun tuned on its own. With 20 kOhm gate resistors the first cut lost 0.92 dB at tt, and once the resistors were cut to 1 kOhm for settling it lost 1.61 dB. A scratch AC breakdown at tt put 0.85 dB in the off shunt stacks, whose capacitance drew current through the arm halves, and 0.73 dB in the bypass, of which about 0.5 dB was its gate resistors carrying the swing.
+
+| Attempt | Loss at tt (dB) | Loss at fast_hot (dB) | Off margin at fast_hot (V) |
+|---|---|---|---|
+| First cut with 1 kOhm gate resistors | 1.61 | 2.04 | 0.064 |
+| Shunt switches moved to the outer ends of their arms | 1.11 | 1.80 | 0.050 |
+| Shunt gates coupled to their outer node, midpoints 0.15 V below VDD | 1.29 | 1.51 | 0.105 |
+| Bypass gates at 5 kOhm, about 5 ns (not kept) | 0.86 | 1.17 | |
+| Bypass gates coupled to each other at 570 Ohm, tuning at 0.47 pF | 1.21 | 1.43 | 0.105 |
+| The same with the midpoints held at VDD (kept) | 1.21 | 1.60 | 0.050 |
+
+The rows come from `signoff sim signoff/jeweltx.toml attenuator` on the schematic, except the 5 kOhm row, which comes from scratch transients. The divider that held the midpoints 0.15 V below VDD drew 0.31 mA from VDD whether the driver was enabled or not, which breaks the 20 uA budget with EN low, so the midpoints are held at VDD and the off margin at fast_hot is open. A switch with its gate held fully through a resistor of 1 kOhm puts the whole swing across that resistor. Raising the bypass gate resistors to 5 kOhm would take 0.35 dB back but sets a time constant of about 5 ns, longer than the whole-circuit benches allow for settling.
+
+Moving the shunt switches from the midpoint of each bridged arm to its outer ends changes the block description of the plan, so it has a row of its own in doc/design_review.rst. An off switch on the drain or balun node is then a plain capacitance that the tuning absorbs, where between two arm halves it drew its current through them.
+
+### Other failures on the way
+
+- The first tuning capacitor, 17.5u square, put the high range's peak near 2.29 GHz and gave 18.3 dB and 1.48 dB of loss. The capacitor was set by AC sweeps in scratch decks and the arms re-centred.
+- The AC model and the transient disagreed on the ratio, 20.0 dB against 20.56 dB for the same arms. The arms were set by two steps of the transient.
+- At slow_hot the first cut's ratio fell to 18.87 dB against the 19 dB budget, because worst-case resistors and slower switches raise every arm. With the switches at the arm ends the ratio is 19.2 dB or more at every corner.
