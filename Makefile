@@ -28,8 +28,12 @@ signoff:
 	exit $$status
 
 # Block benches at the typical corner
-window buffer attenuator mc:
+window buffer attenuator:
 	$(SIGNOFF) sim signoff/jeweltx.toml $@ --corner tt
+
+# Twelve mismatch samples at the corner of the mismatch row
+mc:
+	$(SIGNOFF) sim signoff/jeweltx.toml mc --corner slow_cold
 
 # Copy the locked limits; CI never runs this
 lock:

@@ -14,11 +14,11 @@ The output power of Jeweltx is set by the unit current, so the first measurement
 | fast_cold | 813 | 0.605 | 0.242 | 0.644 | 0.68 | 0.33 |
 | fast_hot | 794 | 0.600 | 0.240 | 0.618 | 0.70 | 0.33 |
 
-The unit current spreads from 398 uA to 813 uA, a factor of 2.04 or 6.2 dB in power, which is inside the 7 dB budget. VCAS stays within 25 mV of 0.61 V at every corner, so the replica has removed the threshold term. What is left is the supply and the rppd sheet resistance, which both move the current the same way at each extreme.
+The unit current spreads from 398 uA to 813 uA, a factor of 2.04 or 6.2 dB in power. That alone is inside the 7 dB budget on the spread of output power, but the whole circuit spreads 8.3 dB from slow_cold to fast_cold (tx), because the LO edges are slower at the slow corners, so the budget is missed. VCAS stays within 25 mV of 0.61 V at every corner, so the replica has removed the threshold term. What is left is the supply and the rppd sheet resistance, which both move the current the same way at each extreme.
 
 ### Bias variants
 
-Four variants of the replica divider were run at the five corners in a scratch DC deck that is not kept in the project, with the unit sized as the replica each time. With a 16u/0.13u cascode and the VOFF string taking 10% of the replica current the spread was 8.0 dB. A 32u/0.13u cascode with a string of 52 kOhm gave 6.7 dB, and lengthening that cascode to 0.3 um gave 6.1 dB. A 48u/0.3u cascode over an 8u LO transistor gave 5.6 dB, at twice the gate area on VCAS. The design keeps 24u/0.3u over 6u, which gives the 6.2 dB above at half that area. No variant of a resistor divider removes the supply term, because the replica current is VDD less VCAS over the top resistor.
+Four variants of the replica divider were run at the five corners in a scratch DC deck that is not kept in the project, with the unit sized as the replica each time. With a 16u/0.13u cascode and the VOFF string taking 10% of the replica current the spread was 8.0 dB. A 32u/0.13u cascode with a string of 52 kOhm gave 6.7 dB, and lengthening that cascode to 0.3 um gave 6.1 dB. A 48u/0.3u cascode over an 8u LO transistor gave 5.6 dB, at twice the gate area on VCAS. The design keeps 24u/0.3u over 6u, which gives the 6.2 dB above at half that area. A replica whose LO transistor is narrower than the unit's raises VCAS most where that transistor is weakest, at low supply and slow process. Run in the window bench at 2u, 1u and 0.6u, it widened the spread instead (2.07, 2.23 and 2.46 in current from slow_hot to fast_cold), because the faster cascodes turn the raised VCAS into even more current. No variant of a resistor divider removes the supply term, because the replica current is VDD less VCAS over the top resistor.
 
 ### Choice of load
 
@@ -30,15 +30,15 @@ The window is bounded from below by the specification's -3 dBm (budget -2.5 dBm)
 | 200 Ohm | -0.7 dBm | 1.8 dB |
 | 250 Ohm | -1.7 dBm | 0.8 dB |
 
-The powers follow from P = V²/2R less the balun's 1.1 dB. The load is set to 150 Ohm, the lowest the balun allows at a loaded Q of 3, because it gives the widest window. With a spread of 6.2 dB the window of 3.0 dB cannot hold all five corners. The slow corners are placed at the specification's limit with margin, and the fast corners then exceed the parked cascode's 1.65 V at codes below 15. That excess is the open row off_cascode_voltage in signoff/pending, with its figure from `tx`.
+The powers follow from P = V²/2R less the balun's 1.1 dB. The load is set to 150 Ohm, the lowest of the 150 to 250 Ohm range of the plan, because it gives the widest window. With a spread of 6.2 dB in DC, and 8.3 dB from slow_cold to fast_cold in the whole circuit, a window of 3.0 dB cannot hold all five corners. The unit current is set for about 0 dBm at tt, which keeps the supply power at tt at 12.5 mW. The slow corners then deliver -5.1 and -4.8 dBm against the -3 dBm limit, and at fast_cold the parked cascode reaches 1.76 V at code 14 (tx, schematic). Both stand in signoff/pending. Raising the unit current by the 2.5 dB that the slow corners lack would take the supply power at tt to about 16 mW, the limit, and the parked cascode further over its limit, so the bias itself must lose spread.
 
-The balun for 150 Ohm has primary halves of 0.88 nH and a secondary of 1.32 nH (benches/balun.sp). With 1.34 pF across the primary it presents 149 Ohm at 2.44 GHz with a loaded Q of 3.0, passes the power with 1.07 dB of loss and rejects the differential second harmonic by 13.2 dB (33 Ohm at 4.88 GHz).
+The balun for 150 Ohm has primary halves of 0.88 nH and a secondary of 1.32 nH (benches/balun.sp). In an AC sweep of that model in a scratch deck, with 1.34 pF across the primary, it presents 149 Ohm at 2.44 GHz with a loaded Q of 3.0, passes the power with 1.07 dB of loss and rejects the differential second harmonic by 13.2 dB (33 Ohm at 4.88 GHz).
 
 ## Design failures
 
 ### Cascode gates settled in 4 ns
 
-The first tx run at tt never settled. The carrier rose by 0.3 dB over the last 16 LO periods and harmonics.py refused the run. The cascode gate node of each group is decoupled by its own MIM capacitor and was fed from VCAS through a single PMOS whose n-well sat at VDD. At 0.6 V on both sides of that device its body effect left it barely on, about 4 kOhm against 0.9 pF of gate and decoupling capacitance, so the node recovered from the start-up step with a time constant of about 4 ns. The switch is now a pass gate whose PMOS sits in an n-well at VCAS and whose NMOS is driven by CODE. The node now follows VCAS within 1 mV after 5 ns and the run settles.
+The first tx run at tt never settled. The carrier rose by 0.3 dB over the last 16 LO periods and harmonics.py refused the run. The cascode gate node of each group is decoupled by its own MIM capacitor and was fed from VCAS through a single PMOS whose n-well sat at VDD. At 0.6 V on both sides of that device its body effect left it barely on, about 4 kOhm against 0.9 pF of gate and decoupling capacitance, so the node recovered from the start-up step with a time constant of about 4 ns. The switch is now a pass gate whose PMOS sits in an n-well at VCAS and whose NMOS is driven by CODE. At slow_cold the PMOS still has only about 0.1 V of overdrive, so its width follows the group's gate capacitance (6u to 48u), and the group decoupling capacitors and the VCAS capacitor were made smaller. The gate nodes now settle with the carrier by about 5 ns at slow_cold.
 
 ### Later runs of the tx bench kept the state of the first
 
@@ -107,4 +107,4 @@ Moving the shunt switches from the midpoint of each bridged arm to its outer end
 
 - The first tuning capacitor, 17.5u square, put the high range's peak near 2.29 GHz and gave 18.3 dB and 1.48 dB of loss. The capacitor was set by AC sweeps in scratch decks and the arms re-centred.
 - The AC model and the transient disagreed on the ratio, 20.0 dB against 20.56 dB for the same arms. The arms were set by two steps of the transient.
-- At slow_hot the first cut's ratio fell to 18.87 dB against the 19 dB budget, because worst-case resistors and slower switches raise every arm. With the switches at the arm ends the ratio is 19.2 dB or more at every corner.
+- At slow_hot the first cut's ratio fell to 18.87 dB against the 19 dB budget, because worst-case resistors and slower switches raise every arm. With the switches at the arm ends the whole circuit gives 19.3 dB or more at every corner (tx, schematic).
