@@ -13,9 +13,9 @@ save v(xdut.drainp) v(xdut.drainn) v(outp) v(outn)
 save v(xdut.xstage.unit_p0) v(xdut.xstage.unit_n0) v(xdut.xstage.unit_p7) v(xdut.xstage.unit_n7)
 save v(xdut.xstage.cascode_gate0) v(xdut.xstage.cascode_gate3) v(xdut.vcas)
 save v(xdut.xattenuator.bypass_gp) v(xdut.xattenuator.bypass_gn)
-save v(xdut.xattenuator.drain_arm_p) v(xdut.xattenuator.drain_arm_n) v(xdut.xattenuator.drain_arm_mid)
+save v(xdut.xattenuator.drain_arm_p) v(xdut.xattenuator.drain_arm_n)
 save v(xdut.xattenuator.drain_arm_gp) v(xdut.xattenuator.drain_arm_gn)
-save v(xdut.xattenuator.out_arm_p) v(xdut.xattenuator.out_arm_n) v(xdut.xattenuator.out_arm_mid)
+save v(xdut.xattenuator.out_arm_p) v(xdut.xattenuator.out_arm_n)
 save v(xdut.xattenuator.out_arm_gp) v(xdut.xattenuator.out_arm_gn)
 
 * Run the high range at code 15
@@ -41,6 +41,7 @@ let cascode_vgs_max_v = max(cascode_vgs, cascode_vgs_n)
 print supply_mw drain_dc_high_v cascode_vds_max_v cascode_vgd_max_v cascode_vgs_max_v
 
 * Peak voltages of the attenuator switches, over both halves
+* Each shunt switch sits between its outer node and the arm node next to it.
 define peak(difference) vecmax(abs(difference) * settled)
 let drain_p = v(xdut.drainp)
 let drain_n = v(xdut.drainn)
@@ -48,19 +49,17 @@ let bypass_p = v(xdut.xattenuator.bypass_gp)
 let bypass_n = v(xdut.xattenuator.bypass_gn)
 let arm_p = v(xdut.xattenuator.drain_arm_p)
 let arm_n = v(xdut.xattenuator.drain_arm_n)
-let arm_mid = v(xdut.xattenuator.drain_arm_mid)
 let arm_gate_p = v(xdut.xattenuator.drain_arm_gp)
 let arm_gate_n = v(xdut.xattenuator.drain_arm_gn)
 let load_p = v(xdut.xattenuator.out_arm_p)
 let load_n = v(xdut.xattenuator.out_arm_n)
-let load_mid = v(xdut.xattenuator.out_arm_mid)
 let load_gate_p = v(xdut.xattenuator.out_arm_gp)
 let load_gate_n = v(xdut.xattenuator.out_arm_gn)
 let bypass_gate = max(max(peak(bypass_p - drain_p), peak(bypass_p - v(outp))), max(peak(bypass_n - drain_n), peak(bypass_n - v(outn))))
-let arm_gate = max(max(peak(arm_gate_p - arm_p), peak(arm_gate_p - arm_mid)), max(peak(arm_gate_n - arm_n), peak(arm_gate_n - arm_mid)))
-let load_gate = max(max(peak(load_gate_p - load_p), peak(load_gate_p - load_mid)), max(peak(load_gate_n - load_n), peak(load_gate_n - load_mid)))
+let arm_gate = max(max(peak(arm_gate_p - drain_p), peak(arm_gate_p - arm_p)), max(peak(arm_gate_n - drain_n), peak(arm_gate_n - arm_n)))
+let load_gate = max(max(peak(load_gate_p - v(outp)), peak(load_gate_p - load_p)), max(peak(load_gate_n - v(outn)), peak(load_gate_n - load_n)))
 let bypass_vds = max(peak(drain_p - v(outp)), peak(drain_n - v(outn)))
-let arm_vds = max(max(peak(arm_p - arm_mid), peak(arm_n - arm_mid)), max(peak(load_p - load_mid), peak(load_n - load_mid)))
+let arm_vds = max(max(peak(drain_p - arm_p), peak(drain_n - arm_n)), max(peak(v(outp) - load_p), peak(v(outn) - load_n)))
 let switch_high_gate_max_v = max(bypass_gate, max(arm_gate, load_gate))
 let switch_high_vds_max_v = max(bypass_vds, arm_vds)
 print switch_high_gate_max_v switch_high_vds_max_v
@@ -103,19 +102,17 @@ let bypass_p = v(xdut.xattenuator.bypass_gp)
 let bypass_n = v(xdut.xattenuator.bypass_gn)
 let arm_p = v(xdut.xattenuator.drain_arm_p)
 let arm_n = v(xdut.xattenuator.drain_arm_n)
-let arm_mid = v(xdut.xattenuator.drain_arm_mid)
 let arm_gate_p = v(xdut.xattenuator.drain_arm_gp)
 let arm_gate_n = v(xdut.xattenuator.drain_arm_gn)
 let load_p = v(xdut.xattenuator.out_arm_p)
 let load_n = v(xdut.xattenuator.out_arm_n)
-let load_mid = v(xdut.xattenuator.out_arm_mid)
 let load_gate_p = v(xdut.xattenuator.out_arm_gp)
 let load_gate_n = v(xdut.xattenuator.out_arm_gn)
 let bypass_gate = max(max(peak(bypass_p - drain_p), peak(bypass_p - v(outp))), max(peak(bypass_n - drain_n), peak(bypass_n - v(outn))))
-let arm_gate = max(max(peak(arm_gate_p - arm_p), peak(arm_gate_p - arm_mid)), max(peak(arm_gate_n - arm_n), peak(arm_gate_n - arm_mid)))
-let load_gate = max(max(peak(load_gate_p - load_p), peak(load_gate_p - load_mid)), max(peak(load_gate_n - load_n), peak(load_gate_n - load_mid)))
+let arm_gate = max(max(peak(arm_gate_p - drain_p), peak(arm_gate_p - arm_p)), max(peak(arm_gate_n - drain_n), peak(arm_gate_n - arm_n)))
+let load_gate = max(max(peak(load_gate_p - v(outp)), peak(load_gate_p - load_p)), max(peak(load_gate_n - v(outn)), peak(load_gate_n - load_n)))
 let bypass_vds = max(peak(drain_p - v(outp)), peak(drain_n - v(outn)))
-let arm_vds = max(max(peak(arm_p - arm_mid), peak(arm_n - arm_mid)), max(peak(load_p - load_mid), peak(load_n - load_mid)))
+let arm_vds = max(max(peak(drain_p - arm_p), peak(drain_n - arm_n)), max(peak(v(outp) - load_p), peak(v(outn) - load_n)))
 let switch_low_gate_max_v = max(bypass_gate, max(arm_gate, load_gate))
 let switch_low_vds_max_v = max(bypass_vds, arm_vds)
 print switch_low_gate_max_v switch_low_vds_max_v

@@ -108,3 +108,7 @@ Moving the shunt switches from the midpoint of each bridged arm to its outer end
 - The first tuning capacitor, 17.5u square, put the high range's peak near 2.29 GHz and gave 18.3 dB and 1.48 dB of loss. The capacitor was set by AC sweeps in scratch decks and the arms re-centred.
 - The AC model and the transient disagreed on the ratio, 20.0 dB against 20.56 dB for the same arms. The arms were set by two steps of the transient.
 - At slow_hot the first cut's ratio fell to 18.87 dB against the 19 dB budget, because worst-case resistors and slower switches raise every arm. With the switches at the arm ends the whole circuit gives 19.3 dB or more at every corner (tx, schematic).
+
+### tx read the shunt switches at their old terminals
+
+When the shunt switches moved to the outer ends of their arms, the tx bench still took each switch's voltages between the arm node and the midpoint, which is now an arm resistor. The peaks it printed for the switches in the high range were those of the resistor. The bench now reads each switch between its outer node and the arm node. At fast_cold the switches peak at 1.48 V gate to channel and 0.48 V drain to source (tx, schematic).
