@@ -40,28 +40,22 @@ let cascode_vgs_n = vecmax(abs(v(xdut.xstage.cascode_gate3) - v(xdut.xstage.unit
 let cascode_vgs_max_v = max(cascode_vgs, cascode_vgs_n)
 print supply_mw drain_dc_high_v cascode_vds_max_v cascode_vgd_max_v cascode_vgs_max_v
 
-* Peak voltages of the attenuator switches, over both halves
+* Define the switch peaks over both halves, for the high and the low run
+* Define them after the first tran, because ngspice refuses a function whose
+* vectors do not exist yet. Each call reads the vectors of the current run.
 * Each shunt switch sits between its outer node and the arm node next to it.
-define peak(difference) vecmax(abs(difference) * settled)
-let drain_p = v(xdut.drainp)
-let drain_n = v(xdut.drainn)
-let bypass_p = v(xdut.xattenuator.bypass_gp)
-let bypass_n = v(xdut.xattenuator.bypass_gn)
-let arm_p = v(xdut.xattenuator.drain_arm_p)
-let arm_n = v(xdut.xattenuator.drain_arm_n)
-let arm_gate_p = v(xdut.xattenuator.drain_arm_gp)
-let arm_gate_n = v(xdut.xattenuator.drain_arm_gn)
-let load_p = v(xdut.xattenuator.out_arm_p)
-let load_n = v(xdut.xattenuator.out_arm_n)
-let load_gate_p = v(xdut.xattenuator.out_arm_gp)
-let load_gate_n = v(xdut.xattenuator.out_arm_gn)
-let bypass_gate = max(max(peak(bypass_p - drain_p), peak(bypass_p - v(outp))), max(peak(bypass_n - drain_n), peak(bypass_n - v(outn))))
-let arm_gate = max(max(peak(arm_gate_p - drain_p), peak(arm_gate_p - arm_p)), max(peak(arm_gate_n - drain_n), peak(arm_gate_n - arm_n)))
-let load_gate = max(max(peak(load_gate_p - v(outp)), peak(load_gate_p - load_p)), max(peak(load_gate_n - v(outn)), peak(load_gate_n - load_n)))
-let bypass_vds = max(peak(drain_p - v(outp)), peak(drain_n - v(outn)))
-let arm_vds = max(max(peak(drain_p - arm_p), peak(drain_n - arm_n)), max(peak(v(outp) - load_p), peak(v(outn) - load_n)))
-let switch_high_gate_max_v = max(bypass_gate, max(arm_gate, load_gate))
-let switch_high_vds_max_v = max(bypass_vds, arm_vds)
+define peak(difference, window) vecmax(abs(difference) * window)
+define pair_peak(gate, one, other, window) max(peak(gate - one, window), peak(gate - other, window))
+define bypass_gate_peak(window) max(pair_peak(v(xdut.xattenuator.bypass_gp), v(xdut.drainp), v(outp), window), pair_peak(v(xdut.xattenuator.bypass_gn), v(xdut.drainn), v(outn), window))
+define arm_gate_peak(window) max(pair_peak(v(xdut.xattenuator.drain_arm_gp), v(xdut.drainp), v(xdut.xattenuator.drain_arm_p), window), pair_peak(v(xdut.xattenuator.drain_arm_gn), v(xdut.drainn), v(xdut.xattenuator.drain_arm_n), window))
+define load_gate_peak(window) max(pair_peak(v(xdut.xattenuator.out_arm_gp), v(outp), v(xdut.xattenuator.out_arm_p), window), pair_peak(v(xdut.xattenuator.out_arm_gn), v(outn), v(xdut.xattenuator.out_arm_n), window))
+define switch_gate_peak(window) max(bypass_gate_peak(window), max(arm_gate_peak(window), load_gate_peak(window)))
+define arm_vds_peak(window) max(max(peak(v(xdut.drainp) - v(xdut.xattenuator.drain_arm_p), window), peak(v(xdut.drainn) - v(xdut.xattenuator.drain_arm_n), window)), max(peak(v(outp) - v(xdut.xattenuator.out_arm_p), window), peak(v(outn) - v(xdut.xattenuator.out_arm_n), window)))
+define switch_vds_peak(window) max(max(peak(v(xdut.drainp) - v(outp), window), peak(v(xdut.drainn) - v(outn), window)), arm_vds_peak(window))
+
+* Peak voltages of the attenuator switches
+let switch_high_gate_max_v = switch_gate_peak(settled)
+let switch_high_vds_max_v = switch_vds_peak(settled)
 print switch_high_gate_max_v switch_high_vds_max_v
 
 * Run the high range at code 14, where group 0 is parked at VOFF
@@ -95,26 +89,9 @@ let series_drop_low_v = output_low_v - drain_low_v
 print drain_dc_low_v series_drop_low_v
 let settled = time ge settle_start
 
-* Peak voltages of the attenuator switches, over both halves
-let drain_p = v(xdut.drainp)
-let drain_n = v(xdut.drainn)
-let bypass_p = v(xdut.xattenuator.bypass_gp)
-let bypass_n = v(xdut.xattenuator.bypass_gn)
-let arm_p = v(xdut.xattenuator.drain_arm_p)
-let arm_n = v(xdut.xattenuator.drain_arm_n)
-let arm_gate_p = v(xdut.xattenuator.drain_arm_gp)
-let arm_gate_n = v(xdut.xattenuator.drain_arm_gn)
-let load_p = v(xdut.xattenuator.out_arm_p)
-let load_n = v(xdut.xattenuator.out_arm_n)
-let load_gate_p = v(xdut.xattenuator.out_arm_gp)
-let load_gate_n = v(xdut.xattenuator.out_arm_gn)
-let bypass_gate = max(max(peak(bypass_p - drain_p), peak(bypass_p - v(outp))), max(peak(bypass_n - drain_n), peak(bypass_n - v(outn))))
-let arm_gate = max(max(peak(arm_gate_p - drain_p), peak(arm_gate_p - arm_p)), max(peak(arm_gate_n - drain_n), peak(arm_gate_n - arm_n)))
-let load_gate = max(max(peak(load_gate_p - v(outp)), peak(load_gate_p - load_p)), max(peak(load_gate_n - v(outn)), peak(load_gate_n - load_n)))
-let bypass_vds = max(peak(drain_p - v(outp)), peak(drain_n - v(outn)))
-let arm_vds = max(max(peak(drain_p - arm_p), peak(drain_n - arm_n)), max(peak(v(outp) - load_p), peak(v(outn) - load_n)))
-let switch_low_gate_max_v = max(bypass_gate, max(arm_gate, load_gate))
-let switch_low_vds_max_v = max(bypass_vds, arm_vds)
+* Peak voltages of the attenuator switches
+let switch_low_gate_max_v = switch_gate_peak(settled)
+let switch_low_vds_max_v = switch_vds_peak(settled)
 print switch_low_gate_max_v switch_low_vds_max_v
 
 * Run with EN low and the LO running
