@@ -18,17 +18,17 @@ Rlop lop_src lop 50
 Rlon lon_src lon 50
 
 * The block
-Xbuffer vdd_buf 0 en lop lon
+Xbuffer vdd_buf 0 en vdd vdd vdd vdd lop lon
 + gatep0 gatep1 gatep2 gatep3 gatep4 gatep5 gatep6 gatep7 gatep8 gatep9 gatep10 gatep11 gatep12 gatep13 gatep14
 + gaten0 gaten1 gaten2 gaten3 gaten4 gaten5 gaten6 gaten7 gaten8 gaten9 gaten10 gaten11 gaten12 gaten13 gaten14
-+ lo_buffer
++ replicap replican lo_buffer
 
 * Its real load: the output stage at code 15 with the drains held at vdd, and its cascode bias
-Xbias vdd 0 en vcas voff cascode_bias
+Xbias vdd 0 en vcas replicap replican cascode_bias
 Xstage vdd 0
 + gatep0 gatep1 gatep2 gatep3 gatep4 gatep5 gatep6 gatep7 gatep8 gatep9 gatep10 gatep11 gatep12 gatep13 gatep14
 + gaten0 gaten1 gaten2 gaten3 gaten4 gaten5 gaten6 gaten7 gaten8 gaten9 gaten10 gaten11 gaten12 gaten13 gaten14
-+ vdd vdd vdd vdd vcas voff drainp drainn output_stage
++ vdd vdd vdd vdd vcas drainp drainn output_stage
 Vdrainp drainp 0 {vdd}
 Vdrainn drainn 0 {vdd}
 
@@ -63,6 +63,8 @@ Xwire_gaten11 gaten11 0 cparasitic c=4f
 Xwire_gaten12 gaten12 0 cparasitic c=4f
 Xwire_gaten13 gaten13 0 cparasitic c=4f
 Xwire_gaten14 gaten14 0 cparasitic c=4f
+Xwire_replicap replicap 0 cparasitic c=4f
+Xwire_replican replican 0 cparasitic c=4f
 
 .control
 save v(vdd) v(lop) v(gatep0) v(gaten0) v(gatep14) v(gaten14) i(vbuf)

@@ -14,12 +14,12 @@ Vlon lon 0 pulse({vdd} 0 0 20p 20p 184.918p 409.836p)
 * Attenuator in the high range
 Rgatep_high lop gatep_high 20
 Rgaten_high lon gaten_high 20
-Xbias_high vdd 0 vdd vcas_high voff_high cascode_bias
+Xbias_high vdd 0 vdd vcas_high gatep_high gaten_high cascode_bias
 Xstage_high vdd 0
 + gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high
 + gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high
-+ vdd vdd vdd vdd vcas_high voff_high drainp_high drainn_high output_stage
-Xdut_high vdd 0 range_high drainp_high drainn_high outp_high outn_high range_attenuator
++ vdd vdd vdd vdd vcas_high drainp_high drainn_high output_stage
+Xdut_high vdd 0 vdd range_high drainp_high drainn_high outp_high outn_high range_attenuator
 Xbalun_high outp_high outn_high vdd ant_high 0 balun
 Rant_high ant_high 0 50
 Xwire_drainp_high drainp_high 0 cparasitic c=20f
@@ -30,12 +30,12 @@ Xwire_outn_high outn_high 0 cparasitic c=20f
 * Attenuator in the low range
 Rgatep_low lop gatep_low 20
 Rgaten_low lon gaten_low 20
-Xbias_low vdd 0 vdd vcas_low voff_low cascode_bias
+Xbias_low vdd 0 vdd vcas_low gatep_low gaten_low cascode_bias
 Xstage_low vdd 0
 + gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low
 + gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low
-+ vdd vdd vdd vdd vcas_low voff_low drainp_low drainn_low output_stage
-Xdut_low vdd 0 range_low drainp_low drainn_low outp_low outn_low range_attenuator
++ vdd vdd vdd vdd vcas_low drainp_low drainn_low output_stage
+Xdut_low vdd 0 vdd range_low drainp_low drainn_low outp_low outn_low range_attenuator
 Xbalun_low outp_low outn_low vdd ant_low 0 balun
 Rant_low ant_low 0 50
 Xwire_drainp_low drainp_low 0 cparasitic c=20f
@@ -46,11 +46,11 @@ Xwire_outn_low outn_low 0 cparasitic c=20f
 * Straight wiring, drains on the balun, tuned on its own for 2.44 GHz
 Rgatep_ref lop gatep_ref 20
 Rgaten_ref lon gaten_ref 20
-Xbias_ref vdd 0 vdd vcas_ref voff_ref cascode_bias
+Xbias_ref vdd 0 vdd vcas_ref gatep_ref gaten_ref cascode_bias
 Xstage_ref vdd 0
 + gatep_ref gatep_ref gatep_ref gatep_ref gatep_ref gatep_ref gatep_ref gatep_ref gatep_ref gatep_ref gatep_ref gatep_ref gatep_ref gatep_ref gatep_ref
 + gaten_ref gaten_ref gaten_ref gaten_ref gaten_ref gaten_ref gaten_ref gaten_ref gaten_ref gaten_ref gaten_ref gaten_ref gaten_ref gaten_ref gaten_ref
-+ vdd vdd vdd vdd vcas_ref voff_ref outp_ref outn_ref output_stage
++ vdd vdd vdd vdd vcas_ref outp_ref outn_ref output_stage
 Xbalun_ref outp_ref outn_ref vdd ant_ref 0 balun
 Rant_ref ant_ref 0 50
 Xtune_ref_p outp_ref outn_ref cap_cmim w=20.3u l=20.3u

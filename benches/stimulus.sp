@@ -13,13 +13,16 @@ Vsupply vdd 0 {vdd}
 Vcentre ct 0 {vdd}
 
 * Pins, each set by a 0 or 1 parameter that a bench may alter before a reset
+* Each CODE pin moves to its code<k>_step level at step_at. The default step
+* lies far past the end of every run, so only a bench that sets step_at sees it.
 .param en_on=1 range_on=1 code0_on=1 code1_on=1 code2_on=1 code3_on=1
+.param step_at=1 code0_step=1 code1_step=1 code2_step=1 code3_step=1
 Ven en 0 {vdd*en_on}
 Vrange range 0 {vdd*range_on}
-Vcode0 code0 0 {vdd*code0_on}
-Vcode1 code1 0 {vdd*code1_on}
-Vcode2 code2 0 {vdd*code2_on}
-Vcode3 code3 0 {vdd*code3_on}
+Vcode0 code0 0 pwl(0 {vdd*code0_on} {step_at} {vdd*code0_on} {step_at+edge} {vdd*code0_step})
+Vcode1 code1 0 pwl(0 {vdd*code1_on} {step_at} {vdd*code1_on} {step_at+edge} {vdd*code1_step})
+Vcode2 code2 0 pwl(0 {vdd*code2_on} {step_at} {vdd*code2_on} {step_at+edge} {vdd*code2_step})
+Vcode3 code3 0 pwl(0 {vdd*code3_on} {step_at} {vdd*code3_on} {step_at+edge} {vdd*code3_step})
 
 * LO sources of 50 Ohm per side
 Vlop lop_source 0 pulse(0 {vdd} {start} {edge} {edge} {width} {period})

@@ -2,16 +2,21 @@ Jeweltx whole circuit, carrier, harmonics, supply and device peaks
 .option num_threads=1
 .include $ROOT/benches/stimulus.sp
 
+* Read |Vth| of the switch PMOS from a diode-connected device at 100 nA times W/L
+Ivth vth_gate 0 3.846u
+Xvth vth_gate vth_gate vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
 .control
 set filetype=binary
 let settle_start = 3e-9
 let stop = 10e-9
 
 * Save what the figures need
-save v(ant) v(ct) i(vcentre) i(vsupply) v(vdd)
-save v(xdut.drainp) v(xdut.drainn) v(outp) v(outn)
+save v(ant) v(ct) i(vcentre) i(vsupply) v(vdd) v(vth_gate)
+save v(xdut.drainp) v(xdut.drainn) v(outp) v(outn) v(xdut.vcas)
+save v(xdut.gatep0) v(xdut.gaten0) v(xdut.gatep7) v(xdut.gaten7)
 save v(xdut.xstage.unit_p0) v(xdut.xstage.unit_n0) v(xdut.xstage.unit_p7) v(xdut.xstage.unit_n7)
-save v(xdut.xstage.cascode_gate0) v(xdut.xstage.cascode_gate3) v(xdut.vcas)
+save v(xdut.xstage.cascode_gate0) v(xdut.xstage.cascode_gate3)
 save v(xdut.xattenuator.bypass_gp) v(xdut.xattenuator.bypass_gn)
 save v(xdut.xattenuator.drain_arm_p) v(xdut.xattenuator.drain_arm_n)
 save v(xdut.xattenuator.drain_arm_gp) v(xdut.xattenuator.drain_arm_gn)
@@ -24,27 +29,23 @@ write high.raw v(ant) v(ct) i(vcentre)
 let power = -(i(vsupply) * v(vdd) + i(vcentre) * v(ct))
 meas tran supply_w avg power from=$&settle_start to=$&stop
 meas tran drain_high_v avg v(xdut.drainp) from=$&settle_start to=$&stop
+meas tran vcas_high_v avg v(xdut.vcas) from=$&settle_start to=$&stop
+let vth_wave = v(vdd) - v(vth_gate)
+meas tran vth_v avg vth_wave from=$&settle_start to=$&stop
 let supply_mw = supply_w * 1e3
 let drain_dc_high_v = drain_high_v
+print supply_mw drain_dc_high_v vcas_high_v
 
-* Peak voltages of the on cascodes after settling
-let settled = time ge settle_start
-let cascode_vds = vecmax(abs(v(xdut.drainp) - v(xdut.xstage.unit_p7)) * settled)
-let cascode_vds_n = vecmax(abs(v(xdut.drainn) - v(xdut.xstage.unit_n7)) * settled)
-let cascode_vds_max_v = max(cascode_vds, cascode_vds_n)
-let cascode_vgd = vecmax(abs(v(xdut.xstage.cascode_gate3) - v(xdut.drainp)) * settled)
-let cascode_vgd_n = vecmax(abs(v(xdut.xstage.cascode_gate3) - v(xdut.drainn)) * settled)
-let cascode_vgd_max_v = max(cascode_vgd, cascode_vgd_n)
-let cascode_vgs = vecmax(abs(v(xdut.xstage.cascode_gate3) - v(xdut.xstage.unit_p7)) * settled)
-let cascode_vgs_n = vecmax(abs(v(xdut.xstage.cascode_gate3) - v(xdut.xstage.unit_n7)) * settled)
-let cascode_vgs_max_v = max(cascode_vgs, cascode_vgs_n)
-print supply_mw drain_dc_high_v cascode_vds_max_v cascode_vgd_max_v cascode_vgs_max_v
-
-* Define the switch peaks over both halves, for the high and the low run
+* Define the device peaks over both halves, for every run below
 * Define them after the first tran, because ngspice refuses a function whose
 * vectors do not exist yet. Each call reads the vectors of the current run.
-* Each shunt switch sits between its outer node and the arm node next to it.
 define peak(difference, window) vecmax(abs(difference) * window)
+define halves(one, other, window) max(peak(one, window), peak(other, window))
+define cascode_peak(gate, unit_p, unit_n, window) max(max(halves(v(xdut.drainp) - unit_p, v(xdut.drainn) - unit_n, window), halves(gate - unit_p, gate - unit_n, window)), halves(gate - v(xdut.drainp), gate - v(xdut.drainn), window))
+define lo_peak(gate_p, gate_n, unit_p, unit_n, window) max(max(halves(unit_p, unit_n, window), halves(gate_p, gate_n, window)), halves(gate_p - unit_p, gate_n - unit_n, window))
+
+* Define the attenuator switch peaks
+* Each shunt switch sits between its outer node and the arm node next to it.
 define pair_peak(gate, one, other, window) max(peak(gate - one, window), peak(gate - other, window))
 define bypass_gate_peak(window) max(pair_peak(v(xdut.xattenuator.bypass_gp), v(xdut.drainp), v(outp), window), pair_peak(v(xdut.xattenuator.bypass_gn), v(xdut.drainn), v(outn), window))
 define arm_gate_peak(window) max(pair_peak(v(xdut.xattenuator.drain_arm_gp), v(xdut.drainp), v(xdut.xattenuator.drain_arm_p), window), pair_peak(v(xdut.xattenuator.drain_arm_gn), v(xdut.drainn), v(xdut.xattenuator.drain_arm_n), window))
@@ -53,28 +54,47 @@ define switch_gate_peak(window) max(bypass_gate_peak(window), max(arm_gate_peak(
 define arm_vds_peak(window) max(max(peak(v(xdut.drainp) - v(xdut.xattenuator.drain_arm_p), window), peak(v(xdut.drainn) - v(xdut.xattenuator.drain_arm_n), window)), max(peak(v(outp) - v(xdut.xattenuator.out_arm_p), window), peak(v(outn) - v(xdut.xattenuator.out_arm_n), window)))
 define switch_vds_peak(window) max(max(peak(v(xdut.drainp) - v(outp), window), peak(v(xdut.drainn) - v(outn), window)), arm_vds_peak(window))
 
-* Peak voltages of the attenuator switches
+* Define the off shunt switches' largest |Vgs|, source at the higher terminal
+define off_vgs(gate, one, other, window) vecmax((max(one, other) - gate) * window)
+define shunt_off_vgs(window) max(max(off_vgs(v(xdut.xattenuator.drain_arm_gp), v(xdut.drainp), v(xdut.xattenuator.drain_arm_p), window), off_vgs(v(xdut.xattenuator.drain_arm_gn), v(xdut.drainn), v(xdut.xattenuator.drain_arm_n), window)), max(off_vgs(v(xdut.xattenuator.out_arm_gp), v(outp), v(xdut.xattenuator.out_arm_p), window), off_vgs(v(xdut.xattenuator.out_arm_gn), v(outn), v(xdut.xattenuator.out_arm_n), window)))
+
+* Peak voltages of the on units
+let settled = time ge settle_start
+let cascode_peak_v = cascode_peak(v(xdut.xstage.cascode_gate3), v(xdut.xstage.unit_p7), v(xdut.xstage.unit_n7), settled)
+let lo_peak_v = lo_peak(v(xdut.gatep7), v(xdut.gaten7), v(xdut.xstage.unit_p7), v(xdut.xstage.unit_n7), settled)
+let cascode_vds_max_v = halves(v(xdut.drainp) - v(xdut.xstage.unit_p7), v(xdut.drainn) - v(xdut.xstage.unit_n7), settled)
+print cascode_peak_v cascode_vds_max_v lo_peak_v
+
+* Peak voltages and off margin of the attenuator switches
 let switch_high_gate_max_v = switch_gate_peak(settled)
 let switch_high_vds_max_v = switch_vds_peak(settled)
-print switch_high_gate_max_v switch_high_vds_max_v
+let shunt_off_margin_v = vth_v - shunt_off_vgs(settled)
+print switch_high_gate_max_v switch_high_vds_max_v shunt_off_margin_v
 
-* Run the high range at code 14, where group 0 is parked at VOFF
+* Carry the peaks into later runs, whose plots cannot see this one's vectors
+let stage_high_v = max(cascode_peak_v, lo_peak_v)
+let switch_high_v = max(switch_high_gate_max_v, switch_high_vds_max_v)
+set stage_peak = "$&stage_high_v"
+set switch_peak = "$&switch_high_v"
+
+* Run the high range at code 14, where group 0 is parked
 * Reset before every further run. Without it, a second tran here started from
 * the state of the run before and not from its own operating point.
 alterparam code0_on=0
 reset
-tran 1p 6n 0 1p
+tran 1p 10n 0 1p
+write code14.raw v(ant)
 let settled = time ge settle_start
-let off_vds = vecmax(abs(v(xdut.drainp) - v(xdut.xstage.unit_p0)) * settled)
-let off_vds_n = vecmax(abs(v(xdut.drainn) - v(xdut.xstage.unit_n0)) * settled)
-let off_cascode_vds_max_v = max(off_vds, off_vds_n)
-let off_vgd = vecmax(abs(v(xdut.xstage.cascode_gate0) - v(xdut.drainp)) * settled)
-let off_vgd_n = vecmax(abs(v(xdut.xstage.cascode_gate0) - v(xdut.drainn)) * settled)
-let off_cascode_vgd_max_v = max(off_vgd, off_vgd_n)
-let code14_vds = vecmax(abs(v(xdut.drainp) - v(xdut.xstage.unit_p7)) * settled)
-let code14_vds_n = vecmax(abs(v(xdut.drainn) - v(xdut.xstage.unit_n7)) * settled)
-let code14_cascode_vds_max_v = max(code14_vds, code14_vds_n)
-print off_cascode_vds_max_v off_cascode_vgd_max_v code14_cascode_vds_max_v
+let parked_cascode_peak_v = cascode_peak(v(xdut.xstage.cascode_gate0), v(xdut.xstage.unit_p0), v(xdut.xstage.unit_n0), settled)
+let parked_lo_peak_v = lo_peak(v(xdut.gatep0), v(xdut.gaten0), v(xdut.xstage.unit_p0), v(xdut.xstage.unit_n0), settled)
+let code14_cascode_peak_v = cascode_peak(v(xdut.xstage.cascode_gate3), v(xdut.xstage.unit_p7), v(xdut.xstage.unit_n7), settled)
+meas tran parked_gate_v avg v(xdut.xstage.cascode_gate0) from=$&settle_start to=$&stop
+meas tran parked_node_v avg v(xdut.xstage.unit_p0) from=$&settle_start to=$&stop
+print parked_cascode_peak_v parked_lo_peak_v code14_cascode_peak_v parked_gate_v parked_node_v
+let parked_peak_v = max(parked_cascode_peak_v, parked_lo_peak_v)
+let stage_code14_v = max($stage_peak, code14_cascode_peak_v)
+set stage_peak = "$&stage_code14_v"
+print parked_peak_v
 
 * Run the low range at code 15
 alterparam code0_on=1
@@ -88,13 +108,17 @@ let drain_dc_low_v = drain_low_v
 let series_drop_low_v = output_low_v - drain_low_v
 print drain_dc_low_v series_drop_low_v
 let settled = time ge settle_start
-
-* Peak voltages of the attenuator switches
+let low_cascode_peak_v = cascode_peak(v(xdut.xstage.cascode_gate3), v(xdut.xstage.unit_p7), v(xdut.xstage.unit_n7), settled)
 let switch_low_gate_max_v = switch_gate_peak(settled)
 let switch_low_vds_max_v = switch_vds_peak(settled)
-print switch_low_gate_max_v switch_low_vds_max_v
+print low_cascode_peak_v switch_low_gate_max_v switch_low_vds_max_v
 
-* Run with EN low and the LO running
+* Gather the device peaks of the three runs
+let stage_peak_v = max($stage_peak, low_cascode_peak_v)
+let switch_peak_v = max($switch_peak, max(switch_low_gate_max_v, switch_low_vds_max_v))
+print stage_peak_v switch_peak_v
+
+* Run with EN low and the LO running, at code 15
 alterparam range_on=1
 alterparam en_on=0
 reset
@@ -102,7 +126,28 @@ tran 1p 10n 0 1p
 write off.raw v(ant)
 let current = -(i(vsupply) + i(vcentre))
 meas tran off_a avg current from=$&settle_start to=$&stop
-let off_supply_ua = off_a * 1e6
-print off_supply_ua
+let off_code15_ua = off_a * 1e6
+set off_code15 = "$&off_code15_ua"
+print off_code15_ua
+
+* Run with EN low at codes 14 and 0, where parked groups could leak
+alterparam code0_on=0
+reset
+tran 1p 3n 0 1p
+let current = -(i(vsupply) + i(vcentre))
+meas tran off_a avg current from=1n to=3n
+let off_code14_ua = off_a * 1e6
+set off_code14 = "$&off_code14_ua"
+print off_code14_ua
+alterparam code1_on=0
+alterparam code2_on=0
+alterparam code3_on=0
+reset
+tran 1p 3n 0 1p
+let current = -(i(vsupply) + i(vcentre))
+meas tran off_a avg current from=1n to=3n
+let off_code0_ua = off_a * 1e6
+let off_supply_ua = max($off_code15, max($off_code14, off_code0_ua))
+print off_code0_ua off_supply_ua
 .endc
 .end

@@ -8,11 +8,11 @@ Vcode code 0 {vdd}
 Vgate gate 0 {vdd}
 
 * Bias and stage, every LO gate held high
-Xbias vdd 0 en vcas voff cascode_bias
+Xbias vdd 0 en vcas gate gate cascode_bias
 Xstage vdd 0
 + gate gate gate gate gate gate gate gate gate gate gate gate gate gate gate
 + gate gate gate gate gate gate gate gate gate gate gate gate gate gate gate
-+ code code code code vcas voff drainp drainn output_stage
++ code code code code vcas drainp drainn output_stage
 Vdrainp drainp 0 {vdd}
 Vdrainn drainn 0 {vdd}
 
@@ -25,12 +25,10 @@ let iunit = -i(Vdrainp) / 15
 let supply = v(vdd)[0]
 meas dc unit_a find iunit when v(drainp)=$&supply
 meas dc vcas_v find v(vcas) when v(drainp)=$&supply
-meas dc voff_v find v(voff) when v(drainp)=$&supply
 let target = 0.9 * unit_a
 meas dc knee_v when iunit=$&target cross=1
 let unit_ua = unit_a * 1e6
 let swing_down_v = supply - knee_v
-let swing_up_v = 1.65 - supply
-print unit_ua vcas_v voff_v knee_v swing_down_v swing_up_v
+print unit_ua vcas_v knee_v swing_down_v
 .endc
 .end

@@ -2,22 +2,22 @@
 .subckt jeweltx VDD VSS EN RANGE CODE0 CODE1 CODE2 CODE3 LOP LON OUTP OUTN
 
 * LO buffer
-Xbuffer VDD VSS EN LOP LON
+Xbuffer VDD VSS EN CODE0 CODE1 CODE2 CODE3 LOP LON
 + gatep0 gatep1 gatep2 gatep3 gatep4 gatep5 gatep6 gatep7 gatep8 gatep9 gatep10 gatep11 gatep12 gatep13 gatep14
 + gaten0 gaten1 gaten2 gaten3 gaten4 gaten5 gaten6 gaten7 gaten8 gaten9 gaten10 gaten11 gaten12 gaten13 gaten14
-+ lo_buffer
++ replicap replican lo_buffer
 
 * Cascode bias
-Xbias VDD VSS EN vcas voff cascode_bias
+Xbias VDD VSS EN vcas replicap replican cascode_bias
 
 * Output stage
 Xstage VDD VSS
 + gatep0 gatep1 gatep2 gatep3 gatep4 gatep5 gatep6 gatep7 gatep8 gatep9 gatep10 gatep11 gatep12 gatep13 gatep14
 + gaten0 gaten1 gaten2 gaten3 gaten4 gaten5 gaten6 gaten7 gaten8 gaten9 gaten10 gaten11 gaten12 gaten13 gaten14
-+ CODE0 CODE1 CODE2 CODE3 vcas voff drainp drainn output_stage
++ CODE0 CODE1 CODE2 CODE3 vcas drainp drainn output_stage
 
 * Range attenuator and tuning
-Xattenuator VDD VSS RANGE drainp drainn OUTP OUTN range_attenuator
+Xattenuator VDD VSS EN RANGE drainp drainn OUTP OUTN range_attenuator
 
 * Estimate wire loads until the core is drawn
 * The unit gate nets run about 40 um each from the buffer into the array.
@@ -58,7 +58,10 @@ Xwire_drainn drainn VSS cparasitic c=20f
 Xwire_outp OUTP VSS cparasitic c=20f
 Xwire_outn OUTN VSS cparasitic c=20f
 
-* The bias nets reach all four groups.
+* The bias net reaches all four groups.
 Xwire_vcas vcas VSS cparasitic c=30f
-Xwire_voff voff VSS cparasitic c=30f
+
+* The replica gate nets run about 40 um each, as the unit gates do.
+Xwire_replicap replicap VSS cparasitic c=4f
+Xwire_replican replican VSS cparasitic c=4f
 .ends jeweltx

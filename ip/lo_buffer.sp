@@ -1,7 +1,8 @@
 * Jeweltx LO buffer
-.subckt lo_buffer VDD VSS EN LOP LON
+.subckt lo_buffer VDD VSS EN CODE0 CODE1 CODE2 CODE3 LOP LON
 + GATEP0 GATEP1 GATEP2 GATEP3 GATEP4 GATEP5 GATEP6 GATEP7 GATEP8 GATEP9 GATEP10 GATEP11 GATEP12 GATEP13 GATEP14
 + GATEN0 GATEN1 GATEN2 GATEN3 GATEN4 GATEN5 GATEN6 GATEN7 GATEN8 GATEN9 GATEN10 GATEN11 GATEN12 GATEN13 GATEN14
++ REPLICAP REPLICAN
 
 * Invert EN for the header
 Xenable_p enable_b EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -110,6 +111,12 @@ Xunit_pn13 GATEN13 third_n VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=2 as=0.51p ad=
 Xunit_nn13 GATEN13 third_n VSS VSS sg13_lv_nmos w=1.1u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
 Xunit_pn14 GATEN14 third_n VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=2 as=0.51p ad=0.285p ps=4.36u pd=2.26u
 Xunit_nn14 GATEN14 third_n VSS VSS sg13_lv_nmos w=1.1u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
+
+* Drive the replica gates of the bias, each exactly as a unit gate is driven
+Xreplica_pp REPLICAP third_p VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=2 as=0.51p ad=0.285p ps=4.36u pd=2.26u
+Xreplica_np REPLICAP third_p VSS VSS sg13_lv_nmos w=1.1u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
+Xreplica_pn REPLICAN third_n VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=2 as=0.51p ad=0.285p ps=4.36u pd=2.26u
+Xreplica_nn REPLICAN third_n VSS VSS sg13_lv_nmos w=1.1u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
 
 * Hold the chains in antiphase with weak cross-coupled inverters
 * Each pair is about 0.6, 0.35 and 0.34 of the stage that drives its node. Stronger

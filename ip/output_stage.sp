@@ -2,44 +2,43 @@
 .subckt output_stage VDD VSS
 + GATEP0 GATEP1 GATEP2 GATEP3 GATEP4 GATEP5 GATEP6 GATEP7 GATEP8 GATEP9 GATEP10 GATEP11 GATEP12 GATEP13 GATEP14
 + GATEN0 GATEN1 GATEN2 GATEN3 GATEN4 GATEN5 GATEN6 GATEN7 GATEN8 GATEN9 GATEN10 GATEN11 GATEN12 GATEN13 GATEN14
-+ CODE0 CODE1 CODE2 CODE3 VCAS VOFF DRAINP DRAINN
++ CODE0 CODE1 CODE2 CODE3 VCAS DRAINP DRAINN
 
-* Each group's cascode gates go to VCAS with CODE high and to VOFF with CODE low.
-* The pass gate's PMOS sits in its own n-well at VCAS, and its width follows the
-* group's gate capacitance, so that every group's gate node settles within 1 ns
-* at slow_cold, where the PMOS has only about 0.1 V of overdrive.
+* Each group's cascode gates go to VCAS with CODE high and park at VDD with CODE low.
+* A parked group's LO transistors are held off by lo_buffer, so the node under a
+* parked cascode rests near VDD less a threshold and no parked device sees the crest.
+* The pass gate's PMOS sits in an n-well tied to its own cascode gate node, which keeps
+* its junctions reverse-biased with the gate parked at VDD and VCAS at VSS. Its width
+* follows the group's gate capacitance, so that every group's gate node settles within
+* 1 ns at slow_cold, where the PMOS has only about 0.1 V of overdrive.
 
 * Switch group 0
 Xcode_p0 code_b0 CODE0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xcode_n0 code_b0 CODE0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xpass_n0 cascode_gate0 CODE0 VCAS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-Xpass_p0 cascode_gate0 code_b0 VCAS VCAS sg13_lv_pmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
-Xpark0 cascode_gate0 code_b0 VOFF VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xdecouple0 cascode_gate0 VSS cap_cmim w=4u l=4u
+Xpass_p0 cascode_gate0 code_b0 VCAS cascode_gate0 sg13_lv_pmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+Xpark0 cascode_gate0 CODE0 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Switch group 1
 Xcode_p1 code_b1 CODE1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xcode_n1 code_b1 CODE1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xpass_n1 cascode_gate1 CODE1 VCAS VSS sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
-Xpass_p1 cascode_gate1 code_b1 VCAS VCAS sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.9u pd=14.3u
-Xpark1 cascode_gate1 code_b1 VOFF VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xdecouple1 cascode_gate1 VSS cap_cmim w=6u l=6u
+Xpass_p1 cascode_gate1 code_b1 VCAS cascode_gate1 sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.9u pd=14.3u
+Xpark1 cascode_gate1 CODE1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Switch group 2
 Xcode_p2 code_b2 CODE2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xcode_n2 code_b2 CODE2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xpass_n2 cascode_gate2 CODE2 VCAS VSS sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.9u pd=14.3u
-Xpass_p2 cascode_gate2 code_b2 VCAS VCAS sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.2u pd=28.6u
-Xpark2 cascode_gate2 code_b2 VOFF VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xdecouple2 cascode_gate2 VSS cap_cmim w=8u l=8u
+Xpass_p2 cascode_gate2 code_b2 VCAS cascode_gate2 sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.2u pd=28.6u
+Xpark2 cascode_gate2 CODE2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * Switch group 3
 Xcode_p3 code_b3 CODE3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xcode_n3 code_b3 CODE3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xpass_n3 cascode_gate3 CODE3 VCAS VSS sg13_lv_nmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.2u pd=28.6u
-Xpass_p3 cascode_gate3 code_b3 VCAS VCAS sg13_lv_pmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.7u pd=57.1u
-Xpark3 cascode_gate3 code_b3 VOFF VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xdecouple3 cascode_gate3 VSS cap_cmim w=11u l=11u
+Xpass_p3 cascode_gate3 code_b3 VCAS cascode_gate3 sg13_lv_pmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.7u pd=57.1u
+Xpark3 cascode_gate3 CODE3 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 * Unit cells, 15 a half in groups of 1, 2, 4 and 8
 * The LO transistor (6u/0.13u) drops under 0.1 V in triode at the fast corner's

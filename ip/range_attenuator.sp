@@ -1,5 +1,5 @@
 * Jeweltx range attenuator
-.subckt range_attenuator VDD VSS RANGE DRAINP DRAINN OUTP OUTN
+.subckt range_attenuator VDD VSS EN RANGE DRAINP DRAINN OUTP OUTN
 
 * Invert RANGE for the bypass gates
 * Both gate drivers take back the current that the switch gates rectify from the
