@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SHARED_LOCK := ../shared/lock
 
-.PHONY: sim test pytest signoff window buffer attenuator mc lock clean
+.PHONY: sim test pytest signoff window buffer attenuator mc layout extract lock clean
 
 # Whole circuit at the typical corner
 sim:
@@ -17,7 +17,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: extract
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "make: signoff run $$config"; \
@@ -34,6 +34,16 @@ window buffer attenuator:
 # Twelve mismatch samples at the corner of the mismatch row
 mc:
 	$(SIGNOFF) sim signoff/jeweltx.toml mc --corner slow_cold
+
+# Layouts of the drawn blocks
+layout:
+	$(PYTHON) layout/draw.py
+
+# Extract the drawn blocks and merge each transistor's fingers for the whole-circuit benches
+extract: layout
+	$(SIGNOFF) extract signoff/output_stage.toml output_stage
+	mkdir -p build/merged
+	$(PYTHON) tools/merge_fingers.py build/extracted/output_stage.spice build/merged/output_stage.spice
 
 # Copy the locked limits; CI never runs this
 lock:

@@ -19,7 +19,7 @@ Xstage VDD VSS
 * Range attenuator and tuning
 Xattenuator VDD VSS EN RANGE drainp drainn OUTP OUTN range_attenuator
 
-* Estimate wire loads until the core is drawn
+* Estimate the wire loads between the blocks
 * The unit gate nets run about 40 um each from the buffer into the array.
 Xwire_gatep0 gatep0 VSS cparasitic c=4f
 Xwire_gatep1 gatep1 VSS cparasitic c=4f
@@ -52,14 +52,16 @@ Xwire_gaten12 gaten12 VSS cparasitic c=4f
 Xwire_gaten13 gaten13 VSS cparasitic c=4f
 Xwire_gaten14 gaten14 VSS cparasitic c=4f
 
-* The drain and output nets run about 150 um of wide Metal5 each.
-Xwire_drainp drainp VSS cparasitic c=20f
-Xwire_drainn drainn VSS cparasitic c=20f
+* The drawn output stage and attenuator abut, so their drain link is short.
+Xwire_drainp drainp VSS cparasitic c=5f
+Xwire_drainn drainn VSS cparasitic c=5f
+
+* The output nets run about 150 um of wide Metal5 each to the balun.
 Xwire_outp OUTP VSS cparasitic c=20f
 Xwire_outn OUTN VSS cparasitic c=20f
 
-* The bias net reaches all four groups.
-Xwire_vcas vcas VSS cparasitic c=30f
+* The bias net runs from the bias to the edge of the output stage.
+Xwire_vcas vcas VSS cparasitic c=10f
 
 * The replica gate nets run about 40 um each, as the unit gates do.
 Xwire_replicap replicap VSS cparasitic c=4f
