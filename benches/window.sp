@@ -8,7 +8,9 @@ Vcode code 0 {vdd}
 Vgate gate 0 {vdd}
 
 * Bias and stage, every LO gate held high
-Xbias vdd 0 en vcas gate gate cascode_bias
+* One replica is held on and the other off, so the one carries the whole divider
+* current as a unit does in DC. The transient edge term is not in this bench.
+Xbias vdd 0 en vcas gate 0 cascode_bias
 Xstage vdd 0
 + gate gate gate gate gate gate gate gate gate gate gate gate gate gate gate
 + gate gate gate gate gate gate gate gate gate gate gate gate gate gate gate

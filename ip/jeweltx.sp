@@ -63,7 +63,8 @@ Xwire_outn OUTN VSS cparasitic c=20f
 * The bias net runs from the bias to the edge of the output stage.
 Xwire_vcas vcas VSS cparasitic c=10f
 
-* The replica gate nets run about 40 um each, as the unit gates do.
-Xwire_replicap replicap VSS cparasitic c=4f
-Xwire_replican replican VSS cparasitic c=4f
+* The replica gate nets run about 40 um each, as the unit gates do, and add
+* the 2 fF that a unit gate carries inside the drawn stage.
+Xwire_replicap replicap VSS cparasitic c=6f
+Xwire_replican replican VSS cparasitic c=6f
 .ends jeweltx
