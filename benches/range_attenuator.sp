@@ -22,8 +22,8 @@ Xstage_high vdd 0
 Xdut_high vdd 0 vdd range_high drainp_high drainn_high outp_high outn_high range_attenuator
 Xbalun_high outp_high outn_high vdd ant_high 0 balun
 Rant_high ant_high 0 50
-Xwire_drainp_high drainp_high 0 cparasitic c=20f
-Xwire_drainn_high drainn_high 0 cparasitic c=20f
+Xwire_drainp_high drainp_high 0 cparasitic c=5f
+Xwire_drainn_high drainn_high 0 cparasitic c=5f
 Xwire_outp_high outp_high 0 cparasitic c=20f
 Xwire_outn_high outn_high 0 cparasitic c=20f
 
@@ -38,8 +38,8 @@ Xstage_low vdd 0
 Xdut_low vdd 0 vdd range_low drainp_low drainn_low outp_low outn_low range_attenuator
 Xbalun_low outp_low outn_low vdd ant_low 0 balun
 Rant_low ant_low 0 50
-Xwire_drainp_low drainp_low 0 cparasitic c=20f
-Xwire_drainn_low drainn_low 0 cparasitic c=20f
+Xwire_drainp_low drainp_low 0 cparasitic c=5f
+Xwire_drainn_low drainn_low 0 cparasitic c=5f
 Xwire_outp_low outp_low 0 cparasitic c=20f
 Xwire_outn_low outn_low 0 cparasitic c=20f
 
@@ -58,8 +58,8 @@ Xtune_ref_n outn_ref outp_ref cap_cmim w=20.3u l=20.3u
 * Load the joined nets with both wire estimates
 Xwire_outp_ref outp_ref 0 cparasitic c=20f
 Xwire_outn_ref outn_ref 0 cparasitic c=20f
-Xwire_drainp_ref outp_ref 0 cparasitic c=20f
-Xwire_drainn_ref outn_ref 0 cparasitic c=20f
+Xwire_drainp_ref outp_ref 0 cparasitic c=5f
+Xwire_drainn_ref outn_ref 0 cparasitic c=5f
 
 * Read |Vth| from a diode-connected replica at 100 nA times W/L, the kit model at the corner
 Ivth vth_gate 0 3.846u
@@ -69,7 +69,7 @@ Xvth vth_gate vth_gate vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps
 Ibypass_test bypass_test 0 1m
 Xbypass_replica bypass_test 0 vdd vdd sg13_lv_pmos w=720u l=0.13u ng=144 as=138.3p ad=136.8p ps=785.32u pd=774.72u
 Iseries_test series_test 0 1m
-Xseries_replica vdd series_test 0 rppd w=10u l=1.0u b=0
+Xseries_replica vdd series_test 0 rppd w=11u l=1.0u b=0
 
 * Settle 12 LO periods, measure over the next 8, and run on for the settling check
 .save v(ant_high) v(ant_low) v(ant_ref) v(vdd) v(vth_gate) v(bypass_test) v(series_test)
@@ -79,6 +79,7 @@ Xseries_replica vdd series_test 0 rppd w=10u l=1.0u b=0
 + v(xdut_high.out_arm_n) v(xdut_high.out_arm_p) v(xdut_low.bypass_gn) v(xdut_low.bypass_gp) v(xdut_low.drain_arm_gn) v(xdut_low.drain_arm_gp)
 + v(xdut_low.drain_arm_n) v(xdut_low.drain_arm_p) v(xdut_low.out_arm_gn) v(xdut_low.out_arm_gp)
 + v(xdut_low.out_arm_n) v(xdut_low.out_arm_p)
+.save v(xdut_high.arm_bias) v(xdut_high.drain_arm_mid) v(xdut_high.out_arm_mid)
 .tran 1p 9.957377n 0 1p
 
 * Antenna fundamental over 8 LO periods
@@ -116,6 +117,11 @@ Xseries_replica vdd series_test 0 rppd w=10u l=1.0u b=0
 .meas tran series_drop_p avg par('v(outp_low)-v(drainp_low)') from=4.918033n to=8.196721n
 .meas tran series_drop_n avg par('v(outn_low)-v(drainn_low)') from=4.918033n to=8.196721n
 .meas tran series_drop_v param='max(series_drop_p,series_drop_n)'
+
+* Midpoint levels in the high range
+.meas tran arm_bias_v avg v(xdut_high.arm_bias) from=4.918033n to=8.196721n
+.meas tran drain_mid_v avg v(xdut_high.drain_arm_mid) from=4.918033n to=8.196721n
+.meas tran out_mid_v avg v(xdut_high.out_arm_mid) from=4.918033n to=8.196721n
 
 * Bypass on-resistance over the series arm
 .meas tran bypass_ron avg par('(v(vdd)-v(bypass_test))/1m') from=4.918033n to=8.196721n
