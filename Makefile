@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SHARED_LOCK := ../shared/lock
 
-.PHONY: sim test pytest signoff window buffer attenuator mc layout extract lock clean
+.PHONY: sim test pytest signoff window buffer attenuator mc crossed layout extract lock clean
 
 # Whole circuit at the typical corner
 sim:
@@ -44,6 +44,11 @@ extract: layout
 	$(SIGNOFF) extract signoff/output_stage.toml output_stage
 	mkdir -p build/merged
 	$(PYTHON) tools/merge_fingers.py build/extracted/output_stage.spice build/merged/output_stage.spice
+
+# Block benches where the corners cross, run by hand and recorded in doc/design_notes.md
+CROSSINGS := sf_cold_low,fs_cold_low,sf_hot_high,fs_hot_high,ff_hot_low,ss_cold_high,ss_passives_fast,ff_passives_slow
+crossed:
+	$(SIGNOFF) sim signoff/crossed/crossings.toml window buffer attenuator ratio balance --corner $(CROSSINGS)
 
 # Copy the locked limits; CI never runs this
 lock:
