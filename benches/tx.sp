@@ -3,8 +3,12 @@ Jeweltx whole circuit, carrier, harmonics, supply and device peaks
 .include $ROOT/benches/stimulus.sp
 
 * Read |Vth| of the switch PMOS from a diode-connected device at 100 nA times W/L
+* Hold its well 0.35 V below its source. An off shunt switch's well sits at its
+* outer node, which lies up to 0.33 V below the arm node at the trough, and that
+* forward bias lowers |Vth| by about 0.06 V.
 Ivth vth_gate 0 3.846u
-Xvth vth_gate vth_gate vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+Vvth_body vdd vth_body 0.35
+Xvth vth_gate vth_gate vdd vth_body sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 .control
 set filetype=binary

@@ -78,11 +78,15 @@ Xout_arm_neutral_n out_arm_n OUTP cap_cmim w=22.9u l=22.9u
 Xdrain_arm_hold drain_arm_mid arm_bias VSS rppd w=2u l=1.27u b=0
 Xout_arm_hold out_arm_mid arm_bias VSS rppd w=2u l=1.27u b=0
 
-* Set the midpoints to 0.75 VDD in the high range, 0.4 mW
-* The footers open with EN low or in the low range. The tap then rises to VDD
-* through the top resistor, so no arm draws current whatever RANGE is.
-Xbias_top VDD arm_bias VSS rppd w=1u l=3.21u b=0
-Xbias_bottom arm_bias bias_foot VSS rppd w=1u l=10.18u b=0
+* Set the midpoints to 0.6 VDD in the high range, 0.4 mW
+* An off shunt switch's well sits at its outer end, which lies below the arm node
+* at the trough and biases the switch forward. The lower tap keeps 0.16 V of
+* margin under its lowered |Vth| at fast_hot, for 0.04 dB of loss there.
+* The footers open with EN low or in the low range. The tap then rises towards
+* VDD through the top resistor, and in the low range the on arms draw only about
+* 0.1 mA from it.
+Xbias_top VDD arm_bias VSS rppd w=1u l=5.36u b=0
+Xbias_bottom arm_bias bias_foot VSS rppd w=1u l=8.03u b=0
 Xbias_footer bias_foot EN bias_range VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 Xbias_range_footer bias_range shunt_gate VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
