@@ -42,8 +42,10 @@ layout:
 # Extract the drawn blocks and merge each transistor's fingers for the whole-circuit benches
 extract: layout
 	$(SIGNOFF) extract signoff/output_stage.toml output_stage
+	$(SIGNOFF) extract signoff/range_attenuator.toml range_attenuator
 	mkdir -p build/merged
 	$(PYTHON) tools/merge_fingers.py build/extracted/output_stage.spice build/merged/output_stage.spice
+	$(PYTHON) tools/merge_fingers.py build/extracted/range_attenuator.spice build/merged/range_attenuator.spice
 
 # Block benches where the corners cross, run by hand and recorded in doc/design_notes.md
 CROSSINGS := sf_cold_low,fs_cold_low,sf_hot_high,fs_hot_high,ff_hot_low,ss_cold_high,ss_passives_fast,ff_passives_slow

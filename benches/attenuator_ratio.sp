@@ -28,6 +28,11 @@ Xwire_drainp_high drainp_high 0 cparasitic c=5f
 Xwire_drainn_high drainn_high 0 cparasitic c=5f
 Xwire_outp_high outp_high 0 cparasitic c=20f
 Xwire_outn_high outn_high 0 cparasitic c=20f
+* Well junctions that the extraction leaves out, as in ip/jeweltx.sp
+Xwell_outp_high outp_high 0 ddnwpsub w=11.82u l=181.1u
+Xwell_outn_high outn_high 0 ddnwpsub w=11.82u l=181.1u
+Xwell_drainp_high drainp_high 0 ddnwpsub w=8.06u l=22.49u
+Xwell_drainn_high drainn_high 0 ddnwpsub w=8.06u l=22.49u
 
 * Attenuator in the low range
 Rgatep_low lop gatep_low 20
@@ -44,6 +49,11 @@ Xwire_drainp_low drainp_low 0 cparasitic c=5f
 Xwire_drainn_low drainn_low 0 cparasitic c=5f
 Xwire_outp_low outp_low 0 cparasitic c=20f
 Xwire_outn_low outn_low 0 cparasitic c=20f
+* Well junctions that the extraction leaves out, as in ip/jeweltx.sp
+Xwell_outp_low outp_low 0 ddnwpsub w=11.82u l=181.1u
+Xwell_outn_low outn_low 0 ddnwpsub w=11.82u l=181.1u
+Xwell_drainp_low drainp_low 0 ddnwpsub w=8.06u l=22.49u
+Xwell_drainn_low drainn_low 0 ddnwpsub w=8.06u l=22.49u
 
 * Settle 3 LO periods, then measure over the next 8
 .save v(ant_high) v(ant_low) v(drainp_low) v(drainn_low)

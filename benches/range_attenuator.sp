@@ -26,6 +26,11 @@ Xwire_drainp_high drainp_high 0 cparasitic c=5f
 Xwire_drainn_high drainn_high 0 cparasitic c=5f
 Xwire_outp_high outp_high 0 cparasitic c=20f
 Xwire_outn_high outn_high 0 cparasitic c=20f
+* Well junctions that the extraction leaves out, as in ip/jeweltx.sp
+Xwell_outp_high outp_high 0 ddnwpsub w=11.82u l=181.1u
+Xwell_outn_high outn_high 0 ddnwpsub w=11.82u l=181.1u
+Xwell_drainp_high drainp_high 0 ddnwpsub w=8.06u l=22.49u
+Xwell_drainn_high drainn_high 0 ddnwpsub w=8.06u l=22.49u
 
 * Attenuator in the low range
 Rgatep_low lop gatep_low 20
@@ -42,6 +47,11 @@ Xwire_drainp_low drainp_low 0 cparasitic c=5f
 Xwire_drainn_low drainn_low 0 cparasitic c=5f
 Xwire_outp_low outp_low 0 cparasitic c=20f
 Xwire_outn_low outn_low 0 cparasitic c=20f
+* Well junctions that the extraction leaves out, as in ip/jeweltx.sp
+Xwell_outp_low outp_low 0 ddnwpsub w=11.82u l=181.1u
+Xwell_outn_low outn_low 0 ddnwpsub w=11.82u l=181.1u
+Xwell_drainp_low drainp_low 0 ddnwpsub w=8.06u l=22.49u
+Xwell_drainn_low drainn_low 0 ddnwpsub w=8.06u l=22.49u
 
 * Straight wiring, drains on the balun, tuned on its own for 2.44 GHz
 Rgatep_ref lop gatep_ref 20

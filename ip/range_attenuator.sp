@@ -93,7 +93,10 @@ Xbias_range_footer bias_range shunt_gate VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 * Decouple the tap, 1 pF
 Xbias_decouple arm_bias VSS cap_cmim w=25.8u l=25.8u
 
-* Tune the primary to 2.44 GHz, 0.35 pF in two halves turned opposite ways to keep P and N alike
-Xtune_p OUTP OUTN cap_cmim w=10.9u l=10.9u
-Xtune_n OUTN OUTP cap_cmim w=10.9u l=10.9u
+* Tune the primary to 2.44 GHz, 0.15 pF in two halves turned opposite ways to keep P and N alike
+* The switch wells on OUTP and OUTN and the drawn wiring supply the rest of the
+* tuning. Size this capacitor on the extracted layout with the well junctions
+* of ip/jeweltx.sp, because the schematic alone peaks about 0.2 pF low.
+Xtune_p OUTP OUTN cap_cmim w=7.0u l=7.0u
+Xtune_n OUTN OUTP cap_cmim w=7.0u l=7.0u
 .ends range_attenuator
