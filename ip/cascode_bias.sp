@@ -8,8 +8,8 @@ Xenable_n enable_b EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p
 * Header, drops under 10 mV at the replica current
 Xheader top enable_b VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 
-* Top resistor, about 0.8 kOhm, sets the unit current
-Xtop top VCAS VSS rppd w=2u l=6u b=0
+* Top resistor, about 1.1 kOhm, sets the unit current
+Xtop top VCAS VSS rppd w=2u l=7.9u b=0
 
 * Replica unit cells, one switched by each LO phase, same sizes as output_stage
 * Their LO gates see the drive that the units get, so the average replica
