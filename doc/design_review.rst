@@ -5,9 +5,12 @@ The plan of Jeweltx was reviewed before design work by working concrete
 cases through it at the worst corner. This table keeps each finding with
 its failing case, its severity, the fix or the reason for none, and the
 run that now covers it. Findings R1 to R9 come from the review of the
-plan. S1 comes from a second reading of the plan and was checked here by
-simulation. Each run named below is a bench of ``signoff/jeweltx.toml``
-on the schematic.
+plan. S1 and T1 to T3 come from the second review, after the first
+circuit, and C1 asks for the crossed corners. A1 to A5 are changes
+made after the reviews. Each run named below is a bench of
+``signoff/jeweltx.toml``, which simulates the merged extraction of
+output_stage and range_attenuator and the schematic of lo_buffer and
+cascode_bias.
 
 .. list-table::
    :header-rows: 1
@@ -23,10 +26,11 @@ on the schematic.
        16 dB over the five corners, so no load holds -3 dBm at slow_hot
        without overdriving fast_cold.
      - Blocks pout_high
-     - VCAS comes from an rppd divider into a diode-connected replica of
-       one unit cell. The window bench gives 398 to 813 uA a unit, a
-       spread of 6.2 dB in power, inside the 7 dB budget. The load of
-       150 Ohm was chosen from that table (doc/design_notes.md).
+     - VCAS comes from an rppd divider into two replica unit cells whose
+       LO transistors are switched by the unit-gate drive. The whole
+       circuit spreads 6.20 dB from slow_hot to fast_cold against
+       the 6.5 dB budget. The load of 150 Ohm was chosen from the window
+       table (doc/design_notes.md).
      - ``window`` at five corners, ``tx`` at five corners
    * - R2
      - A matched 20 dB pi drops about 1.9 V of DC in its series arms and
@@ -43,19 +47,21 @@ on the schematic.
      - Every switch gate is fed through rppd so that it follows the RF
        swing. The shunt gates are also coupled to their outer node, and
        the two bypass gates to each other, which holds each bypass gate
-       at about 0.7 of its channel's swing. The bridged shunt switches
-       are stacks of two. The off margin at fast_hot is 0.05 V against
-       the 0.1 V budget and is open.
+       at its channel's swing. The shunt switches sit at the outer ends
+       of their arms (A1) in wells on their outer nodes, and the arm
+       midpoints are held at 0.6 VDD in the high range (T1). The off
+       margin at fast_hot is 0.144 V against the 0.1 V budget.
      - ``attenuator`` prints the on overdrive, the off margin and the
        switch peaks
    * - R4
      - A disabled cascode with its gate at VSS sees about 1.79 V gate to
        drain at 1.32 V and code 14.
      - Device reliability
-     - Disabled groups park their cascode gates at VOFF, about 0.25 V,
-       from a tap of the bias divider.
-     - ``tx`` prints off_cascode_vgd_max_v at code 14, held by the row
-       off_cascode_gate_voltage
+     - Parked groups are held off at both ends (S1): their unit gates
+       stay low and their cascode gates go to VDD. VOFF is gone. The
+       parked unit's devices peak at 1.158 V at worst.
+     - ``tx`` prints parked_peak_v at code 14, held by the row
+       parked_voltage
    * - R5
      - With EN low both chains of the LO buffer park at the same level
        and every cross-coupled inverter fights a chain stage.
@@ -102,21 +108,63 @@ on the schematic.
      - ``tx`` meets function_typical
    * - S1
      - At fast_cold and code 14 the LO transistor of a parked unit still
-       switches and pulls the node under its cascode to about 0 V while
-       the drain crest passes 1.65 V. VOFF relieves only the gate to
-       drain voltage, so the parked cascode sees the whole crest as
-       drain to source voltage. The tx bench read peaks only at code 15.
-     - Device reliability at the fast corners, and it bounds the power
-       window
-     - The off cascode's drain to source voltage is now an upper bound
-       of the power window, the load was chosen as 150 Ohm because it
-       gives the widest window, and tx measures the device peaks at
-       code 14 as well as 15. The case held: the parked cascode reaches
-       1.735 V at fast_cold. With the replica bias the spread is 6.2 dB
-       in DC and 8.7 dB in the whole circuit, while this bound leaves a
-       window of about 3 dB, so the case is still open.
-     - ``tx`` prints off_cascode_vds_max_v at code 14, held by the row
-       off_cascode_voltage (pending)
+       switched and held the node under its cascode near 0 V, while the
+       cascode gate sat at VOFF. The parked cascode reached 1.759 V drain
+       to source (tx, schematic), and this bound left a window of about
+       3 dB against a spread of 8.3 dB.
+     - Device stress at every fast corner, and it blocked pout_high at
+       the slow corners
+     - A parked group is held off at both ends. lo_buffer gates each
+       group's unit drivers with a header on CODE<k>, identically in
+       both halves, and a clamp holds each parked unit gate low. The
+       group's cascode gates go to VDD. VOFF is removed. The parked
+       cascode and its LO transistor now peak at 1.158 V at worst
+       over the five corners.
+     - ``tx`` at code 14 prints parked_peak_v, held by the row
+       parked_voltage
+   * - T1
+     - With the midpoints at VDD an off shunt PMOS's gate follows its
+       outer node, so at the fast_hot trough its \|Vgs\| grows with the
+       swing. The first circuit gave a margin of 0.05 V at fast_hot.
+     - Off-switch budget at fast_hot, and it bounds the window
+     - The off margin is a ceiling of the window. In the high range the
+       midpoints are held at 0.6 VDD from an rppd divider with footers
+       on EN and on the buffered RANGE, 0.4 mW with EN high and none
+       with EN low. The margin is read against a \|Vth\| lowered by the
+       forward body bias of a well on the outer node. It is 0.144 V
+       at fast_hot.
+     - ``tx`` prints shunt_off_margin_v, held by the row
+       shunt_off_margin; ``attenuator`` prints each switch's margin
+   * - T2
+     - A parked cascode gate at VDD forward-biased the pass gate's PMOS,
+       whose n-well sat at VCAS. With EN low the supply drew 192 uA at
+       tt and code 14.
+     - EN-low budget, 10 to 18 times over
+     - Each pass PMOS's n-well is tied to its own cascode gate node. With
+       EN low the supply draws 4.14 uA at tt, worst of codes 0, 14
+       and 15. After a step from code 7 to 8, VCAS recovers with a time
+       constant of at most 0.71 ns and the cascode gates of group 3
+       with at most 0.60 ns.
+     - ``tx`` prints off_supply_ua, held by off_current; ``code_step``
+       prints vcas_tau_ns and gate_tau_ns, held by vcas_settling and
+       gate_settling
+   * - T3
+     - A NOR in each unit driver took the buffer from 2.92 to 3.34 mW at
+       tt and slowed the unit gate rise at slow_cold.
+     - Buffer power, or the slow-corner edge that the spread needs
+     - A static PMOS header on each group's drivers, 24u a unit, and a
+       0.3u NMOS clamp on each unit gate, so that the drivers stay
+       inverters. The buffer takes 4.46 mW at tt against its 4.5 mW
+       budget, and the unit gates rise in 48 ps at slow_cold.
+     - ``buffer`` prints buffer_mw, gate_rise_ps and skew_edge_ps
+   * - C1
+     - Crossed corners had not been run.
+     - Unknown until run
+     - Each block's shortest bench ran once at eight crossings with
+       ``make crossed``. No block stopped working and no row of the
+       project's configurations was missed, so no crossing became a
+       row. The table is in doc/design_notes.md.
+     - ``make crossed``, run by hand outside CI
    * - A1
      - Change after the review: in the high range each off shunt stack at
        the midpoint of its bridged arm drew its capacitive current
@@ -128,8 +176,10 @@ on the schematic.
        midpoint held at VDD through 1 kOhm. An off switch then loads the
        node as a plain capacitance that the tuning absorbs. The switches
        now see the drain swing directly, so their peaks and off margins
-       were run again at five corners. The loss is 1.21 dB at tt and is
-       still open.
+       were run again at five corners. With the pi weighted towards the
+       balun arm, the wells on the outer nodes and neutralising MIMs on
+       the arm nodes (A4), the loss is 0.21 dB at tt on the extracted
+       layout, inside the 0.3 dB budget.
      - ``attenuator`` prints high_range_loss_db and the switch margins,
        ``tx`` prints switch_high_gate_max_v and switch_high_vds_max_v
    * - A2
@@ -140,3 +190,40 @@ on the schematic.
      - The unit drivers carry no pair. The pair on the third stage holds
        the edge that every unit driver sees.
      - ``buffer`` prints buffer_mw and skew_edge_ps
+   * - A3
+     - Change after the reviews: the replica's LO gate was held at VDD,
+       so it set a current that the units, whose gates rose slowly at
+       the slow corners, did not reach.
+     - Spread of output power
+     - Two full-size replica unit cells, one switched by each LO phase
+       from a driver of the same kind as the units. Its own review found
+       that code_step read the LO ripple on VCAS (it now averages each
+       LO period), that the window bench held both replicas on (it now
+       holds one), and that the replica gate lacked the 2 fF that a
+       drawn unit gate carries (the wire estimate is now 6 fF).
+     - ``tx`` at five corners, ``code_step``, ``window``
+   * - A4
+     - Change after the reviews: the attenuator's bypass and switch
+       wells, its pi weighting, neutralising MIMs and the midpoint
+       divider. Its own review found that the off margin ignored the
+       forward body bias of a well on the outer node, and that the
+       margins hold only after the gates settle, 20 to 70 ns after a
+       change of RANGE or EN.
+     - Loss, off margin and settling
+     - tx reads the margin against a PMOS whose body is 0.35 V below its
+       source, and the tap sits at 0.6 VDD. The settling after RANGE and
+       EN is written in the README.
+     - ``tx`` and ``attenuator``
+   * - A5
+     - Change after the layout: Magic extracts no capacitance from an
+       n-well to the substrate, and the switch wells on OUTP and OUTN
+       cover 2140 um² each. With that junction added the tank peaked
+       low, the loss rose to 1.29 dB at tt and the ratio fell to
+       17.90 dB at slow_hot.
+     - Ratio and loss
+     - The kit's ddnwpsub diodes, sized from the drawn wells, stand at
+       the top level and in the attenuator benches, and the tuning MIM
+       is 7.0 um a half instead of 10.9 um. signoff/pending carries the
+       missing extraction as a 'tool:' row.
+     - ``tx``, ``attenuator`` and ``ratio`` in
+       signoff/range_attenuator.toml

@@ -1,8 +1,8 @@
 # Jeweltx
 
-Jeweltx is the 2.44 GHz transmit output driver of a Bluetooth Low Energy radio on IHP SG13G2. It takes a complementary LO and drives the primary of a centre-tapped transformer balun whose secondary feeds a 50 Ohm antenna port. The two halves of the driver are identical and switch in antiphase, so their even harmonics flow in common mode into the centre tap and cancel at the secondary. That balance is what lets the radio drop its external harmonic filter. Weak cross-coupled inverters between the two LO chains hold the phases 180 degrees apart, and a replica bias sets the unit current. The driver runs from 1.08 to 1.32 V and has two power ranges about 20 dB apart and a 4-bit power code.
+Jeweltx is the 2.44 GHz transmit output driver of a Bluetooth Low Energy radio on IHP SG13G2. It takes a complementary LO and drives the primary of a centre-tapped transformer balun whose secondary feeds a 50 Ohm antenna port. The two halves of the driver are identical and switch in antiphase, so their even harmonics flow in common mode into the centre tap and cancel at the secondary. That balance is what lets the radio drop its external harmonic filter. Weak cross-coupled inverters between the two LO chains hold the phases 180 degrees apart, and a replica bias, switched by the same LO drive as the units, sets the unit current. The driver runs from 1.08 to 1.32 V and has two power ranges about 20 dB apart and a 4-bit power code.
 
-Every block is hand-written SPICE with sg13_lv transistors and the kit's rppd resistors and MIM capacitors. The balun, the LO source and the antenna load are bench models outside the IP.
+Every block is hand-written SPICE with sg13_lv transistors and the kit's rppd resistors and MIM capacitors. The output stage and the range attenuator are drawn from the kit's PCells by layout/draw.py. The balun, the LO source and the antenna load are bench models outside the IP.
 
 ## Block diagram
 
@@ -12,8 +12,8 @@ LOP ---/\/\/--------->|           |------------>|              |-------->|      
                       | lo_buffer |             | output_stage |         | range_attenuator |       | balun |--> ANT, 50 Ohm
 LON ---/\/\/--------->|           |------------>|              |-------->|                  |------>|  CT   |
           50 Ohm      +-----------+ GATEN<14:0> +--------------+ DRAINN  +------------------+ OUTN  +---+---+
-                            ^ EN                  ^ CODE<3:0>               ^ RANGE                     |
-                            |                     | VCAS, VOFF                                         VDD
+                            ^ EN, CODE<3:0>       ^ CODE<3:0>               ^ EN, RANGE                 |
+                            | REPLICAP, REPLICAN  | VCAS                                               VDD
                       +--------------+            |
 EN ------------------>| cascode_bias |------------+
                       +--------------+
@@ -21,35 +21,57 @@ EN ------------------>| cascode_bias |------------+
 
 | Block | File | Contents |
 |---|---|---|
-| jeweltx | ip/jeweltx.sp | top level with estimated wire loads |
-| lo_buffer | ip/lo_buffer.sp | two tapered inverter chains with a NAND on EN, cross-coupled inverters between the chains, one driver per unit gate |
-| output_stage | ip/output_stage.sp | 15 cascoded unit cells a half in groups of 1, 2, 4 and 8, with the code switches |
-| range_attenuator | ip/range_attenuator.sp | switched rppd pi for the low range and the tuning capacitor |
-| cascode_bias | ip/cascode_bias.sp | rppd divider into a replica unit cell for VCAS, a tap for VOFF, EN power-down |
+| jeweltx | ip/jeweltx.sp | top level with the estimated wire loads between blocks and the attenuator's well junctions |
+| lo_buffer | ip/lo_buffer.sp | two tapered inverter chains with a NAND on EN, cross-coupled inverters between the chains, one driver per unit gate behind a header for each group, and a driver for each replica gate |
+| output_stage | ip/output_stage.sp | 15 cascoded unit cells a half in groups of 1, 2, 4 and 8, with the code switches that park a group's cascode gates at VDD |
+| range_attenuator | ip/range_attenuator.sp | switched rppd pi for the low range, its midpoint divider, and the tuning capacitor |
+| cascode_bias | ip/cascode_bias.sp | rppd into two replica unit cells, one on each LO phase, for VCAS, with EN power-down |
 
 ## Results
 
-These figures come from `signoff run signoff/jeweltx.toml` on the schematic of every block, with the bench balun tuned for 150 Ohm differential. The run is the bench `tx` at each corner and the bench `mc` for the twelve mismatch samples. None of them comes from an extracted layout or from a model yet.
+These figures come from `signoff sim signoff/jeweltx.toml tx code_step --corner tt,slow_cold,slow_hot,fast_cold,fast_hot` and `signoff sim signoff/jeweltx.toml mc --corner slow_cold --samples 12`, the benches that `make test` judges. They simulate the merged extraction of the drawn output stage and range attenuator with the schematic of lo_buffer and cascode_bias, and the bench balun tuned for 150 Ohm differential. No figure comes from a model yet.
 
 | Figure | Specification | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| Output power, high range, code 15 (dBm) | at least -3 | 0.07 | -5.08 | -4.76 | 3.18 | 2.51 |
-| Low range below high range, code 15 (dB) | 18 to 22 | 20.19 | 19.53 | 19.32 | 20.75 | 20.34 |
-| HD2, high range, code 15 (dBm) | at most -45 | -62.1 | -62.1 | -62.3 | -73.5 | -66.0 |
-| HD2, worst of 12 mismatch samples (dBm) | at most -43 | | -41.9 | | | |
-| HD3, high range, code 15 (dBm) | stretch, at most -41.2 | -30.1 | -45.6 | -43.1 | -24.3 | -24.4 |
-| Supply power, high range, code 15 (mW) | at most 16 at tt | 12.54 | 6.68 | 7.10 | 19.18 | 19.26 |
-| Drain efficiency (%) | stretch, at least 15 | 11.3 | 7.5 | 7.3 | 14.3 | 12.1 |
-| Carrier with EN high over EN low (dB) | at least 40 | 237 | 228 | 225 | 249 | 237 |
-| Output power, low range, code 15 (dBm) | | -20.13 | -24.61 | -24.07 | -17.57 | -17.83 |
-| Supply current with EN low (uA) | budget 20 | 0.16 | 0.07 | 0.11 | 0.22 | 1.26 |
-| Parked cascode drain-source peak, code 14 (V) | 1.65, own row | 1.496 | 1.325 | 1.249 | 1.759 | 1.638 |
-| On cascode drain-source peak, code 15 (V) | 1.65, own row | 1.207 | 1.028 | 0.964 | 1.469 | 1.347 |
-| Parked cascode gate-drain peak, code 14 (V) | 1.65, own row | 1.251 | 0.990 | 1.003 | 1.509 | 1.478 |
-| Drain DC level, high and low range (V) | | 1.18, 1.07 | 1.07, 1.01 | 1.07, 1.00 | 1.30, 1.15 | 1.30, 1.15 |
+| Output power, high range, code 15 (dBm) | at least -3 | 1.64 | -1.73 | -1.85 | 4.34 | 4.04 |
+| Low range below high range, code 15 (dB) | 18 to 22 | 20.22 | 19.64 | 19.50 | 20.64 | 20.74 |
+| Last step, code 14 to 15 (dB) | | 0.570 | 0.575 | 0.577 | 0.571 | 0.588 |
+| HD2, high range, code 15 (dBm) | at most -45 | -58.3 | -59.1 | -59.2 | -75.5 | -63.9 |
+| HD2, worst of 12 mismatch samples (dBm) | at most -43 | | -43.3 | | | |
+| HD3, high range, code 15 (dBm) | stretch, at most -41.2 | -28.2 | -36.0 | -35.7 | -23.6 | -24.4 |
+| Supply power, high range, code 15 (mW) | at most 16 at tt | 15.11 | 9.62 | 9.87 | 21.77 | 21.72 |
+| Drain efficiency (%) | stretch, at least 15 | 15.1 | 12.0 | 11.2 | 18.5 | 17.4 |
+| Carrier with EN high over EN low (dB) | at least 40 | 180 | 173 | 168 | 191 | 184 |
+| Output power, low range, code 15 (dBm) | | -18.58 | -21.37 | -21.35 | -16.30 | -16.70 |
+| Supply current with EN low (uA) | 20 at tt, own row | 4.14 | 3.98 | 4.05 | 4.23 | 6.02 |
+| Peak device voltage of an on unit (V) | 1.65, own row | 1.250 | 1.143 | 1.124 | 1.491 | 1.394 |
+| Peak device voltage of a parked unit, code 14 (V) | 1.65, own row | 1.158 | 1.073 | 1.111 | 1.055 | 1.138 |
+| Peak device voltage of an attenuator switch (V) | 1.65, own row | 1.205 | 1.085 | 1.086 | 1.324 | 1.323 |
+| Off shunt switch margin under \|Vth\| (V) | 0.1, own row | 0.293 | 0.436 | 0.339 | 0.251 | 0.144 |
+| VCAS time constant after code 7 to 8 (ns) | 1, own row | 0.71 | 0.48 | 0.54 | 0.39 | 0.50 |
+| Drain DC level, high and low range (V) | | 1.18, 1.08 | 1.07, 0.99 | 1.07, 0.99 | 1.30, 1.16 | 1.30, 1.16 |
 | Power steps, code 4 to 15, and model agreement | 0.3 to 2.5 dB, 0.5 dB | not built | | | | |
 
-With EN low the carrier at the antenna is at the simulator's numerical floor, near -235 dBm, so the keyed figure says only that no path was found. The full table of a run is in build/signoff/jeweltx/spec/table.md after `make test`. The rows not met yet are the output power at the slow corners, HD2 of the worst mismatch samples and the parked cascode's voltage at fast_cold. They stand in signoff/pending with their reasons and best figures, and doc/design_notes.md gives the analysis and the attempts behind each of them.
+With EN low the carrier at the antenna is at the simulator's numerical floor, so the keyed figure says only that no path was found. The full table of a run is in build/signoff/jeweltx/spec/table.md after `make test`. The items not met yet stand in signoff/pending with their reasons and best figures: the model, its agreement bench and its planted fault, the datasheet, the stretch rows, and three design budgets (supply power at tt, HD2 of the worst mismatch sample, and the buffer's skew under mismatch). doc/design_notes.md gives the analysis and the attempts behind each of them, and doc/design_review.rst the findings of the reviews with the run that covers each.
+
+### Switching RANGE and EN
+
+The benches start each run from its operating point, where the attenuator's switch gates already sit at their levels. After a change of RANGE the switch gates settle through their gate resistors, the shunt gates in about 20 and 70 ns and the bypass gates in about 35 ns, so allow about 120 ns from a RANGE change to a settled carrier. After EN rises, allow about 40 ns. These times are estimates from the gate resistors and switch gate capacitances in ip/range_attenuator.sp. No bench of the project steps RANGE or EN during a run, so they are not judged by a row.
+
+## Layout
+
+`make layout` draws the output stage and the range attenuator from the kit's SG13G2 PCells into build/layout/, and `make extract` extracts them and merges each transistor's fingers for the whole-circuit benches. Each block has its own sign-off configuration with DRC, LVS, its own row and a planted fault.
+
+| Block | Size (um) | Area (um²) | Own row, extracted, five corners | Planted fault |
+|---|---|---|---|---|
+| output_stage | 200.35 by 22.00 | 4408 | imbalance of the halves' drain currents 0.04 to 0.15%, against ±1% | one unit left out of the N half, caught by LVS |
+| range_attenuator | 229.30 by 48.80 | 11190 | ratio of the ranges 19.16 to 20.53 dB, against 19 to 21 dB, and drain balance in the low range -0.32 to -0.09%, against ±1% | the P series arm at half its width, caught by the balance row |
+
+The pictures are drawn by layout/picture.py from build/layout.
+
+![Output stage layout](doc/output_stage_layout.png)
+
+![Range attenuator layout](doc/range_attenuator_layout.png)
 
 ## Using the project
 
@@ -63,7 +85,7 @@ Run the harmonic measurement's tests and the whole sign-off, then print the open
 
     make test
 
-`make window`, `make buffer` and `make attenuator` run one block bench at the typical corner, and `make mc` runs the twelve mismatch samples at slow_cold. `.ci/run` installs what the project needs and calls `make test`.
+`make window`, `make buffer` and `make attenuator` run one block bench at the typical corner, and `make mc` runs the twelve mismatch samples at slow_cold. `make crossed` runs the block benches at the crossed corners recorded in doc/design_notes.md, outside CI. `.ci/run` installs what the project needs and calls `make test`.
 
 ## Ports
 
@@ -83,11 +105,14 @@ The subcircuit is `jeweltx VDD VSS EN RANGE CODE0 CODE1 CODE2 CODE3 LOP LON OUTP
 
 | Bench | What it runs |
 |---|---|
-| benches/tx.sp | whole circuit at code 15 in the high range, at code 14, in the low range and with EN low |
+| benches/tx.sp | whole circuit at code 15 in the high range, at code 14, in the low range and with EN low at codes 15, 14 and 0 |
+| benches/code_step.sp | whole circuit, a code step from 7 to 8, VCAS and cascode gate recovery |
 | benches/mc.sp | whole circuit, high range, code 15, one mismatch sample |
 | benches/window.sp | DC bench of the bias and one unit cell, for the power window |
 | benches/lo_buffer.sp | skew, duty cycle and power of the LO buffer loaded by the output stage |
 | benches/range_attenuator.sp | ratio, loss, DC drop and switch margins of the attenuator |
+| benches/attenuator_ratio.sp | ratio and low-range drain balance, the attenuator's own row |
+| benches/stage_balance.sp | balance of the output stage's halves, its own row |
 | benches/harmonics.py | carrier, HD2 and HD3 from the raw file of tx and mc |
 
 benches/stimulus.sp holds the LO, supplies, pins, balun and antenna that tx and mc share, and benches/balun.sp is the bench balun.

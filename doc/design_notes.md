@@ -1,28 +1,41 @@
 # Jeweltx design notes
 
-These notes keep the sizing decisions that the netlists cannot explain on one line, and every design failure met on the way with its cause and fix. Every figure names the bench of `signoff/jeweltx.toml` that made it, and all of them come from the schematic.
+These notes keep the sizing decisions that the netlists cannot explain on one line, and every design failure met on the way with its cause and fix. Every figure names the run that made it and says whether it comes from the schematic or from the extracted layout. A run named `tx` or `attenuator` is `signoff sim signoff/jeweltx.toml BENCH --corner CORNER`, which simulates the merged extraction of output_stage and range_attenuator and the schematic of lo_buffer and cascode_bias. Figures from before the layout existed say "schematic".
 
 ## Power window
 
-The output power of Jeweltx is set by the unit current, so the first measurement is the DC bench `window`. It holds every LO gate high, sets code 15 and sweeps one drain, and prints the unit current with the drain at VDD, VCAS, VOFF and the knee where the current has fallen by 10%. The available downward swing is VDD less the knee. The upward swing is bounded by the 1.65 V device limit on a parked cascode (review case S1), whose source node sits at about 0 V while the drain crest passes, so it is 1.65 V less VDD.
+The output power of Jeweltx is set by the unit current. The window is bounded from below by the specification's -3 dBm at the slow corners (budget -2.5 dBm). From above, at the fast corners, it is bounded by the crest on the on cascode, the off margin of the attenuator's shunt switches at the fast_hot trough, 0.2 dB of compression at code 15 (a last step of at least 0.4 dB), HD2 in dBm and the supply power at tt. A parked group is held off at both ends, its unit drivers gated by CODE<k> in lo_buffer and its cascode gates at VDD, so no parked device bounds the window any more.
 
-| Corner | Unit current (uA) | VCAS (V) | VOFF (V) | Knee (V) | Swing down (V) | Swing up (V) |
-|---|---|---|---|---|---|---|
-| tt | 590 | 0.602 | 0.241 | 0.619 | 0.58 | 0.45 |
-| slow_cold | 398 | 0.625 | 0.250 | 0.593 | 0.49 | 0.57 |
-| slow_hot | 409 | 0.601 | 0.240 | 0.575 | 0.51 | 0.57 |
-| fast_cold | 813 | 0.605 | 0.242 | 0.644 | 0.68 | 0.33 |
-| fast_hot | 794 | 0.600 | 0.240 | 0.618 | 0.70 | 0.33 |
+The table gives every floor and ceiling from the `tx` bench on the extracted blocks at the four corners that bound the window (run `signoff sim signoff/jeweltx.toml tx code_step attenuator window buffer --corner tt,slow_cold,slow_hot,fast_cold,fast_hot`).
 
-The unit current spreads from 398 uA to 813 uA, a factor of 2.04 or 6.2 dB in power. That alone is inside the 7 dB budget on the spread of output power, but the whole circuit spreads 8.3 dB from slow_cold to fast_cold (tx), because the LO edges are slower at the slow corners, so the budget is missed. VCAS stays within 25 mV of 0.61 V at every corner, so the replica has removed the threshold term. What is left is the supply and the rppd sheet resistance, which both move the current the same way at each extreme.
+| Corner | Antenna power (dBm) | Supply (mW) | On unit peak (V) | Parked unit peak (V) | Switch peak (V) | Off shunt margin (V) | Last step (dB) | HD2 (dBm) | HD2 (dBc) |
+|---|---|---|---|---|---|---|---|---|---|
+| Bound | at least -3, budget -2.5 | at most 16 at tt, budget 15 | at most 1.65 | at most 1.65 | at most 1.65 | at least 0.1 | at least 0.4 | at most -45 | budget -53 |
+| slow_cold | -1.73 | 9.62 | 1.143 | 1.073 | 1.085 | 0.436 | 0.575 | -59.1 | -57.4 |
+| slow_hot | -1.85 | 9.87 | 1.124 | 1.111 | 1.086 | 0.339 | 0.577 | -59.2 | -57.3 |
+| tt | 1.64 | 15.11 | 1.250 | 1.158 | 1.205 | 0.293 | 0.570 | -58.3 | -59.9 |
+| fast_cold | 4.34 | 21.77 | 1.491 | 1.055 | 1.324 | 0.251 | 0.571 | -75.5 | -79.9 |
+| fast_hot | 4.04 | 21.72 | 1.394 | 1.138 | 1.323 | 0.144 | 0.588 | -63.9 | -67.9 |
 
-### Bias variants
+The slow corners sit 0.77 dB and 0.65 dB above the -2.5 dBm budget and the fast corners keep every ceiling. The spread from slow_hot to fast_cold is 6.20 dB against the 6.5 dB budget. Supply power at tt is 15.11 mW, under the 16 mW limit and over the 15 mW budget, so the budget stands in signoff/pending.
 
-Four variants of the replica divider were run at the five corners in a scratch DC deck that is not kept in the project, with the unit sized as the replica each time. With a 16u/0.13u cascode and the VOFF string taking 10% of the replica current the spread was 8.0 dB. A 32u/0.13u cascode with a string of 52 kOhm gave 6.7 dB, and lengthening that cascode to 0.3 um gave 6.1 dB. A 48u/0.3u cascode over an 8u LO transistor gave 5.6 dB, at twice the gate area on VCAS. The design keeps 24u/0.3u over 6u, which gives the 6.2 dB above at half that area. A replica whose LO transistor is narrower than the unit's raises VCAS most where that transistor is weakest, at low supply and slow process. Run in the window bench at 2u, 1u and 0.6u, it widened the spread instead (2.07, 2.23 and 2.46 in current from slow_hot to fast_cold), because the faster cascodes turn the raised VCAS into even more current. No variant of a resistor divider removes the supply term, because the replica current is VDD less VCAS over the top resistor.
+### Attempts on the window
+
+Each attempt ran `tx` at the five corners. The first circuit ran on the schematic of every block. The second and third attempts ran on the merged extraction of the output stage with the attenuator's schematic, and the last two on the merged extraction of both blocks.
+
+| Attempt | slow_cold (dBm) | slow_hot (dBm) | tt (dBm) | fast_cold (dBm) | Supply at tt (mW) |
+|---|---|---|---|---|---|
+| First circuit, 0.8 kOhm, VOFF parking, replica LO gate at VDD | -5.08 | -4.76 | 0.07 | 3.18 | 12.54 |
+| Parking at VDD, LO-switched replicas, square unit gates, attenuator loss 0.2 dB, 0.8 kOhm | -0.39 | -0.57 | 3.10 | | 16.79 |
+| Top resistor 1 kOhm | -1.30 | -1.41 | 2.18 | 4.86 | 15.67 |
+| Top resistor 1 kOhm, extracted blocks with the well junctions | -1.24 | -1.40 | 2.13 | 4.86 | 15.66 |
+| Top resistor 1.1 kOhm, extracted (kept) | -1.73 | -1.85 | 1.64 | 4.34 | 15.11 |
+
+The levers were taken in the order that the plan expected. Square unit gates at the slow corners let a unit's LO transistor conduct for the whole half period at slow_cold, and replicas switched by the real unit-gate drive make VCAS follow the edges that the units actually get. Together with the attenuator's loss, cut from 1.21 dB to about 0.2 dB, they raised the slow corners by more than 4 dB in the second row of the table, at the cost of supply power. The load stayed at 150 Ohm, where the window is widest. The last lever was the unit current, set by the replica's top resistor. The 1 kOhm attempt met every row but left the worst mismatch sample 0.14 dB over the HD2 limit. At 1.1 kOhm the slow_cold carrier, and with it that sample's HD2 in dBm, fell by about 0.5 dB.
 
 ### Choice of load
 
-The window is bounded from below by the specification's -3 dBm (budget -2.5 dBm) at the slow corners. From above, at the fast corners, it is bounded by the parked cascode's drain to source voltage, by the on cascode's, by 0.2 dB of compression and by HD2 in dBm. At 1.32 V the parked cascode allows a swing of 0.33 V a side, 0.66 V differential. The antenna power at that swing falls as the load rises:
+The load is the bench balun's 150 Ohm differential, the lowest of the plan's range, because it gives the widest window. At 1.32 V the antenna power for a given drain swing falls as the load rises:
 
 | Differential load | Antenna power at 0.66 V differential | Window above -2.5 dBm |
 |---|---|---|
@@ -30,43 +43,45 @@ The window is bounded from below by the specification's -3 dBm (budget -2.5 dBm)
 | 200 Ohm | -0.7 dBm | 1.8 dB |
 | 250 Ohm | -1.7 dBm | 0.8 dB |
 
-The powers follow from P = V²/2R less the balun's 1.1 dB. The load is set to 150 Ohm, the lowest of the 150 to 250 Ohm range of the plan, because it gives the widest window. With a spread of 6.2 dB in DC, and 8.3 dB from slow_cold to fast_cold in the whole circuit, a window of 3.0 dB cannot hold all five corners. The unit current is set for about 0 dBm at tt, which keeps the supply power at tt at 12.5 mW. The slow corners then deliver -5.1 and -4.8 dBm against the -3 dBm limit, and at fast_cold the parked cascode reaches 1.76 V at code 14 (tx, schematic). Both stand in signoff/pending. Raising the unit current by the 2.5 dB that the slow corners lack would take the supply power at tt to about 16 mW, the limit, and the parked cascode further over its limit, so the bias itself must lose spread.
+The powers follow from P = V²/2R less the balun's 1.1 dB. With parking at VDD the parked cascode no longer bounds the swing, and the table is kept only for the choice of load. The balun for 150 Ohm has primary halves of 0.88 nH and a secondary of 1.32 nH (benches/balun.sp). In an AC sweep of that model in a scratch deck, with 1.34 pF across the primary, it presents 149 Ohm at 2.44 GHz with a loaded Q of 3.0, passes the power with 1.07 dB of loss and rejects the differential second harmonic by 13.2 dB.
 
-The balun for 150 Ohm has primary halves of 0.88 nH and a secondary of 1.32 nH (benches/balun.sp). In an AC sweep of that model in a scratch deck, with 1.34 pF across the primary, it presents 149 Ohm at 2.44 GHz with a loaded Q of 3.0, passes the power with 1.07 dB of loss and rejects the differential second harmonic by 13.2 dB (33 Ohm at 4.88 GHz).
+### DC window
 
-## Design failures
+The `window` bench holds one replica's LO gate high and the other low, sets code 15 and sweeps one drain. It prints the unit current with the drain at VDD, VCAS and the knee where the current has fallen by 10% (run of the same command, schematic bias with extracted stage).
 
-### Cascode gates settled in 4 ns
+| Corner | Unit current (uA) | VCAS (V) | Knee (V) | Swing down (V) |
+|---|---|---|---|---|
+| slow_cold | 394 | 0.623 | 0.596 | 0.484 |
+| slow_hot | 405 | 0.598 | 0.578 | 0.502 |
+| tt | 581 | 0.599 | 0.624 | 0.576 |
+| fast_cold | 796 | 0.601 | 0.650 | 0.670 |
+| fast_hot | 780 | 0.595 | 0.623 | 0.697 |
 
-The first tx run at tt never settled. The carrier rose by 0.3 dB over the last 16 LO periods and harmonics.py refused the run. The cascode gate node of each group is decoupled by its own MIM capacitor and was fed from VCAS through a single PMOS whose n-well sat at VDD. At 0.6 V on both sides of that device its body effect left it barely on, about 4 kOhm against 0.9 pF of gate and decoupling capacitance, so the node recovered from the start-up step with a time constant of about 4 ns. The switch is now a pass gate whose PMOS sits in an n-well at VCAS and whose NMOS is driven by CODE. At slow_cold the PMOS still has only about 0.1 V of overdrive, so its width follows the group's gate capacitance (6u to 48u), and the group decoupling capacitors and the VCAS capacitor were made smaller. The gate nodes now settle with the carrier by about 5 ns at slow_cold.
+The unit current spreads from 394 uA to 796 uA in DC, a factor of 2.02 or 6.1 dB in power, and the whole circuit spreads 6.2 dB from slow_hot to fast_cold. The edges no longer add spread, because the replicas see the unit gates' drive.
 
-### Later runs of the tx bench kept the state of the first
+## Parking and the code step
 
-The tx bench runs four transients in one deck. In its first form the low-range run, started after `alter` of the RANGE source, began at the high range's carrier and decayed over 10 ns, so harmonics.py refused it. The EN-low run showed 1.4 mA flowing from the centre tap into VDD at its first time point, which an operating point of the same circuit on its own does not show. A second `tran` in the same circuit had started from the state of the run before. The pins are now set by parameters, and each further run changes them with `alterparam` and starts after a `reset`, so every run begins at its own operating point.
-
-### Attenuator switch gates settled in 14 ns
-
-The first attenuator fed its switch gates through 20 kOhm. Against about 0.7 pF of switch gate that is a time constant of 14 ns, longer than the whole run, and the gates carried their start-up offset into the measured windows. The gate resistors are now 1 kOhm. That is still ten times the reactance of the gate at 2.44 GHz, so the gates follow the RF swing, and it settles in under 1 ns.
-
-### The fast_hot run drifted for 10 ns
-
-With the 1 kOhm gate resistors, tx at fast_hot still drifted by 0.08 dB between its two windows. The switch gates rectify part of the RF swing, and their average sat up to 30 mV above VDD. The rectified current returns through the RANGE inverter and buffer, which were 1u/0.5u devices. A few kOhm of output resistance behind about 3 pF of switch gates settled in about 25 ns. The inverter and buffer are now 12u/6u, and the run settles within 0.005 dB by 6 ns. The midpoint of each off shunt stack was also pumped to 1.41 V at fast_hot, 90 mV above VDD, with no DC path of its own. Each midpoint now has 1 kOhm to VDD. The midpoint is a virtual ground for the differential signal, so the resistor carries only common mode.
-
-### The slow corners deliver less current in the transient than in the DC window
-
-At slow_cold the window bench gives 398 uA a unit with the LO gate held at VDD, but the whole circuit draws only 3.7 mA from the centre tap, 62% of the 6.0 mA that the DC figure implies. At tt the ratio is 86%. At slow_cold the unit gates rise in about 80 ps (20 to 80%) and peak at 1.03 V, so the LO transistors conduct fully for a smaller part of each half period. The transient spread from slow_cold to fast_cold is 8.7 dB at the antenna against 6.2 dB in DC. Two attempts on the drive were run on the whole circuit at slow_cold, tt and fast_cold (a scratch copy of the tx stimulus, not kept). Unit drivers of 2.5u/1.7u with a third stage of 11u/5.5u raised slow_cold from -5.9 to -5.0 dBm and tt from -0.33 to -0.08 dBm, but the LO buffer then takes 3.35 mW at tt against its 3 mW budget, so it was not kept. LO transistors of 10u with the same drivers lowered slow_cold to -6.7 dBm, because the larger gates slowed the edges further and the replica moved VCAS down by 20 mV.
+A parked group's unit drivers sit behind a PMOS header driven by the inverted code bit, and a 0.3u NMOS clamp holds each parked unit gate at VSS. The group's cascode gates go to VDD through the pass gate's park PMOS, and the pass PMOS sits in an n-well on its own cascode gate node. With EN low and the LO running, the supply draws 4.14 uA at tt and at most 6.02 uA over the corners (tx, worst of codes 0, 14 and 15). The `code_step` bench steps the code from 7 to 8 at 4 ns and averages each node over LO periods. VCAS recovers with a time constant of at most 0.71 ns and group 3's cascode gates with at most 0.60 ns over the five corners, against 1 ns.
 
 ## LO buffer
 
-The buffer's chains and cross-coupled pairs are sized in ip/lo_buffer.sp. The unit drivers carry no pair of their own. A pair on every unit gate, 15 a half, was tried at 0.6u/0.4u and at 1.0u/0.6u and took 3.26 and 3.59 mW at tt against the 3 mW budget, with the slow_cold edge slowed from 80 to 94 ps, so the pair on the third stage aligns the edge that all 30 unit drivers see. This departs from the plan's pairs after every stage, and the table in doc/design_review.rst records it.
+The buffer's chains and cross-coupled pairs are sized in ip/lo_buffer.sp. Each half has a NAND on EN, a second stage and a third stage that all 15 unit drivers and the replica driver share, with the cross-coupled pair on the third stage. Each group's unit drivers take their supply through a PMOS header of 24u a unit, switched by the inverted code bit, and each unit gate has a 0.3u clamp to VSS. The unit driver is 3.0u over 1.8u, with the NMOS 0.155 um long. The replica drivers are 3.3u over 2.0u behind a header of 26.4u that is held on, so the replica gates see the edges that the units get and only EN parks them.
 
-### The average skew hid a per-edge error
+The `buffer` bench runs the buffer loaded by the output stage with 5 ps of skew at the LO pins and again with none (run of the same command, schematic).
 
-The buffer bench first reported the skew as the mean of the rising-edge and falling-edge pairs, 0.21 ps at tt. Taken edge by edge, the P rising edge trailed the opposite N falling edge by 4.4 ps at tt while the falling pair led by about the same, so the halves differed in duty cycle. A difference of duty between the halves converts the common-mode second harmonic into a differential one, and under mismatch it grew to 14.7 ps in seed 12 at slow_cold, where the mc bench gave -37.8 dBm of HD2 against the -43 dBm limit. The bench now prints each edge pair and the worse of the two as skew_edge_ps, and the duty difference of the halves.
+| Corner | Power (mW) | Per-edge skew, 5 ps at the pins (ps) | Duty of P (%) | Duty difference (%) | Gate rise, 20 to 80% (ps) | Gate peak (V) |
+|---|---|---|---|---|---|---|
+| slow_cold | 3.38 | 0.76 | 50.12 | 0.47 | 48.4 | 1.143 |
+| slow_hot | 3.37 | 0.65 | 50.32 | 0.47 | 52.8 | 1.124 |
+| tt | 4.46 | 0.47 | 50.24 | 0.33 | 35.4 | 1.249 |
+| fast_cold | 5.62 | 0.49 | 49.94 | 0.04 | 24.1 | 1.370 |
+| fast_hot | 5.73 | 0.42 | 49.89 | -0.10 | 27.7 | 1.360 |
+
+The per-edge skew without mismatch is at most 0.76 ps, inside the 1.0 ps budget at every corner, and the buffer takes 4.46 mW at tt against its 4.5 mW budget.
 
 ### Attempts on the mismatch skew
 
-Each attempt ran copies of the signoff decks for the buffer bench at slow_cold with mismatch seeds 1 to 12 or a subset, outside signoff. The worst figure is the largest per-edge skew over the seeds run.
+The budget on the per-edge skew under mismatch is 5 ps for the worst of twelve samples at slow_cold. The earlier attempts, on the buffer before the unit drivers were gated, ran copies of the buffer deck at slow_cold outside signoff.
 
 | Attempt | tt power (mW) | Worst per-edge skew (ps) |
 |---|---|---|
@@ -79,36 +94,174 @@ Each attempt ran copies of the signoff decks for the buffer bench at slow_cold w
 | Larger NAND and second stage | 2.84 | 13.4 (9 seeds) |
 | Unit driver PMOS of 2u | | 25 systematic |
 | Faster second and third stages | 2.88 | 12.6 |
-| The same with a 1.1u unit driver NMOS (kept) | 2.92 | 10.0 |
+| The same with a 1.1u unit driver NMOS | 2.92 | 10.0 |
 | The same with a 3u/2.2u NAND | 3.00 | 8.6 (9 seeds) |
+| Gated unit drivers with headers, square edges at slow_cold, first sizing | | 6.21 |
+| The same after the NAND pair was balanced for the pin skew | | 7.03 |
+| The same with the 0.155 um unit NMOS and the replica drivers (kept) | 4.46 | 7.35 (seed 7) |
 
-The kept design puts the systematic per-edge skew of tt (+1.17 ps) and slow_cold (-1.64 ps) on either side of zero. Without mismatch the worst per-edge skew is 1.17 ps at tt, 2.65 ps at slow_cold, 4.17 ps at slow_hot, 0.43 ps at fast_cold and 1.22 ps at fast_hot, against the 1.0 ps budget. Under mismatch at slow_cold the duty difference of the halves now spans -6.6% to +5.5%, against -13.3% to +12.1% before. These figures come from `signoff sim signoff/jeweltx.toml buffer` at the five corners and with `--samples 12` at slow_cold, on the schematic. The remaining offsets come from mismatch in the chain and the unit drivers, which the slow edges at slow_cold magnify. Stronger pairs latch or widen the duty spread, and pairs on the unit gates cost more power than the budget allows.
+The last three rows ran `signoff sim signoff/jeweltx.toml buffer --corner slow_cold --samples 12` on the schematic. The kept design trades 1 ps of the best mismatch figure for edges that track over the corners. What remains comes from the threshold mismatch of the unit driver NMOS and of the second and third stages, and from the length of the third stage's PMOS. An estimate from the sample spread puts a worst of 5 ps at about 6 mW of buffer power, which the 4.5 mW budget does not allow, so the budget stands in signoff/pending. The HD2 row that the skew feeds is met.
+
+### Failures on the way
+
+- A duty error common to both halves counted as skew in the first per-edge figure. The bench now takes each edge pair of opposite phases, which a common duty error leaves alone.
+- Headers of 3 times the driver PMOS sagged at the rising edge and slowed the unit gate at slow_cold by 6 ps. The headers are 8 times the driver PMOS, which costs area only, since they never switch.
+- A longer unit NMOS, tried for mismatch, broke the tracking of rise and fall delay over the corners.
+- At 0.13 um the driver NMOS's halo raised its threshold more at cold than at hot, and the balance of rise and fall drifted by 0.8 ps from the cold corners to the hot ones. At 0.155 um it stays within 0.5 ps.
+- The pin skew of 5 ps went through the NAND unequally for the two edges until the NAND's pair was balanced.
+- A change of any device moves the draw of every later mismatch sample, so two sizings are compared only over all twelve samples.
+
+### The average skew hid a per-edge error
+
+The buffer bench first reported the skew as the mean of the rising-edge and falling-edge pairs, 0.21 ps at tt. Taken edge by edge, the P rising edge trailed the opposite N falling edge by 4.4 ps at tt while the falling pair led by about the same, so the halves differed in duty cycle. A difference of duty between the halves converts the common-mode second harmonic into a differential one. The bench now prints each edge pair, the worse of the two as skew_edge_ps, and the duty difference of the halves.
+
+## Mismatch
+
+The `mc` bench runs the whole circuit in the high range at code 15 with twelve fixed mismatch seeds at slow_cold (run `signoff sim signoff/jeweltx.toml mc --corner slow_cold --samples 12`, extracted blocks). The worst sample, seed 2, gives -43.31 dBm of HD2 against the -43 dBm limit, and the twelve carriers lie from -1.82 to -1.61 dBm. That meets the limit and misses the -44 dBm budget, which stands in signoff/pending with the buffer's skew budget.
+
+| Attempt | slow_cold carrier (dBm) | Worst HD2 of 12 (dBm) |
+|---|---|---|
+| First circuit, schematic | -5.1 | -41.9 |
+| Gated unit drivers, 0.8 kOhm, extracted output stage | -0.39 at the corner | -42.2 |
+| 1 kOhm, both blocks extracted | -1.33 to -1.12 | -42.86 |
+| 1.1 kOhm, both blocks extracted (kept) | -1.82 to -1.61 | -43.31 |
 
 ## Range attenuator
 
 ### Loss in the high range
 
-The attenuator's loss in the high range is measured by its block bench against the same stage wired straight to a balun tuned on its own. With 20 kOhm gate resistors the first cut lost 0.92 dB at tt, and once the resistors were cut to 1 kOhm for settling it lost 1.61 dB. A scratch AC breakdown at tt put 0.85 dB in the off shunt stacks, whose capacitance drew current through the arm halves, and 0.73 dB in the bypass, of which about 0.5 dB was its gate resistors carrying the swing.
+The attenuator's loss in the high range is measured by the `attenuator` bench against the same stage wired straight to a balun tuned on its own. The first cut lost 1.21 dB at tt against the 0.3 dB budget. These attempts ran the bench at tt and fast_hot on the schematic.
 
-| Attempt | Loss at tt (dB) | Loss at fast_hot (dB) | Off margin at fast_hot (V) |
-|---|---|---|---|
-| First cut with 1 kOhm gate resistors | 1.61 | 2.04 | 0.064 |
-| Shunt switches moved to the outer ends of their arms | 1.11 | 1.80 | 0.050 |
-| Shunt gates coupled to their outer node, midpoints 0.15 V below VDD | 1.29 | 1.51 | 0.105 |
-| Bypass gates at 5 kOhm, about 5 ns (not kept) | 0.86 | 1.17 | |
-| Bypass gates coupled to each other at 570 Ohm, tuning at 0.47 pF | 1.21 | 1.43 | 0.105 |
-| The same with the midpoints held at VDD (kept) | 1.21 | 1.60 | 0.050 |
+| Attempt | Loss at tt (dB) | Loss at fast_hot (dB) |
+|---|---|---|
+| Off shunt switches at the outer ends, midpoints at VDD | 1.23 | 1.86 |
+| Switch wells on their outer nodes, so no junction forward-biases at the crest | 0.32 | 0.66 |
+| Pi weighted towards the balun arm, small drain arm switch | 0.20 | 0.27 |
+| Neutralising capacitors from the opposite outer node onto each arm node | 0.20 | 0.21 |
+| Midpoints at 0.6 VDD from an rppd divider with EN and RANGE footers (kept) | 0.20 | 0.20 |
 
-The rows come from `signoff sim signoff/jeweltx.toml attenuator` on the schematic, except the 5 kOhm row, which comes from scratch transients. The divider that held the midpoints 0.15 V below VDD drew 0.31 mA from VDD whether the driver was enabled or not, which breaks the 20 uA budget with EN low, so the midpoints are held at VDD and the off margin at fast_hot is open. A switch with its gate held fully through a resistor of 1 kOhm puts the whole swing across that resistor. Raising the bypass gate resistors to 5 kOhm would take 0.35 dB back but sets a time constant of about 5 ns, longer than the whole-circuit benches allow for settling.
+The bypass well sits on OUTP or OUTN, so its junctions never forward-bias at the crest, which rises about 0.5 V over VDD at fast_hot. Capacitance from the drain to ground draws its current through the bypass and costs power, so the pi puts most of its shunt on the balun side and keeps the drain arm switch at 180u. An off switch couples its outer node into its arm node through its overlap and its well junction. Left alone, that current flowed through the arm resistors, and a MIM from the opposite outer node cancels it. The midpoints sit at 0.6 VDD in the high range, which keeps the off shunt switches' |Vgs| 0.1 V or more under a |Vth| that the forward body bias has lowered. The divider draws 0.4 mW with EN high in the high range and nothing with EN low or in the low range.
 
-Moving the shunt switches from the midpoint of each bridged arm to its outer ends changes the block description of the plan, so it has a row of its own in doc/design_review.rst. An off switch on the drain or balun node is then a plain capacitance that the tuning absorbs, where between two arm halves it drew its current through them.
+### Failures on the way
 
-### Other failures on the way
-
-- The first tuning capacitor, 17.5u square, put the high range's peak near 2.29 GHz and gave 18.3 dB and 1.48 dB of loss. The capacitor was set by AC sweeps in scratch decks and the arms re-centred.
+- The first switch wells sat at VDD and forward-biased at the drain crest.
 - The AC model and the transient disagreed on the ratio, 20.0 dB against 20.56 dB for the same arms. The arms were set by two steps of the transient.
-- At slow_hot the first cut's ratio fell to 18.87 dB against the 19 dB budget, because worst-case resistors and slower switches raise every arm. With the switches at the arm ends the whole circuit gives 19.3 dB or more at every corner (tx, schematic).
+- Gate resistors large enough to cut the loss slowed the gates. The bypass gates settle through 15 kOhm in about 35 ns and the shunt gates in 20 and 70 ns after a change of RANGE. Each gate holds its level from the operating point, so the benches start settled.
+- The rppd's contact resistance does not move with the corner in the kit, so the short arm resistors were sized at the corner with the longest arm.
+- The first divider also drew its current in the low range. A footer on the buffered RANGE opens it there.
+- The off margin first ignored the forward body bias of a switch whose well is at its outer node. tx now reads the margin against a PMOS whose body sits 0.35 V below its source.
+
+### Extraction and the well junctions detuned the tank
+
+The first extracted attenuator, in the `attenuator` bench at tt, lost 0.47 dB against 0.20 dB on the schematic, from about 90 fF of wiring between DRAINP and OUTP and the bypass gate lines over the buses. Magic extracts no capacitance from an n-well to the substrate, and the switch wells on OUTP and OUTN cover 2140 um² each. With those junctions added as the kit's ddnwpsub diodes, sized from the drawn wells, the loss rose to 1.29 dB at tt and the ratio fell to 18.09 dB at slow_cold and 17.90 dB at slow_hot, under the 19 dB budget. The tank had moved below 2.44 GHz. Scratch copies of that run at tt, with the tuning MIM changed, gave:
+
+| Tuning MIM, each half | Loss at tt (dB) | Ratio at slow_cold (dB) |
+|---|---|---|
+| 10.9 um | 1.29 | 18.09 |
+| 9.5 um | 0.70 | |
+| 8.5 um | 0.43 | 19.19 |
+| 7.5 um | 0.27 | 19.46 |
+| 7.0 um (kept) | 0.22 | |
+| 6.5 um | 0.19 | 19.62 |
+| 6.0 um | 0.18 | |
+
+At 7.0 um fast_hot gave 0.19 dB of loss and 20.72 dB of ratio, so the smaller sizes would gain little loss for a ratio nearer the 21 dB budget. The well diodes stay at the top level in ip/jeweltx.sp and in the attenuator benches, because a cell's schematic holds only devices that its layout draws. signoff/pending carries that with a reason that starts with 'tool:'.
 
 ### tx read the shunt switches at their old terminals
 
-When the shunt switches moved to the outer ends of their arms, the tx bench still took each switch's voltages between the arm node and the midpoint, which is now an arm resistor. The peaks it printed for the switches in the high range were those of the resistor. The bench now reads each switch between its outer node and the arm node. At fast_cold the switches peak at 1.48 V gate to channel and 0.48 V drain to source (tx, schematic).
+When the shunt switches moved to the outer ends of their arms, the tx bench still took each switch's voltages between the arm node and the midpoint, which is now an arm resistor. The bench now reads each switch between its outer node and the arm node.
+
+## Output stage layout
+
+layout/draw.py draws the output stage from the kit's PCells into build/layout/output_stage.gds (`make layout`). The array is two rows of 17 columns at a pitch of 9.4 um, the 15 units of each half and a dummy at each end whose terminals are all on VSS. Each column holds unit i of both halves, one in each row, and the rows mirror about the horizontal axis. Group 0 takes the centre column, group 1 the two columns beside it, and groups 2 and 3 spread symmetrically outwards, with half of each larger group's P units in each row. DRAINP and DRAINN run as a mirrored pair of equal Metal4 and Metal5 buses, 3 um wide, in the channel between the rows. The switch section sits to the left of the array, one slice a group, with each pass PMOS in its own n-well tied to its cascode gate node. The script reads the device sizes and groups from ip/output_stage.sp, so a change of a switch size needs no edit of the script.
+
+![Output stage layout](output_stage_layout.png)
+
+`signoff run signoff/output_stage.toml` gave zero DRC errors, an LVS match of 80 devices and 39 ports, and an area of 4407.7 um² (200.35 by 22.00 um). Its own row, the imbalance of the halves' fundamental drain currents in `benches/stage_balance.sp`, read 0.04 to 0.15% on the extracted layout over the five corners, against a bound of 1%. The extraction puts 649 fF of wiring capacitance in the block, 113 fF on each drain, of which 38 fF couples DRAINP to DRAINN. The planted fault, one unit left out of the N half, was caught by LVS.
+
+### Failures on the way
+
+- A Via1 box of 0.19 um gave no cut because of rounding, and LVS saw 396 separate fingers. The cut count now allows for rounding.
+- Group 0's VDD rail ended short of its tie, the Metal3 cascode gate lines spanned only their own tracks, and a via pad came within 0.13 um of a strip end (M1.b). Each was extended or moved.
+- The first draft coupled DRAINP to DRAINN by 80 fF, because four drops a unit came within 0.25 um of the other row's at the axis. Two drops a unit, 1.3 um apart, brought it to 26 fF, and the Metal5 that the buses need for 10 mA raised it to 38 fF.
+- A 2.5 um Metal4 bus carries only 5 mA and a 1.1 um Metal1 VSS rail only 1.1 mA. The buses gained Metal5 and the VSS rails TopMetal1.
+- The balance bench read the last of the bias settling as imbalance, 0.1 to 0.3% with a sign that followed the window. It now averages two windows half a period apart.
+- The kit's MIM PCell insets its top plate by an amount that depends on the size, which left a notch (TM1.a). The script measures the plates from the PCell.
+- The kit's PCell library imports psutil, which a fresh environment lacks, so requirements.txt names it beside klayout.
+
+## Range attenuator layout
+
+The same script draws the attenuator into build/layout/range_attenuator.gds. The P half lies above the horizontal axis and the N half is its mirror, so the arm midpoints meet on the axis. From the left, each half holds the DRAINP riser, the drain arm switch over its resistors, a shared column with the midpoint holds, the divider, its footers and the RANGE inverter and buffer, and then the balun arm switch with the bypass drawn upside down above it and the series arm beside the bypass. The coupling, neutralising and tuning MIMs sit over the switches. Each capacitor that joins the two halves has its bottom plate on its own half's outer node. The gate resistors lie across the top of each half. The switch wells of each half are drawn on their outer nodes, OUTP or OUTN for the bypass and the balun arm, DRAINP or DRAINN for the drain arm.
+
+![Range attenuator layout](range_attenuator_layout.png)
+
+`signoff run signoff/range_attenuator.toml` gave zero DRC errors, an LVS match and an area of 11190 um² (229.30 by 48.80 um). Its own rows come from `benches/attenuator_ratio.sp`, which drives the extracted attenuator from the output stage's schematic into the bench balun: the ratio of the ranges read 19.16 to 20.53 dB over the five corners, against 19 to 21 dB, and the drains' balance in the low range -0.32 to -0.09%, against ±1% (`signoff sim signoff/range_attenuator.toml ratio` at the five corners). The planted fault draws the P series arm at half its width. LVS still matches, because the script reads the sizes from the patched netlist, and the balance row catches it.
+
+### Failures on the way
+
+- The divider's lower resistor had its Via1 but no Metal2 over its upper head, so its foot was open and LVS saw a net of its own (M2.c1 at the same place). The Metal2 now runs from the head to the footer's strap.
+- The first tuning MIM of 10.9 um was sized on the schematic and detuned the extracted tank, as the section above describes.
+
+## Extracted netlists in the whole circuit
+
+Magic extracts every finger as a transistor of its own, 594 in the output stage and 1078 in the attenuator against 80 and 12 devices in the schematics. A 10 ns transient of the whole circuit with the output stage unmerged took about 300 s at tt against about 70 s on the schematic, which does not fit the CI budget with five corners and twelve mismatch samples. `make extract` therefore runs `signoff extract` on each drawn block's own configuration and merges the fingers of each transistor that share all four nets, the model and the length with tools/merge_fingers.py, summing widths, finger counts and junction areas and dropping dummies whose terminals are all on one net. Every wiring capacitance is kept. signoff/jeweltx.toml simulates the merged netlists through the `extracted` key, which signoff matches against the schematic and against Magic's capacitance. In a scratch run of the high range at tt the merged output stage gave 1.706 dBm and -60.83 dBm of HD2 against 1.711 dBm and -60.74 dBm unmerged, in 74 s against about 300 s. The estimated wire loads inside the drawn blocks are gone from ip/jeweltx.sp. Those between blocks stay.
+
+## Crossed corners
+
+Each block's shortest bench ran once where the specification's ranges cross, with `make crossed` (signoff/crossed/crossings.toml), on the schematic of every block. The crossings are the kit's sf and fs corners at -40 °C and 1.08 V and at 85 °C and 1.32 V, ff at 85 °C and 1.08 V, ss at -40 °C and 1.32 V, ss at -40 °C and 1.08 V with the resistors and capacitors at bcs, and ff at 85 °C and 1.32 V with them at wcs. The attenuator benches include the well junctions.
+
+| Crossing | Unit current (uA) | VCAS (V) | Knee (V) | Half balance (%) | Buffer power (mW) | Per-edge skew (ps) | Duty of P (%) | Gate rise (ps) |
+|---|---|---|---|---|---|---|---|---|
+| sf_cold_low | 447 | 0.614 | 0.572 | 0.09 | 3.56 | 1.92 | 50.46 | 37.4 |
+| fs_cold_low | 488 | 0.568 | 0.570 | 0.09 | 3.58 | 0.42 | 50.31 | 45.8 |
+| sf_hot_high | 660 | 0.639 | 0.662 | 0.05 | 5.61 | 2.82 | 50.63 | 31.8 |
+| fs_hot_high | 698 | 0.594 | 0.654 | 0.04 | 5.63 | 0.85 | 50.36 | 37.2 |
+| ff_hot_low | 526 | 0.531 | 0.540 | 0.04 | 3.79 | 0.98 | 50.18 | 38.0 |
+| ss_cold_high | 635 | 0.670 | 0.699 | 0.07 | 5.35 | 3.00 | 50.91 | 33.5 |
+| ss_passives_fast | 442 | 0.643 | 0.562 | 0.11 | 3.34 | 2.57 | 50.79 | 47.7 |
+| ff_passives_slow | 690 | 0.564 | 0.658 | 0.03 | 5.95 | 0.81 | 50.11 | 30.0 |
+
+The attenuator at the same crossings, from `attenuator` and `ratio`:
+
+| Crossing | Ratio (dB) | Low balance (%) | High-range loss (dB) | On overdrive (V) | Off margin (V) | Switch peak (V) |
+|---|---|---|---|---|---|---|
+| sf_cold_low | 19.73 | -0.21 | 0.39 | 0.511 | 0.374 | 1.086 |
+| fs_cold_low | 19.50 | -0.29 | 0.39 | 0.434 | 0.436 | 1.089 |
+| sf_hot_high | 19.95 | -0.14 | 0.39 | 0.781 | 0.256 | 1.328 |
+| fs_hot_high | 19.79 | -0.14 | 0.38 | 0.699 | 0.323 | 1.331 |
+| ff_hot_low | 19.92 | -0.18 | 0.35 | 0.616 | 0.236 | 1.087 |
+| ss_cold_high | 19.67 | -0.18 | 0.43 | 0.594 | 0.455 | 1.329 |
+| ss_passives_fast | 19.43 | -0.30 | 0.46 | 0.428 | 0.474 | 1.088 |
+| ff_passives_slow | 19.94 | -0.15 | -0.13 | 0.783 | 0.216 | 1.327 |
+
+The buffer's skew drifts furthest at ss_cold_high, sf_hot_high and ss_passives_fast, so `tx` ran there too, with `signoff sim signoff/crossed/crossings.toml tx`, on the schematic of every block:
+
+| Crossing | Antenna power (dBm) | HD2 (dBm) | Supply (mW) | On unit peak (V) | Parked unit peak (V) | Off shunt margin (V) |
+|---|---|---|---|---|---|---|
+| ss_cold_high | 2.25 | -53.6 | 18.26 | 1.443 | 1.251 | 0.400 |
+| sf_hot_high | 2.45 | -73.0 | 19.27 | 1.370 | 1.105 | 0.185 |
+| ss_passives_fast | -1.05 | -56.5 | 10.33 | 1.142 | 1.041 | 0.419 |
+
+No block stopped working at a crossing and no row of the project's configurations was missed there, so no crossing became a row. The buffer's per-edge skew without mismatch drifts to 3.00 ps, over its 1.0 ps budget as it is at the five corners, and the figures that only drift are recorded here.
+
+## Earlier failures
+
+### Cascode gates settled in 4 ns
+
+The first tx run at tt never settled. The cascode gate node of each group was fed from VCAS through a single PMOS whose n-well sat at VDD, barely on at 0.6 V, about 4 kOhm against 0.9 pF. The switch became a pass gate, and its PMOS's n-well is now tied to its own cascode gate node. The gate nodes settle within 1 ns after a code step (code_step).
+
+### Later runs of the tx bench kept the state of the first
+
+The tx bench runs several transients in one deck. In its first form each further run started from the state of the run before. The pins are now set by parameters, and each further run changes them with `alterparam` and starts after a `reset`, so every run begins at its own operating point.
+
+### Attenuator switch gates settled in 14 ns
+
+The first attenuator fed its switch gates through 20 kOhm against about 0.7 pF, so the gates carried their start-up offset into the measured windows. They went to 1 kOhm for settling, which cost loss, and came back to 8 to 20 kOhm once each gate held its level from the operating point.
+
+### The fast_hot run drifted for 10 ns
+
+The switch gates rectify part of the RF swing. The current returned through a RANGE inverter and buffer of 1u/0.5u, which settled in about 25 ns. The inverter and buffer are now 12u/6u.
+
+### The slow corners delivered less current in the transient than in the DC window
+
+At slow_cold the unit gates of the first circuit rose in about 80 ps and peaked at 1.03 V, so the LO transistors conducted fully for a smaller part of each half period than the replica, whose LO gate was held at VDD, assumed. The whole circuit spread 8.7 dB against 6.2 dB in DC. The gated unit drivers now square the edges at slow_cold, and the replicas are switched by drivers of the same kind as the units.
