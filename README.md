@@ -119,7 +119,7 @@ benches/stimulus.sp holds the LO, supplies, pins, balun and antenna that tx and 
 
 ## Run time
 
-One whole-circuit transient of 10 ns at a 1 ps maximum step takes about 66 s on one core at the typical corner: the tx bench's four runs (36 ns in all) took 263 s at tt. `signoff run signoff/jeweltx.toml` takes 5 min 8 s of wall time on 8 cores and 36 min of CPU time, so it stays within the 30 minute budget on 8 cores. Two whole CI runs, `.ci/run` on a fresh clone with its installs, took 305 s and 369 s of wall time on this 8-core machine, of which `make test` took 287 s and 345 s. On 2 cores the same 36 minutes of CPU time would take about 20 minutes, an estimate that was not run.
+A whole CI run, `.ci/run` on a fresh clone with its installs and an empty HOME, took 875 s of wall time on this 8-core machine, of which `make test` took 859 s, inside the 30 minute budget. In that run the rows of signoff/jeweltx.toml took 321 s, and the attenuator's own rows and its planted fault took 269 s and 229 s, because its configuration simulates Magic's extraction with every finger. The time on 2 cores was not run.
 
 ## References
 

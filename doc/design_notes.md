@@ -6,7 +6,7 @@ These notes keep the sizing decisions that the netlists cannot explain on one li
 
 The output power of Jeweltx is set by the unit current. The window is bounded from below by the specification's -3 dBm at the slow corners (budget -2.5 dBm). From above, at the fast corners, it is bounded by the crest on the on cascode, the off margin of the attenuator's shunt switches at the fast_hot trough, 0.2 dB of compression at code 15 (a last step of at least 0.4 dB), HD2 in dBm and the supply power at tt. A parked group is held off at both ends, its unit drivers gated by CODE<k> in lo_buffer and its cascode gates at VDD, so no parked device bounds the window any more.
 
-The table gives every floor and ceiling from the `tx` bench on the extracted blocks at the four corners that bound the window (run `signoff sim signoff/jeweltx.toml tx code_step attenuator window buffer --corner tt,slow_cold,slow_hot,fast_cold,fast_hot`).
+The table gives every floor and ceiling from the `tx` bench on the extracted blocks at the five corners (run `signoff sim signoff/jeweltx.toml tx code_step attenuator window buffer --corner tt,slow_cold,slow_hot,fast_cold,fast_hot`).
 
 | Corner | Antenna power (dBm) | Supply (mW) | On unit peak (V) | Parked unit peak (V) | Switch peak (V) | Off shunt margin (V) | Last step (dB) | HD2 (dBm) | HD2 (dBc) |
 |---|---|---|---|---|---|---|---|---|---|
