@@ -67,7 +67,7 @@ A parked group's unit drivers sit behind a PMOS header driven by the inverted co
 
 The buffer's chains and cross-coupled pairs are sized in ip/lo_buffer.sp. Each half has a NAND on EN, a second stage and a third stage that all 15 unit drivers and the replica driver share, with the cross-coupled pair on the third stage. Each group's unit drivers take their supply through a PMOS header of 24u a unit, switched by the inverted code bit, and each unit gate has a 0.3u clamp to VSS. The unit driver is 3.0u over 1.8u, with the NMOS 0.155 um long. The replica drivers are 3.3u over 2.0u behind a header of 26.4u that is held on, so the replica gates see the edges that the units get and only EN parks them.
 
-The `buffer` bench runs the buffer loaded by the output stage with 5 ps of skew at the LO pins and again with none (run of the same command, schematic).
+The `buffer` bench runs the buffer loaded by the output stage with 5 ps of skew at the LO pins and again with none (run of the same command, the buffer's schematic loaded by the extracted output stage).
 
 | Corner | Power (mW) | Per-edge skew, 5 ps at the pins (ps) | Duty of P (%) | Duty difference (%) | Gate rise, 20 to 80% (ps) | Gate peak (V) |
 |---|---|---|---|---|---|---|
@@ -96,11 +96,12 @@ The budget on the per-edge skew under mismatch is 5 ps for the worst of twelve s
 | Faster second and third stages | 2.88 | 12.6 |
 | The same with a 1.1u unit driver NMOS | 2.92 | 10.0 |
 | The same with a 3u/2.2u NAND | 3.00 | 8.6 (9 seeds) |
-| Gated unit drivers with headers, square edges at slow_cold, first sizing | | 6.21 |
-| The same after the NAND pair was balanced for the pin skew | | 7.03 |
-| The same with the 0.155 um unit NMOS and the replica drivers (kept) | 4.46 | 7.35 (seed 7) |
+| Gated unit drivers with headers and square edges at slow_cold, first sizing | | 6.21 |
+| The same, second sizing | | 7.03 |
+| The same, third sizing (kept) | | 7.24 |
+| The kept sizing with the 1.1 kOhm bias, loaded by the extracted output stage | 4.46 | 7.35 (seed 7) |
 
-The last three rows ran `signoff sim signoff/jeweltx.toml buffer --corner slow_cold --samples 12` on the schematic. The kept design trades 1 ps of the best mismatch figure for edges that track over the corners. What remains comes from the threshold mismatch of the unit driver NMOS and of the second and third stages, and from the length of the third stage's PMOS. An estimate from the sample spread puts a worst of 5 ps at about 6 mW of buffer power, which the 4.5 mW budget does not allow, so the budget stands in signoff/pending. The HD2 row that the skew feeds is met.
+The last four rows ran `signoff sim signoff/jeweltx.toml buffer --corner slow_cold --samples 12` on the buffer's schematic. The sizings differ in the unit driver, the NAND pair and the header ratio, which the failures below describe. The kept sizing is the one that holds the per-edge skew without mismatch under 1 ps at every corner, and it gives up 1 ps of the best mismatch figure. What remains comes from the threshold mismatch of the unit driver NMOS and of the second and third stages, and from the length of the third stage's PMOS. An estimate from the sample spread puts a worst of 5 ps at about 6 mW of buffer power, which the 4.5 mW budget does not allow, so the budget stands in signoff/pending. The HD2 row that the skew feeds is met.
 
 ### Failures on the way
 
@@ -153,7 +154,7 @@ The bypass well sits on OUTP or OUTN, so its junctions never forward-bias at the
 
 ### Extraction and the well junctions detuned the tank
 
-The first extracted attenuator, in the `attenuator` bench at tt, lost 0.47 dB against 0.20 dB on the schematic, from about 90 fF of wiring between DRAINP and OUTP and the bypass gate lines over the buses. Magic extracts no capacitance from an n-well to the substrate, and the switch wells on OUTP and OUTN cover 2140 um² each. With those junctions added as the kit's ddnwpsub diodes, sized from the drawn wells, the loss rose to 1.29 dB at tt and the ratio fell to 18.09 dB at slow_cold and 17.90 dB at slow_hot, under the 19 dB budget. The tank had moved below 2.44 GHz. Scratch copies of that run at tt, with the tuning MIM changed, gave:
+The first extracted attenuator, in the `attenuator` bench at tt, lost 0.47 dB against 0.20 dB on the schematic. The extraction adds about 87 fF from DRAINP to OUTP, 73 fF from OUTP to its bypass gate and 30 fF from each drain to VSS, and the run did not separate their shares. Magic extracts no capacitance from an n-well to the substrate, and the switch wells on OUTP and OUTN cover 2140 um² each. With those junctions added as the kit's ddnwpsub diodes, sized from the drawn wells, the loss rose to 1.29 dB at tt and the ratio fell to 18.09 dB at slow_cold and 17.90 dB at slow_hot, under the 19 dB budget. The tank had moved below 2.44 GHz. Scratch copies of that run at tt and slow_cold, with the tuning MIM changed in the merged netlist, gave:
 
 | Tuning MIM, each half | Loss at tt (dB) | Ratio at slow_cold (dB) |
 |---|---|---|
@@ -191,7 +192,7 @@ layout/draw.py draws the output stage from the kit's PCells into build/layout/ou
 
 ## Range attenuator layout
 
-The same script draws the attenuator into build/layout/range_attenuator.gds. The P half lies above the horizontal axis and the N half is its mirror, so the arm midpoints meet on the axis. From the left, each half holds the DRAINP riser, the drain arm switch over its resistors, a shared column with the midpoint holds, the divider, its footers and the RANGE inverter and buffer, and then the balun arm switch with the bypass drawn upside down above it and the series arm beside the bypass. The coupling, neutralising and tuning MIMs sit over the switches. Each capacitor that joins the two halves has its bottom plate on its own half's outer node. The gate resistors lie across the top of each half. The switch wells of each half are drawn on their outer nodes, OUTP or OUTN for the bypass and the balun arm, DRAINP or DRAINN for the drain arm.
+The same script draws the attenuator into build/layout/range_attenuator.gds. The P half lies above the horizontal axis and the N half is its mirror, so the arm midpoints meet on the axis. From the left, each half holds its DRAINP or DRAINN riser, the drain arm switch over its resistors, a shared column with the midpoint holds, the divider, its footers and the RANGE inverter and buffer, and then the balun arm switch with the bypass drawn upside down above it and the series arm beside the bypass. The coupling, neutralising and tuning MIMs sit over the switches. Each capacitor that joins the two halves has its bottom plate on its own half's outer node. The gate resistors lie across the top of each half. The switch wells of each half are drawn on their outer nodes, OUTP or OUTN for the bypass and the balun arm, DRAINP or DRAINN for the drain arm.
 
 ![Range attenuator layout](range_attenuator_layout.png)
 
@@ -221,7 +222,7 @@ Each block's shortest bench ran once where the specification's ranges cross, wit
 | ss_passives_fast | 442 | 0.643 | 0.562 | 0.11 | 3.34 | 2.57 | 50.79 | 47.7 |
 | ff_passives_slow | 690 | 0.564 | 0.658 | 0.03 | 5.95 | 0.81 | 50.11 | 30.0 |
 
-The attenuator at the same crossings, from `attenuator` and `ratio`:
+The attenuator at the same crossings, from `attenuator` and `ratio`. The loss reads 0.35 to 0.46 dB here against 0.19 to 0.21 dB on the extracted layout at the five corners, because the 7.0 um tuning MIM was sized together with the extraction's wiring capacitance, which the schematic lacks.
 
 | Crossing | Ratio (dB) | Low balance (%) | High-range loss (dB) | On overdrive (V) | Off margin (V) | Switch peak (V) |
 |---|---|---|---|---|---|---|
@@ -242,7 +243,7 @@ The buffer's skew drifts furthest at ss_cold_high, sf_hot_high and ss_passives_f
 | sf_hot_high | 2.45 | -73.0 | 19.27 | 1.370 | 1.105 | 0.185 |
 | ss_passives_fast | -1.05 | -56.5 | 10.33 | 1.142 | 1.041 | 0.419 |
 
-No block stopped working at a crossing and no row of the project's configurations was missed there, so no crossing became a row. The buffer's per-edge skew without mismatch drifts to 3.00 ps, over its 1.0 ps budget as it is at the five corners, and the figures that only drift are recorded here.
+No block stopped working at a crossing and no row of the project's configurations was missed there, so no crossing became a row. The buffer's per-edge skew without mismatch drifts to 3.00 ps at ss_cold_high, over the 1.0 ps budget that it meets at the five corners, and HD2 there is -53.6 dBm against the -45 dBm limit. Figures that only drift are recorded here and are not rows.
 
 ## Earlier failures
 
