@@ -52,7 +52,7 @@ These figures come from `signoff sim signoff/jeweltx.toml tx code_step --corner 
 | Drain DC level, high and low range (V) | | 1.18, 1.08 | 1.07, 0.99 | 1.07, 0.99 | 1.30, 1.16 | 1.30, 1.16 |
 | Power steps, code 4 to 15, and model agreement | 0.3 to 2.5 dB, 0.5 dB | not built | | | | |
 
-With EN low the carrier at the antenna is at the simulator's numerical floor, so the keyed figure says only that no path was found. The full table of a run is in build/signoff/jeweltx/spec/table.md after `make test`. The items not met yet stand in signoff/pending with their reasons and best figures: the model, its agreement bench and its planted fault, the datasheet, the stretch rows, and three design budgets (supply power at tt, HD2 of the worst mismatch sample, and the buffer's skew under mismatch). doc/design_notes.md gives the analysis and the attempts behind each of them, and doc/design_review.rst the findings of the reviews with the run that covers each.
+With EN low the carrier at the antenna is at the simulator's numerical floor, so the keyed figure says only that no path was found. The full table of a run is in build/signoff/jeweltx/spec/table.md after `make test`. The items not met yet stand in signoff/pending with their reasons and best figures: the model, its agreement bench and its planted fault, the datasheet, the stretch rows, the n-well junctions that the extraction leaves out (a row that starts with 'tool:', with the kit's diodes standing in at the top level), and three design budgets (supply power at tt, HD2 of the worst mismatch sample, and the buffer's skew under mismatch). doc/design_notes.md gives the analysis and the attempts behind each of them, and doc/design_review.rst the findings of the reviews with the run that covers each.
 
 ### Switching RANGE and EN
 
