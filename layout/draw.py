@@ -246,7 +246,7 @@ def measure(layout, model, params):
 def draw_switches(sheet, devices, x0):
     """Per group the CODE inverter, the park PMOS and the pass gate to VCAS, left to right.
 
-    Returns a free spot on each group's node, left of its pass gate, and the x of its channel line.
+    Returns the x of each group's channel line.
     """
     groups = range(4)
     widest = {name: max(measure(sheet.layout, *devices[f"X{name}{k}"][::2]).width for k in groups)
@@ -262,7 +262,6 @@ def draw_switches(sheet, devices, x0):
     channel = x_well_tie + 1.0 + 1.5
     lines = {k: channel + (3 - k) * 2 * CHANNEL for k in groups}
     bottoms = [(k - 1.5) * SLICE - 1.15 for k in groups]
-    taps = []
     for k, b in zip(groups, bottoms):
         place = {}
         for name, x in (("code_n", x_code_n), ("code_p", x_code_p), ("park", x_park), ("pass_n", x_pass_n), ("pass_p", x_pass_p)):
@@ -309,7 +308,6 @@ def draw_switches(sheet, devices, x0):
         sheet.cuts(CUTS[1], riser, b + 0.1, riser + 0.4, b + 0.4)
         sheet.cuts(CUTS[2], riser, top - 0.4, riser + 0.4, top)
         sheet.box("metal4", riser, top - 0.4, gate[2], top)
-        taps.append((x_pass_n - 0.7, b + 1.0))
     # Draw the VDD well and its tie
     low, high = bottoms[0], bottoms[-1] + 2.0
     sheet.box("nwell", x_tie - 0.31, low - 0.31, x_park + widest["park"] + 0.31, high + 0.31)
@@ -323,75 +321,18 @@ def draw_switches(sheet, devices, x0):
     # Run VCAS through all groups
     sheet.box("metal3", x_vcas, bottoms[0] - 0.65, x_vcas + 0.4, high + 0.9)
     sheet.label("metal3", "VCAS", x_vcas + 0.2, high + 0.7)
-    return taps, lines
-
-
-def draw_capacitors(sheet, devices, right, taps):
-    """The MIM capacitors in two columns that end at right, each joined to its node's tap on Metal4.
-
-    Returns the left edge.
-    """
-    if "Xdecouple0" not in devices:
-        return right
-    for x, y in taps:
-        sheet.stack("metal2", "metal4", x, y - 0.2, x + 0.4, y + 0.2)
-        sheet.box("metal4", right, y - 0.2, x + 0.4, y + 0.2)
-
-    # Measure each capacitor's plates, since the kit insets the top plate by varying amounts.
-    def extent(cell, layer):
-        box = cell.dbbox_per_layer(sheet.layout.layer(*LAYERS[layer]))
-        return box.left, box.bottom, box.right, box.top
-
-    caps = []
-    for k in range(4):
-        size = devices[f"Xdecouple{k}"][2]
-        cell = sheet.layout.create_cell("cmim", "SG13_dev", {"w": size["w"], "l": size["l"]})
-        caps.append((cell, extent(cell, "metal5"), extent(cell, "topmetal1")))
-    bar = right - 0.5 - 1.64 - 0.6 - max(caps[k][1][2] - caps[k][1][0] for k in (1, 2)) - 1.0
-    left = right
-    # Place groups 1 and 2 right, 0 and 3 left
-    for lower, upper, side in ((1, 2, 1), (0, 3, -1)):
-        plates = []
-        for k in (lower, upper):
-            cell, plate, plate_top = caps[k]
-            y = taps[k][1]
-            if k == lower:
-                oy = max(-RAIL[1] - plate[1], y + 0.82 - plate_top[3])
-            else:
-                oy = min(RAIL[1] - plate[3], y - 0.82 - plate_top[1])
-            if oy + plate_top[1] > y - 0.82 + 1e-6 or oy + plate_top[3] < y + 0.82 - 1e-6:
-                raise SystemExit(f"draw: capacitor {k} cannot reach its tap")
-            ox = bar + 1.0 - plate[0] if side > 0 else bar - plate[2]
-            sheet.pcell("cmim", ox, oy, w=devices[f"Xdecouple{k}"][2]["w"], l=devices[f"Xdecouple{k}"][2]["l"])
-            plates.append((oy + plate[1], oy + plate[3]))
-            # Tap the top plate
-            if side > 0:
-                edge, inner = ox + plate[2] + 0.6, ox + plate_top[2] - 0.5
-                sheet.box("topmetal1", inner, y - 0.82, edge + 1.64, y + 0.82)
-            else:
-                edge, inner = ox + plate[0] - 0.6 - 1.64, ox + plate_top[0] + 0.5
-                sheet.box("topmetal1", edge, y - 0.82, inner, y + 0.82)
-            sheet.stack("metal4", "topmetal1", edge, y - 0.82, edge + 1.64, y + 0.82)
-            sheet.box("metal4", edge, y - 0.2, right, y + 0.2)
-            left = min(left, edge)
-        if plates[0][1] + 0.6 > plates[1][0]:
-            raise SystemExit("draw: capacitors overlap")
-    # Join the bottom plates to VSS
-    sheet.box("metal5", bar, -RAIL[1], bar + 1.0, RAIL[1])
-    for sign in (1, -1):
-        sheet.stack("metal1", "metal5", bar, sign * RAIL[0], bar + 1.0, sign * RAIL[1])
-    return left - 0.5
+    return lines
 
 
 def draw_output_stage(layout):
-    """The output stage: capacitors, switches, cascode gate lines, then the unit array."""
+    """The output stage: switches, cascode gate lines, then the unit array."""
     print("draw: output_stage from ip/output_stage.sp")
     devices = read_devices(ROOT / "ip/output_stage.sp")
     cell = layout.create_cell("output_stage")
     top = Sheet(cell)
-    # Place switches, capacitors and gate lines
-    taps, lines = draw_switches(top, devices, 0.0)
-    left = draw_capacitors(top, devices, 0.0, taps)
+    # Place switches and gate lines
+    lines = draw_switches(top, devices, 0.0)
+    left = 0.0
     array = max(lines.values()) + CHANNEL + 1.5
     for x in lines.values():
         top.box("metal3", x, -TRACKS[-1] - 0.5, x + CHANNEL, TRACKS[-1] + 0.5)
@@ -492,6 +433,11 @@ def draw_switch_row(sheet, model, params, x, drain_bottom, source_top, tap):
         top = finger + 2.74
     sheet.box("nwell", left - 0.31, -0.31, right + 0.31, top)
     return {"left": left, "right": right, "track": track, "finger": finger}
+
+
+def lead(head):
+    """A resistor head's Metal1 grown to hold a stack of vias."""
+    return (head[0] - 0.1, head[1] - 0.05, head[2] + 0.1, head[3] + 0.05)
 
 
 def draw_resistor(sheet, params, x, y, across=False):
@@ -649,9 +595,6 @@ def draw_attenuator_half(sheet, devices, half, place):
     draw_cross_capacitor(sheet, devices[f"Xtune_{other}"][2], place["tune"], CAP_ORIGIN, OUTER_BUS, OUTER_BUS, reach)
 
     # Lay the gate resistors across, each with its shunt or bypass gate head at that line
-    def lead(head):
-        return (head[0] - 0.1, head[1] - 0.05, head[2] + 0.1, head[3] + 0.05)
-
     # Feed the drain arm gate from its resistor through its capacitor's plate
     length = microns(params("drain_arm_rg")["l"])
     heads = draw_resistor(sheet, params("drain_arm_rg"), place["shunt_line"] - 0.03 - length, GATE_RESISTORS[0], across=True)
@@ -758,7 +701,7 @@ def draw_attenuator_shared(top, devices, x0, x1, lines, heads):
     top.box("metal3", shunt_line, -reach, shunt_line + 0.5, reach)
     for sheet, (bypass_head, shunt_heads) in zip((top, bottom), heads):
         for head in [bypass_head] + shunt_heads:
-            sheet.stack("metal1", "metal3", head[0] - 0.1, head[1] - 0.05, head[2] + 0.1, head[3] + 0.05)
+            sheet.stack("metal1", "metal3", *lead(head))
 
     # Foot the divider in the N half: EN, then the shunt gate, to VSS
     footer = device(bottom, "bias_footer", x0 + 8.5, 7.0)
