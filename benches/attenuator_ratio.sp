@@ -1,6 +1,7 @@
 Jeweltx range attenuator ratio and balance bench, code 15, both ranges
 .option num_threads=1
 .include $ROOT/benches/balun.sp
+.include $ROOT/ip/well_junctions.sp
 .include $ROOT/ip/output_stage.sp
 .include $ROOT/ip/cascode_bias.sp
 
@@ -28,11 +29,8 @@ Xwire_drainp_high drainp_high 0 cparasitic c=5f
 Xwire_drainn_high drainn_high 0 cparasitic c=5f
 Xwire_outp_high outp_high 0 cparasitic c=20f
 Xwire_outn_high outn_high 0 cparasitic c=20f
-* Well junctions that the extraction leaves out, as in ip/jeweltx.sp
-Xwell_outp_high outp_high 0 ddnwpsub w=11.82u l=181.1u
-Xwell_outn_high outn_high 0 ddnwpsub w=11.82u l=181.1u
-Xwell_drainp_high drainp_high 0 ddnwpsub w=8.06u l=22.49u
-Xwell_drainn_high drainn_high 0 ddnwpsub w=8.06u l=22.49u
+* Add the well junctions that the extraction leaves out
+Xwells_high outp_high outn_high drainp_high drainn_high 0 well_junctions
 
 * Attenuator in the low range
 Rgatep_low lop gatep_low 20
@@ -49,11 +47,8 @@ Xwire_drainp_low drainp_low 0 cparasitic c=5f
 Xwire_drainn_low drainn_low 0 cparasitic c=5f
 Xwire_outp_low outp_low 0 cparasitic c=20f
 Xwire_outn_low outn_low 0 cparasitic c=20f
-* Well junctions that the extraction leaves out, as in ip/jeweltx.sp
-Xwell_outp_low outp_low 0 ddnwpsub w=11.82u l=181.1u
-Xwell_outn_low outn_low 0 ddnwpsub w=11.82u l=181.1u
-Xwell_drainp_low drainp_low 0 ddnwpsub w=8.06u l=22.49u
-Xwell_drainn_low drainn_low 0 ddnwpsub w=8.06u l=22.49u
+* Add the well junctions that the extraction leaves out
+Xwells_low outp_low outn_low drainp_low drainn_low 0 well_junctions
 
 * Settle 3 LO periods, then measure over the next 8
 .save v(ant_high) v(ant_low) v(drainp_low) v(drainn_low)

@@ -1,6 +1,7 @@
 Jeweltx range attenuator bench, code 15, high range, low range and straight wiring
 .option num_threads=1
 .include $ROOT/benches/balun.sp
+.include $ROOT/ip/well_junctions.sp
 
 * Supply and range pins
 Vsupply vdd 0 {vdd}
@@ -26,11 +27,8 @@ Xwire_drainp_high drainp_high 0 cparasitic c=5f
 Xwire_drainn_high drainn_high 0 cparasitic c=5f
 Xwire_outp_high outp_high 0 cparasitic c=20f
 Xwire_outn_high outn_high 0 cparasitic c=20f
-* Well junctions that the extraction leaves out, as in ip/jeweltx.sp
-Xwell_outp_high outp_high 0 ddnwpsub w=11.82u l=181.1u
-Xwell_outn_high outn_high 0 ddnwpsub w=11.82u l=181.1u
-Xwell_drainp_high drainp_high 0 ddnwpsub w=8.06u l=22.49u
-Xwell_drainn_high drainn_high 0 ddnwpsub w=8.06u l=22.49u
+* Add the well junctions that the extraction leaves out
+Xwells_high outp_high outn_high drainp_high drainn_high 0 well_junctions
 
 * Attenuator in the low range
 Rgatep_low lop gatep_low 20
@@ -47,11 +45,8 @@ Xwire_drainp_low drainp_low 0 cparasitic c=5f
 Xwire_drainn_low drainn_low 0 cparasitic c=5f
 Xwire_outp_low outp_low 0 cparasitic c=20f
 Xwire_outn_low outn_low 0 cparasitic c=20f
-* Well junctions that the extraction leaves out, as in ip/jeweltx.sp
-Xwell_outp_low outp_low 0 ddnwpsub w=11.82u l=181.1u
-Xwell_outn_low outn_low 0 ddnwpsub w=11.82u l=181.1u
-Xwell_drainp_low drainp_low 0 ddnwpsub w=8.06u l=22.49u
-Xwell_drainn_low drainn_low 0 ddnwpsub w=8.06u l=22.49u
+* Add the well junctions that the extraction leaves out
+Xwells_low outp_low outn_low drainp_low drainn_low 0 well_junctions
 
 * Straight wiring, drains on the balun, tuned on its own for 2.44 GHz
 Rgatep_ref lop gatep_ref 20

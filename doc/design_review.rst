@@ -221,8 +221,9 @@ cascode_bias.
        low, the loss rose to 1.29 dB at tt and the ratio fell to
        17.90 dB at slow_hot.
      - Ratio and loss
-     - The kit's ddnwpsub diodes, sized from the drawn wells, stand at
-       the top level and in the attenuator benches, and the tuning MIM
+     - The kit's ddnwpsub diodes, sized from the drawn wells in
+       ip/well_junctions.sp, stand at the top level and in the
+       attenuator benches, and the tuning MIM
        is 7.0 um a half instead of 10.9 um. signoff/pending carries the
        missing extraction as a 'tool:' row.
      - ``tx``, ``attenuator`` and ``ratio`` in

@@ -67,12 +67,6 @@ Xwire_vcas vcas VSS cparasitic c=10f
 * the 2 fF that a unit gate carries inside the drawn stage.
 Xwire_replicap replicap VSS cparasitic c=6f
 Xwire_replican replican VSS cparasitic c=6f
-* Add the attenuator's n-well junctions to the substrate
-* Magic extracts no capacitance from an n-well to the substrate. Each switch
-* well sits on its outer node, and each diode is the rectangle of the same area
-* and perimeter as the well drawn in build/layout/range_attenuator.gds.
-Xwell_outp OUTP VSS ddnwpsub w=11.82u l=181.1u
-Xwell_outn OUTN VSS ddnwpsub w=11.82u l=181.1u
-Xwell_drainp drainp VSS ddnwpsub w=8.06u l=22.49u
-Xwell_drainn drainn VSS ddnwpsub w=8.06u l=22.49u
+* Add the attenuator's n-well junctions, from ip/well_junctions.sp
+Xwells OUTP OUTN drainp drainn VSS well_junctions
 .ends jeweltx

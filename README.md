@@ -22,6 +22,7 @@ EN ------------------>| cascode_bias |------------+
 | Block | File | Contents |
 |---|---|---|
 | jeweltx | ip/jeweltx.sp | top level with the estimated wire loads between blocks and the attenuator's well junctions |
+| well_junctions | ip/well_junctions.sp | the attenuator's n-well junctions to the substrate, which the extraction leaves out, for the top level and the attenuator benches |
 | lo_buffer | ip/lo_buffer.sp | two tapered inverter chains with a NAND on EN, cross-coupled inverters between the chains, one driver per unit gate behind a header for each group, and a driver for each replica gate |
 | output_stage | ip/output_stage.sp | 15 cascoded unit cells a half in groups of 1, 2, 4 and 8, with the code switches that park a group's cascode gates at VDD |
 | range_attenuator | ip/range_attenuator.sp | switched rppd pi for the low range, its midpoint divider, and the tuning capacitor |

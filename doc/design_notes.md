@@ -166,7 +166,7 @@ The first extracted attenuator, in the `attenuator` bench at tt, lost 0.47 dB ag
 | 6.5 um | 0.19 | 19.62 |
 | 6.0 um | 0.18 | |
 
-At 7.0 um fast_hot gave 0.19 dB of loss and 20.72 dB of ratio, so the smaller sizes would gain little loss for a ratio nearer the 21 dB budget. The well diodes stay at the top level in ip/jeweltx.sp and in the attenuator benches, because a cell's schematic holds only devices that its layout draws. signoff/pending carries that with a reason that starts with 'tool:'.
+At 7.0 um fast_hot gave 0.19 dB of loss and 20.72 dB of ratio, so the smaller sizes would gain little loss for a ratio nearer the 21 dB budget. The well diodes form one subcircuit in ip/well_junctions.sp, which the top level and the attenuator benches place beside the attenuator, because a cell's schematic holds only devices that its layout draws. signoff/pending carries that with a reason that starts with 'tool:'.
 
 ### tx read the shunt switches at their old terminals
 
