@@ -43,7 +43,7 @@ Xsecond_np second_p nand_p VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=
 Xthird_pp third_p second_p VDD VDD sg13_lv_pmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
 Xthird_np third_p second_p VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 * Head each group's unit drivers
-* Each header has 16 fingers of the driver PMOS's 1.5u for every unit of its group.
+* Each header is 8 times the driver PMOS's 3u for every unit of its group.
 * Headers of 3 times the driver PMOS slowed the unit gate's rise at slow_cold by 6 ps,
 * and since a header never switches, its size costs area only.
 Xheader_p0 supply_p0 code_b0 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=10 as=5.28p ad=4.56p ps=33.2u pd=27.8u
