@@ -125,7 +125,7 @@ cascode_bias.
    * - T1
      - With the midpoints at VDD an off shunt PMOS's gate follows its
        outer node, so at the fast_hot trough its \|Vgs\| grows with the
-       swing. The first circuit gave a margin of 0.05 V at fast_hot.
+       swing. The first circuit gave a margin of 0.05 V at fast_hot (tx, schematic).
      - Off-switch budget at fast_hot, and it bounds the window
      - The off margin is a ceiling of the window. In the high range the
        midpoints are held at 0.6 VDD from an rppd divider with footers
@@ -138,7 +138,7 @@ cascode_bias.
    * - T2
      - A parked cascode gate at VDD forward-biased the pass gate's PMOS,
        whose n-well sat at VCAS. With EN low the supply drew 192 uA at
-       tt and code 14.
+       tt and code 14 (tx, schematic).
      - EN-low budget, 10 to 18 times over
      - Each pass PMOS's n-well is tied to its own cascode gate node. With
        EN low the supply draws 4.14 uA at tt, worst of codes 0, 14
@@ -150,7 +150,8 @@ cascode_bias.
        gate_settling
    * - T3
      - A NOR in each unit driver took the buffer from 2.92 to 3.34 mW at
-       tt and slowed the unit gate rise at slow_cold.
+       tt and slowed the unit gate rise at slow_cold (buffer,
+       schematic).
      - Buffer power, or the slow-corner edge that the spread needs
      - A static PMOS header on each group's drivers, 24u a unit, and a
        0.3u NMOS clamp on each unit gate, so that the drivers stay

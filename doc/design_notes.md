@@ -106,15 +106,15 @@ The last four rows ran `signoff sim signoff/jeweltx.toml buffer --corner slow_co
 ### Failures on the way
 
 - A duty error common to both halves counted as skew in the first per-edge figure. The bench now takes each edge pair of opposite phases, which a common duty error leaves alone.
-- Headers of 3 times the driver PMOS sagged at the rising edge and slowed the unit gate at slow_cold by 6 ps. The headers are 8 times the driver PMOS, which costs area only, since they never switch.
+- Headers of 3 times the driver PMOS sagged at the rising edge and slowed the unit gate at slow_cold by 6 ps (buffer, schematic). The headers are 8 times the driver PMOS, which costs area only, since they never switch.
 - A longer unit NMOS, tried for mismatch, broke the tracking of rise and fall delay over the corners.
-- At 0.13 um the driver NMOS's halo raised its threshold more at cold than at hot, and the balance of rise and fall drifted by 0.8 ps from the cold corners to the hot ones. At 0.155 um it stays within 0.5 ps.
+- At 0.13 um the driver NMOS's halo raised its threshold more at cold than at hot, and the balance of rise and fall drifted by 0.8 ps from the cold corners to the hot ones. At 0.155 um it stays within 0.5 ps (buffer at the five corners, schematic).
 - The pin skew of 5 ps went through the NAND unequally for the two edges until the NAND's pair was balanced.
 - A change of any device moves the draw of every later mismatch sample, so two sizings are compared only over all twelve samples.
 
 ### The average skew hid a per-edge error
 
-The buffer bench first reported the skew as the mean of the rising-edge and falling-edge pairs, 0.21 ps at tt. Taken edge by edge, the P rising edge trailed the opposite N falling edge by 4.4 ps at tt while the falling pair led by about the same, so the halves differed in duty cycle. A difference of duty between the halves converts the common-mode second harmonic into a differential one. The bench now prints each edge pair, the worse of the two as skew_edge_ps, and the duty difference of the halves.
+The buffer bench first reported the skew as the mean of the rising-edge and falling-edge pairs, 0.21 ps at tt (buffer, schematic). Taken edge by edge, the P rising edge trailed the opposite N falling edge by 4.4 ps at tt while the falling pair led by about the same, so the halves differed in duty cycle. A difference of duty between the halves converts the common-mode second harmonic into a differential one. The bench now prints each edge pair, the worse of the two as skew_edge_ps, and the duty difference of the halves.
 
 ## Mismatch
 
@@ -146,7 +146,7 @@ The bypass well sits on OUTP or OUTN, so its junctions never forward-bias at the
 ### Failures on the way
 
 - The first switch wells sat at VDD and forward-biased at the drain crest.
-- The AC model and the transient disagreed on the ratio, 20.0 dB against 20.56 dB for the same arms. The arms were set by two steps of the transient.
+- A scratch AC deck and the transient bench disagreed on the ratio, 20.0 dB against 20.56 dB for the same arms, both on the schematic. The arms were set by two steps of the transient.
 - Gate resistors large enough to cut the loss slowed the gates. The bypass gates settle through 15 kOhm in about 35 ns and the shunt gates in 20 and 70 ns after a change of RANGE. Each gate holds its level from the operating point, so the benches start settled.
 - The rppd's contact resistance does not move with the corner in the kit, so the short arm resistors were sized at the corner with the longest arm.
 - The first divider also drew its current in the low range. A footer on the buffered RANGE opens it there.
@@ -184,7 +184,7 @@ layout/draw.py draws the output stage from the kit's PCells into build/layout/ou
 
 - A Via1 box of 0.19 um gave no cut because of rounding, and LVS saw 396 separate fingers. The cut count now allows for rounding.
 - Group 0's VDD rail ended short of its tie, the Metal3 cascode gate lines spanned only their own tracks, and a via pad came within 0.13 um of a strip end (M1.b). Each was extended or moved.
-- The first draft coupled DRAINP to DRAINN by 80 fF, because four drops a unit came within 0.25 um of the other row's at the axis. Two drops a unit, 1.3 um apart, brought it to 26 fF, and the Metal5 that the buses need for 10 mA raised it to 38 fF.
+- In the extraction of the first draft, DRAINP coupled to DRAINN by 80 fF, because four drops a unit came within 0.25 um of the other row's at the axis. Two drops a unit, 1.3 um apart, brought it to 26 fF, and the Metal5 that the buses need for 10 mA raised it to 38 fF.
 - A 2.5 um Metal4 bus carries only 5 mA and a 1.1 um Metal1 VSS rail only 1.1 mA. The buses gained Metal5 and the VSS rails TopMetal1.
 - The balance bench read the last of the bias settling as imbalance, 0.1 to 0.3% with a sign that followed the window. It now averages two windows half a period apart.
 - The kit's MIM PCell insets its top plate by an amount that depends on the size, which left a notch (TM1.a). The script measures the plates from the PCell.
@@ -265,4 +265,4 @@ The switch gates rectify part of the RF swing. The current returned through a RA
 
 ### The slow corners delivered less current in the transient than in the DC window
 
-At slow_cold the unit gates of the first circuit rose in about 80 ps and peaked at 1.03 V, so the LO transistors conducted fully for a smaller part of each half period than the replica, whose LO gate was held at VDD, assumed. The whole circuit spread 8.7 dB against 6.2 dB in DC. The gated unit drivers now square the edges at slow_cold, and the replicas are switched by drivers of the same kind as the units.
+At slow_cold the unit gates of the first circuit rose in about 80 ps and peaked at 1.03 V, so the LO transistors conducted fully for a smaller part of each half period than the replica, whose LO gate was held at VDD, assumed. The whole circuit spread 8.7 dB against 6.2 dB in DC (tx and window, schematic). The gated unit drivers now square the edges at slow_cold, and the replicas are switched by drivers of the same kind as the units.
