@@ -173,10 +173,20 @@ CHANNEL = 0.6                       # cascode gate line width and space
 
 
 def draw_unit(sheet, devices, x, half, index, drops, near):
-    """One unit cell in a row drawn above the axis, LO transistor over its cascode; half "" is a dummy."""
-    name = half.lower() or "p"
-    lo_model, _, lo = devices[f"Xlo_{name}{index}"]
-    cascode_model, nodes, cas = devices[f"Xcascode_{name}{index}"]
+    """One unit cell in a row drawn above the axis, LO transistor over its cascode.
+
+    Half "" is a dummy with every terminal on VSS, sized as the netlist's first unit. A slot
+    whose unit the netlist lacks gets a dummy too, so that the array keeps its shape, and its
+    gate port keeps a pin on a bare lead.
+    """
+    port = f"GATE{half}{index}" if half else None
+    lo_name, cascode_name = f"Xlo_{half.lower()}{index}", f"Xcascode_{half.lower()}{index}"
+    if lo_name not in devices or cascode_name not in devices:
+        half = ""
+        lo_name = next(name for name in devices if name.startswith("Xlo_"))
+        cascode_name = next(name for name in devices if name.startswith("Xcascode_"))
+    lo_model, _, lo = devices[lo_name]
+    cascode_model, nodes, cas = devices[cascode_name]
     cascode = sheet.device(cascode_model, x, CASCODE_Y, cas["w"], cas["l"], cas["ng"])
     transistor = sheet.device(lo_model, x, LO_Y, lo["w"], lo["l"], lo["ng"])
     cascode_bar = sheet.gate_bar(cascode, 1)
@@ -185,9 +195,15 @@ def draw_unit(sheet, devices, x, half, index, drops, near):
     tap = (x + RAIL_TAP_X, RAIL[0] + 0.15, x + RAIL_TAP_X + 1.0, RAIL[1] - 0.05)
     sheet.stack("metal1", "metal5", *tap)
     sheet.cuts(("topvia1", 0.42, 0.42, 0.1), *tap)
+    bar_middle = (lo_bar[1] + lo_bar[3]) / 2
+    lx = x + LO_GATE_X
     if not half:
         # Short the dummy to VSS
         sheet.box("metal1", x, 0, cascode.right, RAIL[1])
+        # Label the missing unit's gate on Metal3 alone, since its port stays in the netlist
+        if port:
+            sheet.box("metal3", lx, bar_middle - 0.25, lx + 0.5, TOP_RAIL[1])
+            sheet.label("metal3", port, lx + 0.25, TOP_RAIL[1] - 0.2)
         return
     # Strap drains and sources
     drain = sheet.strap(cascode.drains, cascode.bottom + 0.1, cascode.bottom + 0.7, x, cascode.right)
@@ -213,11 +229,9 @@ def draw_unit(sheet, devices, x, half, index, drops, near):
     sheet.box("metal3", gx, cascode_bar[1], gx + 0.4, track + 0.5)
     sheet.cuts(CUTS[2], gx, track, gx + 0.4, track + 0.5)
     # Bring the LO gate to the edge
-    bar_middle = (lo_bar[1] + lo_bar[3]) / 2
-    lx = x + LO_GATE_X
     sheet.stack("metal1", "metal3", lx, bar_middle - 0.25, lx + 0.5, bar_middle + 0.25)
     sheet.box("metal3", lx, bar_middle - 0.25, lx + 0.5, TOP_RAIL[1])
-    sheet.label("metal3", f"GATE{half}{index}", lx + 0.25, TOP_RAIL[1] - 0.2)
+    sheet.label("metal3", port, lx + 0.25, TOP_RAIL[1] - 0.2)
 
 
 def draw_row(sheet, devices, x0, near, drops):

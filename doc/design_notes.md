@@ -180,6 +180,8 @@ layout/draw.py draws the output stage from the kit's PCells into build/layout/ou
 
 `signoff run signoff/output_stage.toml` gave zero DRC errors, an LVS match of 80 devices and 39 ports, and an area of 4407.7 um² (200.35 by 22.00 um). Its own row, the imbalance of the halves' fundamental drain currents in `benches/stage_balance.sp`, read 0.04 to 0.15% on the extracted layout over the five corners, against a bound of 1%. The extraction puts 649 fF of wiring capacitance in the block, 113 fF on each drain, of which 38 fF couples DRAINP to DRAINN. The planted fault, one unit left out of the N half, was caught by LVS.
 
+Where ip/output_stage.sp has no unit for a slot, because its Xlo_ or Xcascode_ line is missing, the script draws a dummy there with every terminal on VSS, and keeps that unit's gate port as a labelled Metal3 lead that connects to nothing. The script used to look up every unit by name, so a netlist that lacked a unit stopped `make layout` with a crash, which tells nothing about the circuit. Now a slip in the netlist reaches the drawn and extracted stage, where the benches measure it, and tools/merge_fingers.py drops the added dummies like the end ones. With the full netlist no slot is empty, so the drawn stage does not change. For the planted fault tests/faults/half_group.patch, which deletes units 11 to 14 from both halves, `make extract` on a patched copy gave a merged netlist with 11 cascodes on each of DRAINP and DRAINN, 4 of them on cascode_gate3 (extracted layout).
+
 ### Failures on the way
 
 - A Via1 box of 0.19 um gave no cut because of rounding, and LVS saw 396 separate fingers. The cut count now allows for rounding.
