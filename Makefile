@@ -5,19 +5,19 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SHARED_LOCK := ../shared/lock
 
-.PHONY: sim test pytest signoff window buffer attenuator mc crossed layout extract lock clean
+.PHONY: sim test pytest signoff model window buffer attenuator mc crossed layout extract lock clean
 
 # Whole circuit at the typical corner
-sim:
+sim: extract model
 	$(SIGNOFF) sim signoff/jeweltx.toml tx --corner tt
 
 # Tests and sign-off, as CI runs them
 test: pytest signoff
 
-pytest:
+pytest: model
 	$(PYTHON) -m pytest -v tests
 
-signoff: extract
+signoff: extract model
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "make: signoff run $$config"; \
@@ -28,12 +28,19 @@ signoff: extract
 	exit $$status
 
 # Block benches at the typical corner
-window buffer attenuator:
+window buffer attenuator: extract model
 	$(SIGNOFF) sim signoff/jeweltx.toml $@ --corner tt
 
 # Twelve mismatch samples at the corner of the mismatch row
-mc:
+mc: extract model
 	$(SIGNOFF) sim signoff/jeweltx.toml mc --corner slow_cold
+
+# Figure model, compiled for ngspice
+model: build/model/jeweltx.osdi
+
+build/model/jeweltx.osdi: model/jeweltx.va
+	mkdir -p build/model
+	openvaf model/jeweltx.va -o $@
 
 # Layouts of the drawn blocks
 layout:

@@ -94,13 +94,22 @@ def _header_int(header, key, path):
         raise MeasurementError(f"{path}: header has no readable {key!r}")
 
 
-def window_amplitudes(time, signal, start, period, periods, samples_per_period=512):
-    """Amplitudes at f0, 2f0 and 3f0 over an integer number of periods."""
+def window_phasors(time, signal, start, period, periods, samples_per_period=512):
+    """Phasors at f0, 2f0 and 3f0 over an integer number of periods.
+
+    Each phasor X stands for Re{X exp(j n w t)}, with its phase taken at t = 0.
+    """
     count = periods * samples_per_period
     grid = start + np.arange(count) * (period / samples_per_period)
     wave = np.interp(grid, time, signal)
     spectrum = np.fft.rfft(wave) * 2.0 / count
-    return np.abs(spectrum[[periods, 2 * periods, 3 * periods]])
+    harmonics = np.arange(1, 4)
+    return spectrum[harmonics * periods] * np.exp(-2j * np.pi * harmonics * start / period)
+
+
+def window_amplitudes(time, signal, start, period, periods, samples_per_period=512):
+    """Amplitudes at f0, 2f0 and 3f0 over an integer number of periods."""
+    return np.abs(window_phasors(time, signal, start, period, periods, samples_per_period))
 
 
 def dbm(amplitude, load):

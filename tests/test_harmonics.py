@@ -204,3 +204,15 @@ def test_leak_run_reports_higher_window(order):
     assert figures["pout_off_dbm"] == pytest.approx(-150.0, abs=0.1)
     assert figures["keyed_db"] == pytest.approx(152.0, abs=0.1)
     assert "hd2_off_dbm" not in figures
+
+
+@pytest.mark.parametrize("phase", [-2.0, 0.7])
+def test_phasors_keep_phase_at_time_zero(phase):
+    # A window that starts 3.3 periods in still reads the phase at t = 0, for f0 and 2f0
+    period = 1 / 2.44e9
+    time = np.linspace(0, 12 * period, 24001)
+    wave = 0.8 * np.cos(2 * np.pi * time / period + phase) + 0.1 * np.cos(4 * np.pi * time / period - phase)
+    phasors = harmonics.window_phasors(time, wave, 3.3 * period, period, 4)
+    assert phasors[0] == pytest.approx(0.8 * np.exp(1j * phase), abs=1e-4)
+    assert phasors[1] == pytest.approx(0.1 * np.exp(-1j * phase), abs=1e-4)
+    assert abs(phasors[2]) < 1e-4

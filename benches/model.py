@@ -1,0 +1,352 @@
+#!/usr/bin/env python3
+"""Jeweltx figure model from block runs"""
+
+import argparse
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import harmonics  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+OSDI = ROOT / "build/model/jeweltx.osdi"
+PERIOD = 409.836e-12
+FREQUENCY = 1.0 / PERIOD
+SETTLE = 3.3e-9          # drive runs: VCAS settles with a tau of 0.75 ns at slow_cold
+WINDOW_PERIODS = 4       # LO periods in each of the drive runs' two windows
+SETTLED_PCT = 0.5        # largest change of the fundamental between the windows
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*([A-Za-z_][\w()]*)\s*=\s*({NUMBER})\s*$")
+FAILURE = re.compile(r"error|aborted|failed|no such vector|not found|timestep too small|\bnan\b", re.I)
+
+# Card parameters, in the order of model/jeweltx.va
+CARD = ["current0", "current1", "current2", "current3",
+        "supply_nominal", "temp_nominal", "vcas_nominal", "vcas_supply_slope", "vcas_temp_slope",
+        "rtop_temp_coefficient", "fundamental_ratio",
+        "antenna_high_real", "antenna_high_imag", "drain_high_real", "drain_high_imag",
+        "antenna_low_real", "antenna_low_imag", "drain_low_real", "drain_low_imag",
+        "conductance", "branch_hd2", "rejection_high", "rejection_low"]
+
+
+class ModelError(Exception):
+    pass
+
+
+def say(text):
+    print(f"model: {text}", file=sys.stderr, flush=True)
+
+
+def write_spiceinit(folder):
+    """Load the kit's compiled devices and the model, one thread a run."""
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise ModelError("PDK_ROOT is not set")
+    files = sorted((Path(kit) / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    if not files:
+        raise ModelError(f"no compiled devices under {kit}/ihp-sg13g2/libs.tech/ngspice/osdi")
+    if not OSDI.is_file():
+        raise ModelError(f"{OSDI} is missing; run make model")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines += [f"osdi '{path}'" for path in files + [OSDI]]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def flatten(path):
+    """The deck's text with every .include of $ROOT replaced by the file it names."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\s*\.include\s+\$ROOT/(\S+)\s*$", line, re.I)
+        if match:
+            lines.extend(flatten(ROOT / match.group(1)).splitlines())
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines)
+
+
+def run_deck(folder, name, bench, includes, expect, parameters=None, variables=None):
+    """Run one deck in batch mode and return every "name = number" that it printed."""
+    lines = flatten(bench).splitlines()
+    body = lines[1:]
+
+    # Set the deck's own parameters and control variables
+    for key, value in (parameters or {}).items():
+        pattern = re.compile(rf"(^\.param\b.*\b{key}=)(\S+)", re.I)
+        hits = [index for index, line in enumerate(body) if pattern.search(line)]
+        if len(hits) != 1:
+            raise ModelError(f"{bench}: parameter {key} is set on {len(hits)} .param lines")
+        body[hits[0]] = pattern.sub(rf"\g<1>{value:.9g}", body[hits[0]])
+    if variables:
+        if ".control" not in [line.strip().lower() for line in body]:
+            raise ModelError(f"{bench}: no .control block for its variables")
+        at = [line.strip().lower() for line in body].index(".control") + 1
+        body[at:at] = [f"set {key} = {value:.9g}" for key, value in variables.items()]
+
+    # Run it
+    deck = [lines[0]] + [f".include {path}" for path in includes] + body
+    (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
+    say(f"running {name}.sp")
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0:
+        raise ModelError(f"{name}.sp: ngspice exited with {result.returncode}, see {name}.log")
+    for line in output.splitlines():
+        if FAILURE.search(line) and not line.lstrip().lower().startswith("warning"):
+            raise ModelError(f"{name}.sp: {line.strip()}")
+
+    # Read the figures, and insist on every one that the caller needs
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            value = float(match.group(2))
+            if not math.isfinite(value):
+                raise ModelError(f"{name}.sp: {match.group(1)} is {value}")
+            figures[match.group(1).lower()] = value
+    missing = [key for key in expect if key not in figures]
+    if missing:
+        raise ModelError(f"{name}.sp printed no {', '.join(missing)}")
+    return figures
+
+
+def drive_phasors(folder, name):
+    """Fundamental and second harmonic of the current that each half sinks, from drive.raw."""
+    vectors = harmonics.read_raw(folder / "drive.raw")
+    (folder / "drive.raw").rename(folder / f"{name}.raw")
+    time = vectors["time"]
+    start = time[-1] - 2 * WINDOW_PERIODS * PERIOD
+    if start < SETTLE - 1e-15:
+        raise ModelError(f"{name}: run of {time[-1] * 1e9:.2f} ns is shorter than its windows")
+    phasors = {}
+    for half in ("p", "n"):
+        key = f"i(vforce{half})"
+        if key not in vectors:
+            raise ModelError(f"{name}: no vector {key}")
+        windows = [harmonics.window_phasors(time, -vectors[key], start + index * WINDOW_PERIODS * PERIOD,
+                                            PERIOD, WINDOW_PERIODS) for index in range(2)]
+        change = 100 * abs(abs(windows[1][0]) / abs(windows[0][0]) - 1)
+        if change > SETTLED_PCT:
+            raise ModelError(f"{name}: the {half.upper()} half's fundamental moved {change:.2f}% "
+                             f"between its windows, not settled")
+        phasors[half] = (windows[0] + windows[1]) / 2
+    return phasors
+
+
+def forced_drive(folder, bench, includes, drain, stop):
+    """The stage's fundamental with its drains at VDD, then forced as the load would swing them.
+
+    drain is the load's drain impedance, drain volts per ampere sunk. The swing on
+    DRAINP is V = -drain * I1, so the forced run sees the phase that the load gives.
+    Returns the drive at VDD, the forced drive and the in-phase conductance of one half.
+    """
+    variables = {"stop": stop}
+    run_deck(folder, "drive_still", bench, includes, [],
+             {"force_amplitude": 0.0, "force_phase": 0.0}, variables)
+    still = drive_phasors(folder, "drive_still")
+    current = (still["p"][0] - still["n"][0]) / 2
+    swing = -drain * current
+
+    # Force v = VDD + Re{V exp(jwt)}, which is a sine of phase arg(V) + 90 degrees
+    amplitude = abs(swing)
+    phase = math.degrees(cmath.phase(swing)) + 90.0
+    say(f"forcing the drains with {amplitude:.4f} V at {phase:.1f} degrees")
+    run_deck(folder, "drive_forced", bench, includes, [],
+             {"force_amplitude": amplitude, "force_phase": phase}, variables)
+    forced = drive_phasors(folder, "drive_forced")
+    forced_current = (forced["p"][0] - forced["n"][0]) / 2
+    admittance = (forced_current - current) / swing
+    return {"still": still, "current": current, "forced": forced_current,
+            "swing": swing, "conductance": admittance.real, "susceptance": admittance.imag}
+
+
+def loadline_loss_db(conductance, drain):
+    """Loss of antenna power when a conductance of one half sits across the load's drain impedance."""
+    return 20 * math.log10(abs(1 + conductance * drain))
+
+
+def extract(folder, includes, corner_vdd, corner_temp):
+    """Every card parameter from the block runs at the corner."""
+    bias = run_deck(folder, "bias", BENCHES / "model_bias.sp", includes,
+                    ["current0_a", "current1_a", "current2_a", "current3_a", "current15_a",
+                     "current15_n_a", "vcas_v", "supply_low_v", "supply_high_v",
+                     "current15_supply_low_a", "current15_supply_high_a",
+                     "vcas_supply_low_v", "vcas_supply_high_v",
+                     "current15_temp_low_a", "current15_temp_high_a",
+                     "vcas_temp_low_v", "vcas_temp_high_v"],
+                    variables={"temp_low": corner_temp - 25, "temp_high": corner_temp + 25})
+    load = run_deck(folder, "load", BENCHES / "model_load.sp", includes,
+                    ["antenna_high_real_ohm", "antenna_high_imag_ohm", "drain_high_real_ohm",
+                     "drain_high_imag_ohm", "antenna_low_real_ohm", "antenna_low_imag_ohm",
+                     "drain_low_real_ohm", "drain_low_imag_ohm", "rejection_high_db",
+                     "rejection_low_db"])
+    drain_high = complex(load["drain_high_real_ohm"], load["drain_high_imag_ohm"])
+    drain_low = complex(load["drain_low_real_ohm"], load["drain_low_imag_ohm"])
+    stop = SETTLE + 2 * WINDOW_PERIODS * PERIOD
+    drive = forced_drive(folder, BENCHES / "model_drive.sp", includes, drain_high, stop)
+
+    # Group currents and the bias's slopes
+    vcas = bias["vcas_v"]
+    full = bias["current15_a"]
+    if min(bias[f"current{k}_a"] for k in range(4)) <= 0 or full <= 0:
+        raise ModelError("a group current is not positive")
+    supply_step = bias["supply_high_v"] - bias["supply_low_v"]
+    vcas_supply_slope = (bias["vcas_supply_high_v"] - bias["vcas_supply_low_v"]) / supply_step
+    vcas_temp_slope = (bias["vcas_temp_high_v"] - bias["vcas_temp_low_v"]) / 50.0
+
+    # Take the top resistor's coefficient from the current that the temperature steps give
+    coefficients = []
+    for side, step in (("low", -25.0), ("high", 25.0)):
+        headroom = (corner_vdd - bias[f"vcas_temp_{side}_v"]) / (corner_vdd - vcas)
+        coefficients.append((headroom * full / bias[f"current15_temp_{side}_a"] - 1) / step)
+    rtop_temp_coefficient = sum(coefficients) / 2
+
+    # Check the supply scaling against the supply steps
+    errors = []
+    for side in ("low", "high"):
+        supply = bias[f"supply_{side}_v"]
+        scaled = (supply - bias[f"vcas_supply_{side}_v"]) / (corner_vdd - vcas)
+        errors.append(100 * (scaled * full / bias[f"current15_supply_{side}_a"] - 1))
+
+    # Fundamental over DC, and one half's second harmonic
+    half_dc = (bias["current15_a"] + bias["current15_n_a"]) / 2
+    fundamental_ratio = abs(drive["current"]) / half_dc
+    still = drive["still"]
+    branch = [abs(still[half][1]) / abs(still[half][0]) for half in ("p", "n")]
+    branch_hd2 = 20 * math.log10(max(sum(branch) / 2, 1e-15))
+
+    card = {
+        "current0": bias["current0_a"], "current1": bias["current1_a"],
+        "current2": bias["current2_a"], "current3": bias["current3_a"],
+        "supply_nominal": corner_vdd, "temp_nominal": corner_temp, "vcas_nominal": vcas,
+        "vcas_supply_slope": vcas_supply_slope, "vcas_temp_slope": vcas_temp_slope,
+        "rtop_temp_coefficient": rtop_temp_coefficient, "fundamental_ratio": fundamental_ratio,
+        "antenna_high_real": load["antenna_high_real_ohm"], "antenna_high_imag": load["antenna_high_imag_ohm"],
+        "drain_high_real": drain_high.real, "drain_high_imag": drain_high.imag,
+        "antenna_low_real": load["antenna_low_real_ohm"], "antenna_low_imag": load["antenna_low_imag_ohm"],
+        "drain_low_real": drain_low.real, "drain_low_imag": drain_low.imag,
+        "conductance": max(drive["conductance"], 0.0), "branch_hd2": branch_hd2,
+        "rejection_high": load["rejection_high_db"], "rejection_low": load["rejection_low_db"],
+    }
+    checks = {
+        "additivity_pct": 100 * (sum(bias[f"current{k}_a"] for k in range(4)) / full - 1),
+        "supply_scale_error_pct": max(errors, key=abs),
+        "forced_swing_v": abs(drive["swing"]),
+        "susceptance_ms": 1e3 * drive["susceptance"],
+        "conductance_measured_ms": 1e3 * drive["conductance"],
+    }
+    return card, checks
+
+
+def write_card(folder, card):
+    """The model's cards: as extracted, and the same with no output conductance."""
+    missing = [key for key in CARD if key not in card]
+    if missing:
+        raise ModelError(f"card lacks {', '.join(missing)}")
+    for key in CARD:
+        if not math.isfinite(card[key]):
+            raise ModelError(f"card parameter {key} is {card[key]}")
+    lines = []
+    for name, changes in (("jeweltx_card", {}), ("jeweltx_lossless", {"conductance": 0.0})):
+        lines.append(f".model {name} jeweltx")
+        lines += [f"+ {key}={changes.get(key, card[key]):.9g}" for key in CARD]
+    (folder / "model.card").write_text("\n".join(lines) + "\n")
+
+
+def print_parameters(card, checks):
+    """Every parameter with its unit."""
+    for k in range(4):
+        print(f"current{k}_ma = {1e3 * card[f'current{k}']:.5f}")
+    print(f"vcas_v = {card['vcas_nominal']:.5f}")
+    print(f"vcas_supply_slope_v_per_v = {card['vcas_supply_slope']:.5f}")
+    print(f"vcas_temp_slope_mv_per_k = {1e3 * card['vcas_temp_slope']:.5f}")
+    print(f"rtop_temp_coefficient_ppm_per_k = {1e6 * card['rtop_temp_coefficient']:.2f}")
+    print(f"fundamental_ratio = {card['fundamental_ratio']:.5f}")
+    for range_name in ("high", "low"):
+        for part in ("antenna", "drain"):
+            print(f"{part}_{range_name}_real_ohm = {card[f'{part}_{range_name}_real']:.4f}")
+            print(f"{part}_{range_name}_imag_ohm = {card[f'{part}_{range_name}_imag']:.4f}")
+        print(f"rejection_{range_name}_db = {card[f'rejection_{range_name}']:.3f}")
+    print(f"conductance_ms = {1e3 * card['conductance']:.5f}")
+    print(f"branch_hd2_dbc = {card['branch_hd2']:.3f}")
+    for key, value in checks.items():
+        print(f"{key} = {value:.5f}")
+
+
+def run_model(folder, header):
+    """The compiled model over codes 4 to 15 in both ranges."""
+    expect = ["pout_high_dbm", "pout_low_dbm", "loadline_loss_high_db", "loadline_loss_low_db"]
+    expect += [f"v(pout_{range_name}{code})" for range_name in ("high", "low") for code in range(4, 16)]
+    figures = run_deck(folder, "sweep", BENCHES / "model_sweep.sp", [header], expect)
+    power = {(range_name, code): figures[f"v(pout_{range_name}{code})"]
+             for range_name in ("high", "low") for code in range(4, 16)}
+    return figures, power
+
+
+def whole_circuit(folder, includes):
+    """Antenna power of the whole circuit at code 15 in both ranges."""
+    run_deck(folder, "whole", BENCHES / "model_whole.sp", includes, [])
+    power = {}
+    for range_name in ("high", "low"):
+        vectors = harmonics.read_raw(folder / f"{range_name}.raw")
+        result = harmonics.measure(vectors, "ant", 50.0, 2.44e9, 3e-9, 8, 0.05)
+        power[range_name] = result["pout"]
+    return power
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["steps", "agree"],
+                        help="steps: the model over codes 4 to 15; agree: model against the whole circuit")
+    args = parser.parse_args(argv)
+    try:
+        # Find the corner's files
+        names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise ModelError(f"{', '.join(missing)} not set; run under signoff")
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        includes = [header, os.environ["SIGNOFF_NETLIST"]]
+        corner_vdd = float(os.environ["SIGNOFF_VDD"])
+        corner_temp = float(os.environ["SIGNOFF_TEMP"])
+        write_spiceinit(folder)
+
+        # Extract the parameters and run the model
+        card, checks = extract(folder, includes, corner_vdd, corner_temp)
+        write_card(folder, card)
+        print_parameters(card, checks)
+        figures, power = run_model(folder, header)
+        for range_name in ("high", "low"):
+            print(f"model_pout_{range_name}_dbm = {figures[f'pout_{range_name}_dbm']:.4f}")
+            print(f"loadline_loss_{range_name}_db = {figures[f'loadline_loss_{range_name}_db']:.4f}")
+
+        if args.bench == "steps":
+            # Print every step, once per step
+            for range_name in ("high", "low"):
+                for code in range(4, 15):
+                    step = power[(range_name, code + 1)] - power[(range_name, code)]
+                    print(f"step_{range_name}_db = {step:.4f}")
+        else:
+            # Compare the model with the whole circuit at code 15
+            transistors = whole_circuit(folder, includes)
+            for range_name in ("high", "low"):
+                error = figures[f"pout_{range_name}_dbm"] - transistors[range_name]
+                print(f"transistor_pout_{range_name}_dbm = {transistors[range_name]:.4f}")
+                print(f"pout_error_{range_name}_db = {error:.4f}")
+    except (ModelError, harmonics.MeasurementError, OSError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,71 @@
+Jeweltx model parameters, load of each range at f0 and 2f0
+.option num_threads=1
+.include $ROOT/benches/balun.sp
+.include $ROOT/ip/well_junctions.sp
+
+* Drive the drains with 1 A of AC sunk in antiphase
+* The stage sits at code 15 with every unit gate low, so the drains carry its output
+* capacitance and no conductance, and no DC current flows. The bias holds one replica
+* on, as in DC, so that the cascode gates sit at VCAS.
+Vsupply vdd 0 {vdd}
+Vrange_low range_low 0 0
+
+* High range
+Xbias_high vdd 0 vdd vcas_high vdd 0 cascode_bias
+Xstage_high vdd 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vdd vdd vdd vdd vcas_high drainp_high drainn_high output_stage
+Xattenuator_high vdd 0 vdd vdd drainp_high drainn_high outp_high outn_high range_attenuator
+Xbalun_high outp_high outn_high vdd ant_high 0 balun
+Rantenna_high ant_high 0 50
+Idrainp_high drainp_high 0 dc 0 ac 1 0
+Idrainn_high drainn_high 0 dc 0 ac 1 180
+
+* Low range
+Xbias_low vdd 0 vdd vcas_low vdd 0 cascode_bias
+Xstage_low vdd 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vdd vdd vdd vdd vcas_low drainp_low drainn_low output_stage
+Xattenuator_low vdd 0 vdd range_low drainp_low drainn_low outp_low outn_low range_attenuator
+Xbalun_low outp_low outn_low vdd ant_low 0 balun
+Rantenna_low ant_low 0 50
+Idrainp_low drainp_low 0 dc 0 ac 1 0
+Idrainn_low drainn_low 0 dc 0 ac 1 180
+
+* Estimate the wire loads and add the well junctions, as ip/jeweltx.sp does
+Xwire_drainp_high drainp_high 0 cparasitic c=5f
+Xwire_drainn_high drainn_high 0 cparasitic c=5f
+Xwire_outp_high outp_high 0 cparasitic c=20f
+Xwire_outn_high outn_high 0 cparasitic c=20f
+Xwire_vcas_high vcas_high 0 cparasitic c=10f
+Xwells_high outp_high outn_high drainp_high drainn_high 0 well_junctions
+Xwire_drainp_low drainp_low 0 cparasitic c=5f
+Xwire_drainn_low drainn_low 0 cparasitic c=5f
+Xwire_outp_low outp_low 0 cparasitic c=20f
+Xwire_outn_low outn_low 0 cparasitic c=20f
+Xwire_vcas_low vcas_low 0 cparasitic c=10f
+Xwells_low outp_low outn_low drainp_low drainn_low 0 well_junctions
+
+.control
+* Take the LO frequency and its second harmonic, the first and last of three points
+ac lin 3 2.44e9 4.88e9
+
+* Antenna volts and drain volts per ampere, the drain taken as the load sees it
+let antenna_high_real_ohm = real(v(ant_high)[0])
+let antenna_high_imag_ohm = imag(v(ant_high)[0])
+let drain_high_real_ohm = -real(v(drainp_high)[0])
+let drain_high_imag_ohm = -imag(v(drainp_high)[0])
+let antenna_low_real_ohm = real(v(ant_low)[0])
+let antenna_low_imag_ohm = imag(v(ant_low)[0])
+let drain_low_real_ohm = -real(v(drainp_low)[0])
+let drain_low_imag_ohm = -imag(v(drainp_low)[0])
+let rejection_high_db = 20 * log10(abs(v(ant_high)[0]) / abs(v(ant_high)[2]))
+let rejection_low_db = 20 * log10(abs(v(ant_low)[0]) / abs(v(ant_low)[2]))
+let drain_balance_high = abs(v(drainp_high)[0]) / abs(v(drainn_high)[0])
+print antenna_high_real_ohm antenna_high_imag_ohm drain_high_real_ohm drain_high_imag_ohm
+print antenna_low_real_ohm antenna_low_imag_ohm drain_low_real_ohm drain_low_imag_ohm
+print rejection_high_db rejection_low_db drain_balance_high
+.endc
+.end

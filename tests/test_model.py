@@ -1,0 +1,172 @@
+"""Jeweltx figure model and its parameter extraction"""
+
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import model  # noqa: E402
+
+CASES = ROOT / "tests/cases"
+
+# Hand-worked card: groups of 0.5, 1, 2 and 4 mA, a = 0.6, Za = 100 Ohm, Zd = 75 Ohm,
+# 0.5 mS of conductance at code 15, 10 ps of skew and 2% of imbalance
+CARD = {
+    "current0": 0.5e-3, "current1": 1e-3, "current2": 2e-3, "current3": 4e-3,
+    "supply_nominal": 1.2, "temp_nominal": 27, "vcas_nominal": 0.6,
+    "vcas_supply_slope": 0.2, "vcas_temp_slope": -0.1e-3, "rtop_temp_coefficient": 1e-3,
+    "fundamental_ratio": 0.6,
+    "antenna_high_real": 100, "antenna_high_imag": 0, "drain_high_real": 75, "drain_high_imag": 0,
+    "antenna_low_real": 0, "antenna_low_imag": -10, "drain_low_real": 20, "drain_low_imag": 0,
+    "conductance": 0.5e-3, "branch_hd2": -20, "rejection_high": 13, "rejection_low": 4,
+}
+
+
+def run_model(tmp_path, pins, supply=1.2, temp=27, extra=""):
+    """Run the compiled model by .op from a zero start and return POUT and HD2."""
+    osdi = ROOT / "build/model/jeweltx.osdi"
+    if not osdi.is_file():
+        pytest.fail(f"{osdi} is missing; run make model")
+    card = " ".join(f"{key}={value}" for key, value in CARD.items())
+    deck = f"""Model at one point
+.model card jeweltx {card} skew=10p imbalance=0.02 {extra}
+.temp {temp}
+Vsupply vdd 0 {supply}
+Ven en 0 {pins['en'] * supply}
+Vrange range 0 {pins['range'] * supply}
+Vcode0 code0 0 {pins['code'] >> 0 & 1 and supply}
+Vcode1 code1 0 {pins['code'] >> 1 & 1 and supply}
+Vcode2 code2 0 {pins['code'] >> 2 & 1 and supply}
+Vcode3 code3 0 {pins['code'] >> 3 & 1 and supply}
+Nmodel vdd 0 en range code0 code1 code2 code3 pout hd2 card
+.control
+pre_osdi {osdi}
+op
+print v(pout) v(hd2)
+.endc
+.end
+"""
+    (tmp_path / "point.sp").write_text(deck)
+    print(f"test_model: running the model at {pins}, {supply} V, {temp} C")
+    result = subprocess.run(["ngspice", "-b", "point.sp"], cwd=tmp_path, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    values = dict(re.findall(r"v\((pout|hd2)\)\s*=\s*(\S+)", output))
+    assert set(values) == {"pout", "hd2"}, output
+    return float(values["pout"]), float(values["hd2"])
+
+
+def test_code15_high_range(tmp_path):
+    # I = 7.5 mA, I1 = 4.5 mA, |1 + g Zd| = 1.0375, V = 0.43373 V, P = 1.8813 mW
+    pout, hd2 = run_model(tmp_path, {"en": 1, "range": 1, "code": 15})
+    assert pout == pytest.approx(2.7445, abs=0.001)
+    # 2 w skew = 0.30662 rad, |1 - 1.02 exp(-j 0.30662)|^2 / 4 = 0.023886, -16.218 dB
+    assert hd2 == pytest.approx(2.7445 - 20 - 13 - 16.218, abs=0.002)
+
+
+def test_code15_low_range(tmp_path):
+    # Za = -j10 Ohm, Zd = 20 Ohm: V = 4.5 mA * 10 / 1.01 = 0.044554 V, P = 19.849 uW
+    pout, _ = run_model(tmp_path, {"en": 1, "range": 0, "code": 15})
+    assert pout == pytest.approx(-17.0225, abs=0.001)
+
+
+def test_code0_reads_floor(tmp_path):
+    # No group on: the power floor of 1e-21 W, -180 dBm, and no NaN
+    pout, hd2 = run_model(tmp_path, {"en": 1, "range": 1, "code": 0})
+    assert pout == pytest.approx(-180.0, abs=1e-6)
+    assert math.isfinite(hd2)
+
+
+def test_enable_low_reads_floor(tmp_path):
+    pout, hd2 = run_model(tmp_path, {"en": 0, "range": 1, "code": 15})
+    assert pout == pytest.approx(-180.0, abs=1e-6)
+    assert math.isfinite(hd2)
+
+
+def test_code4_scales_with_its_group(tmp_path):
+    # Group 2 alone, 2 mA: g = 0.5 mS * 2/7.5, I1 = 1.2 mA, |1 + g Zd| = 1.01, P = 0.14116 mW
+    pout, _ = run_model(tmp_path, {"en": 1, "range": 1, "code": 4})
+    assert pout == pytest.approx(-8.5026, abs=0.001)
+
+
+def test_supply_scales_the_current(tmp_path):
+    # 1.32 V: VCAS = 0.624 V, scale = 0.696 / 0.6 = 1.16, 1.2892 dB above 1.2 V
+    pout, _ = run_model(tmp_path, {"en": 1, "range": 1, "code": 15}, supply=1.32)
+    assert pout == pytest.approx(2.7445 + 1.2892, abs=0.002)
+
+
+def test_temperature_scales_the_current(tmp_path):
+    # 77 C: VCAS = 0.595 V, scale = 0.605 / 0.6 / 1.05 = 0.96032, -0.3517 dB
+    pout, _ = run_model(tmp_path, {"en": 1, "range": 1, "code": 15}, temp=77)
+    assert pout == pytest.approx(2.7445 - 0.3517, abs=0.002)
+
+
+def test_card_names_match_the_model():
+    declared = re.findall(r"parameter\s+real\s+(\w+)", (ROOT / "model/jeweltx.va").read_text())
+    assert set(model.CARD) <= set(declared)
+    assert set(CARD) == set(model.CARD)
+
+
+def test_card_refuses_missing_parameter(tmp_path):
+    card = dict(CARD)
+    del card["conductance"]
+    with pytest.raises(model.ModelError, match="conductance"):
+        model.write_card(tmp_path, card)
+
+
+def test_card_refuses_garbled_parameter(tmp_path):
+    card = dict(CARD, fundamental_ratio=float("nan"))
+    with pytest.raises(model.ModelError, match="fundamental_ratio"):
+        model.write_card(tmp_path, card)
+
+
+def test_forced_drains_read_a_resistor(tmp_path):
+    # 3.1 kOhm across the drains is 2/3.1k = 0.645 mS a half: 20 log(1 + 0.645 mS * 75) = 0.411 dB
+    print("test_model: forcing the drains across 3.1 kOhm and 0.1 pF")
+    stop = model.SETTLE + 2 * model.WINDOW_PERIODS * model.PERIOD
+    drive = model.forced_drive(tmp_path, CASES / "forced_resistor.sp", [], complex(75, 0), stop)
+    assert drive["conductance"] == pytest.approx(2 / 3.1e3, rel=0.02)
+    # The capacitor shows only as susceptance, 2 w C = 3.07 mS, so a 90 degree slip would show
+    assert drive["susceptance"] == pytest.approx(2 * 2 * math.pi / model.PERIOD * 0.1e-12, rel=0.02)
+    loss = model.loadline_loss_db(drive["conductance"], complex(75, 0))
+    assert loss == pytest.approx(0.41, abs=0.05)
+    assert loss > 0
+
+
+def test_runner_reads_a_figure(tmp_path):
+    figures = model.run_deck(tmp_path, "figure", CASES / "print_figure.sp", [], ["figure_v"])
+    assert figures["figure_v"] == pytest.approx(1.5)
+
+
+def test_runner_refuses_missing_figure(tmp_path):
+    with pytest.raises(model.ModelError, match="printed no absent_v"):
+        model.run_deck(tmp_path, "figure", CASES / "print_figure.sp", [], ["figure_v", "absent_v"])
+
+
+def test_runner_refuses_simulator_error(tmp_path):
+    broken = tmp_path / "broken.sp"
+    broken.write_text((CASES / "print_figure.sp").read_text().replace("Rload node 0 1k", "Rload node 0 nonsense"))
+    with pytest.raises(model.ModelError):
+        model.run_deck(tmp_path, "broken", broken, [], ["figure_v"])
+
+
+def test_runner_refuses_unknown_parameter(tmp_path):
+    with pytest.raises(model.ModelError, match="absent"):
+        model.run_deck(tmp_path, "figure", CASES / "print_figure.sp", [], ["figure_v"], {"absent": 1.0})
+
+
+def test_drive_refuses_truncated_run(tmp_path):
+    print("test_model: a drive run too short for its windows")
+    with pytest.raises(model.ModelError, match="shorter"):
+        model.forced_drive(tmp_path, CASES / "forced_resistor.sp", [], complex(75, 0), 2e-9)
+
+
+def test_tools_present():
+    for tool in ("ngspice", "openvaf"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
