@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SHARED_LOCK := ../shared/lock
 
-.PHONY: sim test pytest signoff model window buffer attenuator mc crossed layout extract lock clean
+.PHONY: sim test pytest signoff model window buffer attenuator mc crossed records-model layout extract lock clean
 
 # Whole circuit at the typical corner
 sim: extract model
@@ -58,6 +58,11 @@ extract: layout
 CROSSINGS := sf_cold_low,fs_cold_low,sf_hot_high,fs_hot_high,ff_hot_low,ss_cold_high,ss_passives_fast,ff_passives_slow
 crossed:
 	$(SIGNOFF) sim signoff/crossed/crossings.toml window buffer attenuator ratio balance --corner $(CROSSINGS)
+
+# Model over codes, supply and temperature from the model bench's cards, outside CI
+records-model: extract model
+	$(SIGNOFF) sim signoff/jeweltx.toml model agree --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 2 --out build/records/model
+	$(PYTHON) tools/model_records.py build/records/model/spec/model --agree build/records/model/spec/agree
 
 # Copy the locked limits; CI never runs this
 lock:

@@ -7,7 +7,8 @@ its failing case, its severity, the fix or the reason for none, and the
 run that now covers it. Findings R1 to R9 come from the review of the
 plan. S1 and T1 to T3 come from the second review, after the first
 circuit, and C1 asks for the crossed corners. A1 to A5 are changes
-made after the reviews. Each run named below is a bench of
+made after the reviews. V1, M1 and D1 to D5 come from the third
+review, of the drawn core at its corners and of the model plan. Each run named below is a bench of
 ``signoff/jeweltx.toml``, which simulates the merged extraction of
 output_stage and range_attenuator and the schematic of lo_buffer and
 cascode_bias.
@@ -85,10 +86,14 @@ cascode_bias.
      - A compression parameter taken from output_stage alone lets the
        model show a 0.4 dB last step where the transistors give 0.1 dB.
      - Risks steps_high and steps_low
-     - Not built yet. The compression will be taken from output_stage
-       with range_attenuator and the balun at codes 13 to 15, and the
-       agreement bench will print the transistors' last step.
-     - Pending (model and agree benches)
+     - The model's output conductance comes from a transient of the
+       stage whose drains are forced as the extracted attenuator and
+       balun swing them (D2), and its load-line loss at code 15 is
+       printed. The agreement at code 15 is the evidence (D5). The
+       model's last step reads 0.568 to 0.583 dB in the high range
+       against the transistors' 0.570 to 0.588 dB from ``tx``.
+     - ``agree`` and ``model`` at five corners, held by model_high,
+       model_low, steps_high and steps_low
    * - R8
      - About 110 whole-circuit runs of 110 to 195 s do not fit CI on two
        cores.
@@ -229,3 +234,56 @@ cascode_bias.
        missing extraction as a 'tool:' row.
      - ``tx``, ``attenuator`` and ``ratio`` in
        signoff/range_attenuator.toml
+   * - D1
+     - The first Newton iteration starts every node at 0 V, where every
+       code bit reads 0 and the antenna power is 0, so a logarithm of it
+       returns NaN and the model's operating point fails.
+     - Blocks every model row and the model's fault
+     - Every logarithm in model/jeweltx.va takes an argument floored at
+       1e-21 W (-180 dBm). The compiled model runs by .op from a zero
+       start at code 0, at code 15 in both ranges and with EN low, and
+       reads the values worked by hand.
+     - tests/test_model.py
+   * - D2
+     - A forced drain swing that is not phased as the load phases it
+       gains or loses the output conductance's loss with either sign,
+       since the delay from LO pin to unit gate moves by 125 degrees
+       over the corners.
+     - model_high at one corner whichever sign
+     - The drains are forced as VDD - Re{Zd I1 exp(jwt)} with Zd from
+       the AC of the extracted attenuator, balun and antenna and I1 from
+       the run with the drains at VDD. The load-line loss at code 15
+       reads 0.25 to 0.49 dB in the high range over the five corners,
+       and the model agrees with the transistors within 0.05 dB there.
+     - ``agree`` at five corners
+   * - D3
+     - Nine or more transients a corner would take the model bench to
+       6 to 10 minutes a corner and CI past its budget.
+     - CI budget
+     - Group currents from operating points, one code 15 transient with
+       the drains at VDD, one with the drains forced, and one AC run.
+       The model bench took 105 s at slow_cold and 111 s at fast_cold
+       on one core. Skew and imbalance are set only in the records.
+     - ``model`` at slow_cold and fast_cold, and the CI time in the
+       README
+   * - D4
+     - layout/draw.py looked up every unit by name, so a patch that
+       deletes units stopped ``make extract``, and without a build step
+       the fault copy kept the clean extraction.
+     - The faults check, so no release
+     - draw.py draws a dummy wherever ip/output_stage.sp has no unit.
+       tests/faults/half_group.patch deletes units 11 to 14 of each half
+       with build = "make extract". The merged netlist of the copy has
+       11 cascodes a half, and the model's step from code 7 to 8 reads
+       -4.77 to -4.81 dB.
+     - fault_half_group in signoff/jeweltx.toml, caught by steps_high
+   * - D5
+     - Leaving out the output conductance moves the model's last step by
+       only 0.03 dB, so a comparison of last steps cannot catch the
+       model's load error.
+     - No row would hold R7
+     - The model bench prints its load-line loss at code 15 in each
+       range. A known-answer test forces the drains across a 3.1 kOhm
+       resistor and 0.1 pF, and reads 0.41 dB of loss with a positive
+       sign, the capacitor only as susceptance.
+     - tests/test_model.py; ``agree``

@@ -209,6 +209,55 @@ The same script draws the attenuator into build/layout/range_attenuator.gds. The
 
 Magic extracts every finger as a transistor of its own, 594 in the output stage and 1078 in the attenuator against 80 and 12 devices in the schematics. A 10 ns transient of the whole circuit with the output stage unmerged took about 300 s at tt against about 70 s on the schematic, which does not fit the CI budget with five corners and twelve mismatch samples. `make extract` therefore runs `signoff extract` on each drawn block's own configuration and merges the fingers of each transistor that share all four nets, the model and the length with tools/merge_fingers.py, summing widths, finger counts and junction areas and dropping dummies whose terminals are all on one net. Every wiring capacitance is kept. signoff/jeweltx.toml simulates the merged netlists through the `extracted` key, which signoff matches against the schematic and against Magic's capacitance. In a scratch run of the high range at tt the merged output stage gave 1.706 dBm and -60.83 dBm of HD2 against 1.711 dBm and -60.74 dBm unmerged, in 74 s against about 300 s. The estimated wire loads inside the drawn blocks are gone from ip/jeweltx.sp. Those between blocks stay.
 
+## Figure model
+
+model/jeweltx.va is the figure model of the driver's antenna power and HD2. `make model` compiles it with OpenVAF into build/model/jeweltx.osdi, which signoff/jeweltx.toml loads through [spice] osdi. benches/model.py takes its parameters from four block decks at the corner, run one after another through the corner's header and netlist, and writes them into the model's card:
+
+| Deck | What it runs | Parameters |
+|---|---|---|
+| benches/model_bias.sp | operating points of cascode_bias and output_stage at codes 1, 2, 4, 8 and 15, parked groups' unit gates low, and steps of 60 mV and 25 K either side of the corner | the group currents, VCAS and its slopes, the top resistor's temperature coefficient |
+| benches/model_load.sp | AC of range_attenuator, balun and antenna in both ranges, the stage at code 15 with its unit gates low, drains sunk by 1 A in antiphase | antenna and drain impedance of each range at f0, rejection at 2f0 |
+| benches/model_drive.sp | transient of lo_buffer, cascode_bias and output_stage at code 15, drains at VDD | fundamental over DC, one half's HD2 |
+| benches/model_drive.sp again | the same with each drain forced to VDD - Re{Zd I1 exp(jwt)} from the first run's phasor | in-phase output conductance of a half |
+
+The antenna power is P = |a Σ I_k Za / (1 + g Zd)|² / (2 · 50 Ohm), where g is the conductance at code 15 scaled by the code's share of the current. Supply and temperature scale every group current by (VDD - VCAS) / Rtop with the measured slopes of VCAS and Rtop. The model's HD2 follows the imbalance relation of the thesis Low-Power and Small-Area RF Transceiver Front-End with Direct Antenna Interface, section 3.2.3, written as the exact phasor sum |1 - K exp(-j 2wδ)|² / 4 of the two halves' second harmonics, where the thesis's approximate form reads 3 to 6 dB higher for a small imbalance. Skew and imbalance are zero in CI and are set by the mismatch records.
+
+Each parameter of the five corners, from `make records-model` (model bench on the merged extraction of output_stage and range_attenuator with the schematic of lo_buffer and cascode_bias):
+
+| Parameter | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| Group 0 current, one unit (mA) | 0.581 | 0.394 | 0.405 | 0.796 | 0.780 |
+| VCAS (V) | 0.599 | 0.623 | 0.598 | 0.601 | 0.595 |
+| Fundamental over DC | 0.623 | 0.633 | 0.614 | 0.626 | 0.614 |
+| Drain impedance, high range (Ohm) | 73.9 - j10.5 | 70.1 - j20.7 | 68.7 - j23.3 | 73.9 + j5.2 | 74.3 + j2.5 |
+| Output conductance of a half (mS) | 0.627 | 0.443 | 0.420 | 0.778 | 0.695 |
+| Load-line loss, high range (dB) | 0.394 | 0.266 | 0.247 | 0.486 | 0.437 |
+| One half's HD2 (dBc) | -18.8 | -11.7 | -13.0 | -24.2 | -26.3 |
+| Rejection at 2f0, high range (dB) | 13.4 | 13.7 | 13.7 | 12.6 | 12.8 |
+
+The sum of the four group currents equals the code 15 current within 0.02%, and the VCAS slope predicts the current at the supply steps within 2%. The model bench took 105 s at slow_cold and 111 s at fast_cold on one core (`signoff sim signoff/jeweltx.toml model --corner CORNER -j 1`).
+
+### Agreement with the transistors
+
+The `agree` bench runs the same extraction and the whole circuit at code 15 in both ranges (from `make records-model`, model against the extracted blocks):
+
+| Corner | Model, high (dBm) | Transistors, high (dBm) | Error, high (dB) | Model, low (dBm) | Transistors, low (dBm) | Error, low (dB) |
+|---|---|---|---|---|---|---|
+| tt | 1.655 | 1.637 | +0.018 | -18.420 | -18.581 | +0.162 |
+| slow_cold | -1.694 | -1.733 | +0.039 | -21.166 | -21.372 | +0.206 |
+| slow_hot | -1.812 | -1.854 | +0.041 | -21.190 | -21.354 | +0.164 |
+| fast_cold | 4.372 | 4.345 | +0.027 | -16.132 | -16.295 | +0.163 |
+| fast_hot | 4.070 | 4.043 | +0.027 | -16.554 | -16.697 | +0.144 |
+
+The model reads high in the low range by 0.14 to 0.21 dB at every corner. In the low range the series arms carry the stage's DC current, so the drains sit 0.09 to 0.16 V below VDD (tx prints drain_dc_low_v), while the operating points and the forced run hold them at VDD. The units' DC output conductance then costs the transistors about that much current. The error is inside the 0.5 dB of model_low, so the model leaves it out.
+
+### Failures on the way
+
+- The first operating-point deck held every unit gate high at every code, as the window bench does at code 15. A parked group's cascode gates sit at VDD, so its units conducted fully, and group 0 alone read 28.9 mA at tt. The deck now holds a parked group's unit gates low, as lo_buffer does.
+- At the slow corners the first drive runs had not settled. VCAS starts from its operating point with the LO still, and then rises by 21 mV with a time constant of about 0.75 ns at slow_cold, so the fundamental moved 1.0% between two windows that began at 2 ns. The runs now settle for 3.3 ns, and the script refuses a run whose fundamental moves by more than 0.5% between its windows.
+- ngspice's `ac lin 2` from f0 to 2f0 returned a single point. The load deck runs `ac lin 3` and reads the first and last.
+- The half-group fault first stopped `make extract`, because layout/draw.py looked up all 15 units by name. It now draws a dummy in an empty slot, and the fault reads a step of -4.78 dB from code 7 to 8 at tt (-4.77 to -4.81 dB over the corners) on the model bench of the patched copy.
+
 ## Crossed corners
 
 Each block's shortest bench ran once where the specification's ranges cross, with `make crossed` (signoff/crossed/crossings.toml), on the schematic of every block. The crossings are the kit's sf and fs corners at -40 °C and 1.08 V and at 85 °C and 1.32 V, ff at 85 °C and 1.08 V, ss at -40 °C and 1.32 V, ss at -40 °C and 1.08 V with the resistors and capacitors at bcs, and ff at 85 °C and 1.32 V with them at wcs. The attenuator benches include the well junctions.
