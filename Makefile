@@ -6,6 +6,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SHARED_LOCK := ../shared/lock
 
 .PHONY: sim test pytest signoff window buffer attenuator mc crossed layout extract lock clean
+.PHONY: records-transistors records-codes records-supply records-temperature
+.PHONY: records-mismatch records-buffer records-stage records-mc plots
 
 # Whole circuit at the typical corner
 sim:
@@ -51,6 +53,69 @@ extract: layout
 CROSSINGS := sf_cold_low,fs_cold_low,sf_hot_high,fs_hot_high,ff_hot_low,ss_cold_high,ss_passives_fast,ff_passives_slow
 crossed:
 	$(SIGNOFF) sim signoff/crossed/crossings.toml window buffer attenuator ratio balance --corner $(CROSSINGS)
+
+# Datasheet records on the transistors, run by hand and committed under doc/records
+# Run one target at a time, because each starts up to RECORD_JOBS simulations of its own.
+# A single record target takes the netlists of the last make extract.
+RECORD_CONFIG := signoff/records/records.toml
+RECORD_CORNERS := tt,slow_cold,slow_hot,fast_cold,fast_hot
+RECORD_JOBS ?= 3
+RECORDS := build/records
+SUPPLY_POINTS := 1.08,1.14,1.20,1.26,1.32
+TEMPERATURE_POINTS := -40,0,27,85
+MISMATCH_SAMPLES := 100
+MC_SAMPLES := 12
+COLLECT = $(PYTHON) tools/collect_records.py
+
+CODES_RUN = $(SIGNOFF) sim $(RECORD_CONFIG) tx codes --corner $(RECORD_CORNERS) -j $(RECORD_JOBS) --out $(RECORDS)/codes
+SUPPLY_RUN = $(SIGNOFF) sim $(RECORD_CONFIG) point --corner tt --at vdd=$(SUPPLY_POINTS) -j $(RECORD_JOBS) --out $(RECORDS)/supply
+TEMPERATURE_RUN = $(SIGNOFF) sim $(RECORD_CONFIG) point --corner tt --at temp=$(TEMPERATURE_POINTS) -j $(RECORD_JOBS) --out $(RECORDS)/temperature
+BUFFER_RUN = $(SIGNOFF) sim $(RECORD_CONFIG) buffer --corner slow_cold --samples $(MISMATCH_SAMPLES) -j $(RECORD_JOBS) --out $(RECORDS)/buffer
+STAGE_RUN = $(SIGNOFF) sim signoff/output_stage.toml balance --corner slow_cold --samples $(MISMATCH_SAMPLES) -j $(RECORD_JOBS) --out $(RECORDS)/stage
+MC_RUN = $(SIGNOFF) sim $(RECORD_CONFIG) mc --corner slow_cold --samples $(MC_SAMPLES) -j $(RECORD_JOBS) --out $(RECORDS)/mc
+
+records-transistors: extract
+	$(MAKE) records-codes
+	$(MAKE) records-supply
+	$(MAKE) records-temperature
+	$(MAKE) records-mismatch
+
+records-mismatch:
+	$(MAKE) records-buffer
+	$(MAKE) records-stage
+	$(MAKE) records-mc
+
+# Antenna power against code at the five corners, and the spectrum at tt
+records-codes:
+	$(CODES_RUN)
+	$(COLLECT) codes $(RECORDS)/codes doc/records/power_vs_code.csv --corners $(RECORD_CORNERS) --command "$(CODES_RUN)"
+	$(COLLECT) spectrum $(RECORDS)/codes doc/records/spectrum_tt.csv --command "$(CODES_RUN)"
+
+# Antenna power against supply and temperature at tt, code 15, high range
+records-supply:
+	$(SUPPLY_RUN)
+	$(COLLECT) supply $(RECORDS)/supply doc/records/power_vs_supply.csv --points $(SUPPLY_POINTS) --command "$(SUPPLY_RUN)"
+
+records-temperature:
+	$(TEMPERATURE_RUN)
+	$(COLLECT) temperature $(RECORDS)/temperature doc/records/power_vs_temperature.csv --points=$(TEMPERATURE_POINTS) --command "$(TEMPERATURE_RUN)"
+
+# Mismatch at slow_cold: buffer skew, stage imbalance and the whole circuit
+records-buffer:
+	$(BUFFER_RUN)
+	$(COLLECT) buffer $(RECORDS)/buffer doc/records/mismatch_buffer.csv --samples $(MISMATCH_SAMPLES) --command "$(BUFFER_RUN)"
+
+records-stage:
+	$(STAGE_RUN)
+	$(COLLECT) stage $(RECORDS)/stage doc/records/mismatch_stage.csv --samples $(MISMATCH_SAMPLES) --command "$(STAGE_RUN)"
+
+records-mc:
+	$(MC_RUN)
+	$(COLLECT) mc $(RECORDS)/mc doc/records/mismatch_mc.csv --samples $(MC_SAMPLES) --command "$(MC_RUN)"
+
+# Datasheet plots from the committed records
+plots:
+	$(PYTHON) tools/plot_datasheet.py doc/records doc
 
 # Copy the locked limits; CI never runs this
 lock:
