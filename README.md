@@ -86,7 +86,7 @@ Run the harmonic measurement's tests and the whole sign-off, then print the open
 
     make test
 
-`make window`, `make buffer` and `make attenuator` run one block bench at the typical corner, and `make mc` runs the twelve mismatch samples at slow_cold. `make crossed` runs the block benches at the crossed corners recorded in doc/design_notes.md, outside CI. `.ci/run` installs what the project needs and calls `make test`.
+`make window`, `make buffer` and `make attenuator` run one block bench at the typical corner, and `make mc` runs the twelve mismatch samples at slow_cold. `make crossed` runs the block benches at the crossed corners recorded in doc/design_notes.md, outside CI. The `records-*` targets run the long records of the datasheet outside CI into doc/records, and `make plots` draws the datasheet's plots from them, as doc/records/README.md describes. `.ci/run` installs what the project needs and calls `make test`.
 
 ## Ports
 
@@ -115,6 +115,8 @@ The subcircuit is `jeweltx VDD VSS EN RANGE CODE0 CODE1 CODE2 CODE3 LOP LON OUTP
 | benches/attenuator_ratio.sp | ratio and low-range drain balance, the attenuator's own row |
 | benches/stage_balance.sp | balance of the output stage's halves, its own row |
 | benches/harmonics.py | carrier, HD2 and HD3 from the raw file of tx and mc |
+| benches/power_code.sp | whole circuit at codes 4, 8 and 12 in both ranges, for the records |
+| benches/spectrum.py | carrier and harmonics up to the fifth from a raw file, for the records |
 
 benches/stimulus.sp holds the LO, supplies, pins, balun and antenna that tx and mc share, and benches/balun.sp is the bench balun.
 
