@@ -33,6 +33,8 @@ RECORDS = {
 POUT_LIMIT_DBM = -3.0
 POUT_BUDGET_DBM = -2.5
 HD2_LIMIT_DBM = -45.0
+HD3_STRETCH_DBM = -41.2
+F0_GHZ = 2.44
 HD2_MISMATCH_LIMIT_DBM = -43.0
 HD2_MISMATCH_BUDGET_DBM = -44.0
 
@@ -102,7 +104,8 @@ def typed(cell, kind, path, number, name):
 
 def caption(figure, comments, sources):
     """Name the run of every source drawn, below the axes."""
-    text = "\n".join(textwrap.fill(f"{source}: {comments[source]}", 120)
+    width = int(figure.get_figwidth() * 18)
+    text = "\n".join(textwrap.fill(f"{source}: {comments[source]}", width)
                      for source in SOURCES if source in sources)
     lines = text.count("\n") + 1
     figure.text(0.01, 0.01, text, fontsize=6, va="bottom", ha="left", family="monospace")
@@ -138,11 +141,16 @@ def plot_code(records, folder):
             chosen = [row for row in rows if row["range"] == scope and row["corner"] == corner]
             draw(axes, chosen, "code", "pout_dbm", COLOURS[corner], corner)
         if scope == "high":
-            axes.axhline(POUT_LIMIT_DBM, color="grey", linestyle="--", linewidth=0.8)
-            axes.text(0.5, POUT_LIMIT_DBM + 0.3, "limit at code 15", fontsize=7, color="grey")
+            axes.hlines(POUT_LIMIT_DBM, 13.5, 15.5, color="grey", linestyle="--", linewidth=1)
+            axes.text(13.4, POUT_LIMIT_DBM, "limit", fontsize=7, color="grey",
+                      ha="right", va="top")
+            axes.hlines(POUT_BUDGET_DBM, 13.5, 15.5, color="grey", linestyle=":", linewidth=1)
+            axes.text(13.4, POUT_BUDGET_DBM, "budget", fontsize=7, color="grey",
+                      ha="right", va="bottom")
         axes.set_title(f"{scope} range")
         axes.set_xlabel("code")
         axes.set_xlim(0, 16)
+        axes.set_xticks([0, 4, 8, 12, 15])
         axes.grid(True, linewidth=0.3)
     panels[0].set_ylabel("antenna power (dBm)")
     panels[1].legend(fontsize=6, loc="lower right")
@@ -174,8 +182,13 @@ def plot_spectrum(records, folder):
     for row in rows:
         axes.annotate(f"{row['level_dbm']:.1f}", (row["frequency_ghz"], row["level_dbm"]),
                       textcoords="offset points", xytext=(4, 3), fontsize=7)
-    axes.axhline(HD2_LIMIT_DBM, color="grey", linestyle="--", linewidth=0.8)
-    axes.text(0.3, HD2_LIMIT_DBM + 1, "HD2 limit", fontsize=7, color="grey")
+    for harmonic, level, name in ((2, HD2_LIMIT_DBM, "HD2 limit"),
+                                  (3, HD3_STRETCH_DBM, "HD3 stretch")):
+        frequency = harmonic * F0_GHZ
+        axes.hlines(level, frequency - 0.6, frequency + 0.6, color="grey", linestyle="--",
+                    linewidth=1)
+        axes.text(frequency - 0.7, level, name, fontsize=7, color="grey", ha="right",
+                  va="center")
     axes.set_ylim(bottom=floor)
     axes.set_xlim(0, max(row["frequency_ghz"] for row in rows) + 1.5)
     axes.set_xlabel("frequency (GHz)")

@@ -34,3 +34,23 @@ Each file starts with one comment line for each source of its rows, `# SOURCE: m
 The seed of a mismatch row is the sample number of signoff's fixed seeds. A buffer sample and a stage sample of the same seed are separate draws, and neither is the draw of the whole-circuit sample of that seed.
 
 The spectrum takes the carrier from the lower and each harmonic from the higher of the two windows of benches/harmonics.py, so its first three lines equal the figures that `tx` printed at tt. The collector refuses a spectrum that differs from them by more than 0.002 dB.
+
+## Plots
+
+`make plots` reads the five records below and writes a PNG for each into doc. Each plot names the run of every source that it draws in a caption under its axes. The script stops with an error, and draws nothing, when a record is missing, its first line is not a comment naming its run, its header differs, or a cell is not a number or not one of the expected names.
+
+| Plot | Record |
+|---|---|
+| doc/power_vs_code.png | power_vs_code.csv, both ranges, five corners, with the -3 dBm limit and the -2.5 dBm budget at code 15 |
+| doc/power_vs_supply.png | power_vs_supply.csv |
+| doc/power_vs_temperature.png | power_vs_temperature.csv |
+| doc/spectrum_tt.png | spectrum_tt.csv, with the HD2 limit and the HD3 stretch bound |
+| doc/hd2_mismatch.png | mismatch_mc.csv, HD2 of each sample against the share of samples at or below it, with the -43 dBm limit and the -44 dBm budget |
+
+## What the records show
+
+All figures below come from the transistors, with output_stage and range_attenuator from their merged extraction and lo_buffer and cascode_bias from their schematics, except the stage's imbalance, which simulates Magic's extraction of output_stage through signoff/output_stage.toml.
+
+At tt the antenna power rises from -0.09 dBm at 1.08 V to 3.07 dBm at 1.32 V, and falls from 1.71 dBm at -40 C to 1.49 dBm at 85 C. Code 4 lies 11.1 to 11.3 dB under code 15 in both ranges at every corner, against 11.5 dB for ideal current steps, and the range step at code 15 lies from 19.50 to 20.74 dB.
+
+Over 100 buffer samples at slow_cold the per-edge skew has a mean of 2.87 ps and a worst of 7.35 ps (seed 7), and 8 samples exceed 5 ps. Taken in the eight groups of twelve consecutive seeds from 1 to 96, the worst sample of each group lies from 4.51 to 7.35 ps, so the 5 ps budget for the worst of twelve is missed in five of the eight groups. The duty difference of the halves spreads with a standard deviation of 1.72%. Over 100 stage samples the imbalance of the halves lies from -0.42 to 0.75%, with a standard deviation of 0.25%. The twelve whole-circuit samples give HD2 from -57.2 to -43.3 dBm, the worst in seed 2, against the -43 dBm limit and the -44 dBm budget.
