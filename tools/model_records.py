@@ -108,12 +108,22 @@ def mismatch_points(buffer_rows, stage_rows, card):
 
 
 def write_csv(path, comment, header, rows):
+    """Write the model's rows and comment into a record, keeping every other source's."""
+    comments, kept = [], []
+    if path.exists():
+        lines = path.read_text().splitlines()
+        comments = [line for line in lines if line.startswith("#") and not line.startswith("# model:")]
+        table = [line for line in lines if line and not line.startswith("#")]
+        if not table or table[0].split(",") != header:
+            raise model.ModelError(f"{path}: its columns differ from {header}")
+        kept = [row for row in csv.reader(table[1:]) if row and row[0] != "model"]
     with open(path, "w", newline="") as handle:
-        handle.write(f"# {comment}\n")
-        writer = csv.writer(handle)
+        for line in comments + [f"# {comment}"]:
+            handle.write(line + "\n")
+        writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(header)
-        writer.writerows(rows)
-    print(f"model_records: wrote {path}, {len(rows)} rows", file=sys.stderr)
+        writer.writerows(kept + rows)
+    print(f"model_records: wrote {len(rows)} model rows to {path}", file=sys.stderr)
 
 
 def main(argv=None):
@@ -122,13 +132,14 @@ def main(argv=None):
     parser.add_argument("--agree", help="the agree bench's run folder, holding CORNER/command.log")
     parser.add_argument("--records", default=str(ROOT / "doc/records"), help="folder of the CSV records")
     parser.add_argument("--limit", type=float, default=-43.0, help="HD2 limit of the mismatch row in dBm")
+    parser.add_argument("--command", required=True, help="the signoff sim command of the model run")
     parser.add_argument("--work", default=str(ROOT / "build/records/model_points"), help="folder for the model decks")
     args = parser.parse_args(argv)
     runs, records, work = Path(args.runs), Path(args.records), Path(args.work)
     work.mkdir(parents=True, exist_ok=True)
     records.mkdir(parents=True, exist_ok=True)
-    source = "model: made by make records-model (tools/model_records.py on the cards of " \
-             f"signoff sim signoff/jeweltx.toml model, in {runs})"
+    source = (f"model: made by {args.command}, then tools/model_records.py on its cards; "
+              "output_stage and range_attenuator extracted with merged fingers, lo_buffer and cascode_bias schematic")
     try:
         model.write_spiceinit(work)
         cards = {corner: read_card(runs / corner / "model.card") for corner in CORNERS}
@@ -142,28 +153,29 @@ def main(argv=None):
             chosen = [point for point in points if point["corner"] == corner]
             for point, (pout, _) in zip(chosen, evaluate(work, cards[corner], chosen)):
                 rows.append(["model", corner, "high" if point["range"] else "low", point["code"], f"{pout:.4f}"])
-        write_csv(records / "model_power_vs_code.csv", source,
+        write_csv(records / "power_vs_code.csv", source,
                   ["source", "corner", "range", "code", "pout_dbm"], rows)
 
         # Power against supply and temperature at tt, code 15, high range
         typical = cards["tt"]
         points = [{"vdd": vdd, "temp": typical["temp_nominal"], "en": 1, "range": 1, "code": 15} for vdd in SUPPLIES]
         rows = [["model", point["vdd"], f"{pout:.4f}"] for point, (pout, _) in zip(points, evaluate(work, typical, points))]
-        write_csv(records / "model_power_vs_supply.csv", source, ["source", "vdd", "pout_dbm"], rows)
+        write_csv(records / "power_vs_supply.csv", source, ["source", "vdd", "pout_dbm"], rows)
         points = [{"vdd": typical["supply_nominal"], "temp": temp, "en": 1, "range": 1, "code": 15} for temp in TEMPERATURES]
         rows = [["model", point["temp"], f"{pout:.4f}"] for point, (pout, _) in zip(points, evaluate(work, typical, points))]
-        write_csv(records / "model_power_vs_temperature.csv", source, ["source", "temp", "pout_dbm"], rows)
+        write_csv(records / "power_vs_temperature.csv", source, ["source", "temp", "pout_dbm"], rows)
 
         # Map the buffer's and the stage's mismatch samples through the model's HD2 at slow_cold
         cold = cards["slow_cold"]
         points = mismatch_points(read_records(records / "mismatch_buffer.csv"),
                                  read_records(records / "mismatch_stage.csv"), cold)
         results = evaluate(work, cold, points)
-        rows = [["model", point["seed"], f"{point['skew'] * 1e12:.4f}", f"{point['imbalance'] * 100:.4f}",
-                 f"{pout:.4f}", f"{hd2:.3f}"] for point, (pout, hd2) in zip(points, results)]
-        write_csv(records / "model_hd2_mismatch.csv",
-                  source + ", slow_cold card, with doc/records/mismatch_buffer.csv and mismatch_stage.csv",
-                  ["source", "seed", "skew_edge_ps", "imbalance_pct", "pout_dbm", "hd2_dbm"], rows)
+        rows = [["model", "slow_cold", point["seed"], f"{pout:.4f}", f"{hd2:.3f}", f"{hd2 - pout:.3f}"]
+                for point, (pout, hd2) in zip(points, results)]
+        write_csv(records / "mismatch_mc.csv",
+                  source + ", slow_cold card, with the skew_edge_ps of mismatch_buffer.csv and the "
+                  "imbalance_pct of mismatch_stage.csv paired by seed",
+                  ["source", "corner", "seed", "pout_dbm", "hd2_dbm", "hd2_dbc"], rows)
         passing = sum(hd2 <= args.limit for _, hd2 in results)
         worst = max(hd2 for _, hd2 in results)
         print(f"model_records: HD2 at most {args.limit} dBm in {passing} of {len(results)} samples, "
@@ -177,9 +189,9 @@ def main(argv=None):
                 figures.update(read_figures(Path(args.agree) / corner / "command.log"))
             for name, value in figures.items():
                 if name != "step_high_db" and name != "step_low_db":
-                    rows.append([corner, name, f"{value:.6g}"])
-        write_csv(records / "model_parameters.csv", source + (f" and agree, in {args.agree}" if args.agree else ""),
-                  ["corner", "figure", "value"], rows)
+                    rows.append(["model", corner, name, f"{value:.6g}"])
+        write_csv(records / "model_parameters.csv", source,
+                  ["source", "corner", "figure", "value"], rows)
     except (model.ModelError, OSError, ValueError) as error:
         print(f"model_records: error: {error}", file=sys.stderr)
         return 1
