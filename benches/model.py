@@ -216,6 +216,10 @@ def extract(folder, includes, corner_vdd, corner_temp):
         scaled = (supply - bias[f"vcas_supply_{side}_v"]) / (corner_vdd - vcas)
         errors.append(100 * (scaled * full / bias[f"current15_supply_{side}_a"] - 1))
 
+    # Refuse a stage that gains in-phase current under its load's swing
+    if drive["conductance"] < 0:
+        raise ModelError(f"output conductance {1e3 * drive['conductance']:.4f} mS is negative")
+
     # Fundamental over DC, and one half's second harmonic
     half_dc = (bias["current15_a"] + bias["current15_n_a"]) / 2
     fundamental_ratio = abs(drive["current"]) / half_dc
@@ -233,7 +237,7 @@ def extract(folder, includes, corner_vdd, corner_temp):
         "drain_high_real": drain_high.real, "drain_high_imag": drain_high.imag,
         "antenna_low_real": load["antenna_low_real_ohm"], "antenna_low_imag": load["antenna_low_imag_ohm"],
         "drain_low_real": drain_low.real, "drain_low_imag": drain_low.imag,
-        "conductance": max(drive["conductance"], 0.0), "branch_hd2": branch_hd2,
+        "conductance": drive["conductance"], "branch_hd2": branch_hd2,
         "rejection_high": load["rejection_high_db"], "rejection_low": load["rejection_low_db"],
     }
     checks = {
@@ -241,7 +245,6 @@ def extract(folder, includes, corner_vdd, corner_temp):
         "supply_scale_error_pct": max(errors, key=abs),
         "forced_swing_v": abs(drive["swing"]),
         "susceptance_ms": 1e3 * drive["susceptance"],
-        "conductance_measured_ms": 1e3 * drive["conductance"],
     }
     return card, checks
 
