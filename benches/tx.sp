@@ -17,15 +17,9 @@ let stop = 10e-9
 
 * Save what the figures need
 save v(ant) v(ct) i(vcentre) i(vsupply) v(vdd) v(vth_gate)
-save v(xdut.drainp) v(xdut.drainn) v(outp) v(outn) v(xdut.vcas)
-save v(xdut.gatep0) v(xdut.gaten0) v(xdut.gatep7) v(xdut.gaten7)
-save v(xdut.xstage.unit_p0) v(xdut.xstage.unit_n0) v(xdut.xstage.unit_p7) v(xdut.xstage.unit_n7)
-save v(xdut.xstage.cascode_gate0) v(xdut.xstage.cascode_gate3)
-save v(xdut.xattenuator.bypass_gp) v(xdut.xattenuator.bypass_gn)
-save v(xdut.xattenuator.drain_arm_p) v(xdut.xattenuator.drain_arm_n)
-save v(xdut.xattenuator.drain_arm_gp) v(xdut.xattenuator.drain_arm_gn)
-save v(xdut.xattenuator.out_arm_p) v(xdut.xattenuator.out_arm_n)
-save v(xdut.xattenuator.out_arm_gp) v(xdut.xattenuator.out_arm_gn)
+save v(xdut.vcas) v(xdut.gatep0) v(xdut.gaten0)
+save v(xdut.xstage.unit_p0) v(xdut.xstage.unit_n0) v(xdut.xstage.cascode_gate0)
+.include $ROOT/benches/peak_nodes.sp
 
 * Run the high range at code 15
 tran 1p 10n 0 1p
@@ -40,27 +34,8 @@ let supply_mw = supply_w * 1e3
 let drain_dc_high_v = drain_high_v
 print supply_mw drain_dc_high_v vcas_high_v
 
-* Define the device peaks over both halves, for every run below
-* Define them after the first tran, because ngspice refuses a function whose
-* vectors do not exist yet. Each call reads the vectors of the current run.
-define peak(difference, window) vecmax(abs(difference) * window)
-define halves(one, other, window) max(peak(one, window), peak(other, window))
-define cascode_peak(gate, unit_p, unit_n, window) max(max(halves(v(xdut.drainp) - unit_p, v(xdut.drainn) - unit_n, window), halves(gate - unit_p, gate - unit_n, window)), halves(gate - v(xdut.drainp), gate - v(xdut.drainn), window))
-define lo_peak(gate_p, gate_n, unit_p, unit_n, window) max(max(halves(unit_p, unit_n, window), halves(gate_p, gate_n, window)), halves(gate_p - unit_p, gate_n - unit_n, window))
-
-* Define the attenuator switch peaks
-* Each shunt switch sits between its outer node and the arm node next to it.
-define pair_peak(gate, one, other, window) max(peak(gate - one, window), peak(gate - other, window))
-define bypass_gate_peak(window) max(pair_peak(v(xdut.xattenuator.bypass_gp), v(xdut.drainp), v(outp), window), pair_peak(v(xdut.xattenuator.bypass_gn), v(xdut.drainn), v(outn), window))
-define arm_gate_peak(window) max(pair_peak(v(xdut.xattenuator.drain_arm_gp), v(xdut.drainp), v(xdut.xattenuator.drain_arm_p), window), pair_peak(v(xdut.xattenuator.drain_arm_gn), v(xdut.drainn), v(xdut.xattenuator.drain_arm_n), window))
-define load_gate_peak(window) max(pair_peak(v(xdut.xattenuator.out_arm_gp), v(outp), v(xdut.xattenuator.out_arm_p), window), pair_peak(v(xdut.xattenuator.out_arm_gn), v(outn), v(xdut.xattenuator.out_arm_n), window))
-define switch_gate_peak(window) max(bypass_gate_peak(window), max(arm_gate_peak(window), load_gate_peak(window)))
-define arm_vds_peak(window) max(max(peak(v(xdut.drainp) - v(xdut.xattenuator.drain_arm_p), window), peak(v(xdut.drainn) - v(xdut.xattenuator.drain_arm_n), window)), max(peak(v(outp) - v(xdut.xattenuator.out_arm_p), window), peak(v(outn) - v(xdut.xattenuator.out_arm_n), window)))
-define switch_vds_peak(window) max(max(peak(v(xdut.drainp) - v(outp), window), peak(v(xdut.drainn) - v(outn), window)), arm_vds_peak(window))
-
-* Define the off shunt switches' largest |Vgs|, source at the higher terminal
-define off_vgs(gate, one, other, window) vecmax((max(one, other) - gate) * window)
-define shunt_off_vgs(window) max(max(off_vgs(v(xdut.xattenuator.drain_arm_gp), v(xdut.drainp), v(xdut.xattenuator.drain_arm_p), window), off_vgs(v(xdut.xattenuator.drain_arm_gn), v(xdut.drainn), v(xdut.xattenuator.drain_arm_n), window)), max(off_vgs(v(xdut.xattenuator.out_arm_gp), v(outp), v(xdut.xattenuator.out_arm_p), window), off_vgs(v(xdut.xattenuator.out_arm_gn), v(outn), v(xdut.xattenuator.out_arm_n), window)))
+* Define the device peaks for every run below
+.include $ROOT/benches/peaks.sp
 
 * Peak voltages of the on units
 let settled = time ge settle_start
