@@ -14,12 +14,16 @@ Vsupply vdd 0 {vdd}
 Vcentre ct 0 {vdd}
 
 * Pins, each set by a 0 or 1 parameter that a bench may alter before a reset
-* Each CODE pin moves to its code<k>_step level at step_at. The default step
-* lies far past the end of every run, so only a bench that sets step_at sees it.
+* Each CODE pin moves to its code<k>_step level at step_at. EN and RANGE each
+* turn over at <pin>_change and come back at <pin>_return. The default times
+* lie far past the end of every run, so only a bench that sets them sees them.
 .param en_on=1 range_on=1 code0_on=1 code1_on=1 code2_on=1 code3_on=1
 .param step_at=1 code0_step=1 code1_step=1 code2_step=1 code3_step=1
-Ven en 0 {vdd*en_on}
-Vrange range 0 {vdd*range_on}
+.param en_change=1 en_return=2 range_change=1 range_return=2
+Ven en 0 pwl(0 {vdd*en_on} {en_change} {vdd*en_on} {en_change+edge} {vdd*(1-en_on)}
++ {en_return} {vdd*(1-en_on)} {en_return+edge} {vdd*en_on})
+Vrange range 0 pwl(0 {vdd*range_on} {range_change} {vdd*range_on} {range_change+edge} {vdd*(1-range_on)}
++ {range_return} {vdd*(1-range_on)} {range_return+edge} {vdd*range_on})
 Vcode0 code0 0 pwl(0 {vdd*code0_on} {step_at} {vdd*code0_on} {step_at+edge} {vdd*code0_step})
 Vcode1 code1 0 pwl(0 {vdd*code1_on} {step_at} {vdd*code1_on} {step_at+edge} {vdd*code1_step})
 Vcode2 code2 0 pwl(0 {vdd*code2_on} {step_at} {vdd*code2_on} {step_at+edge} {vdd*code2_step})
@@ -31,7 +35,14 @@ Vlon lon_source 0 pulse({vdd} 0 {start+skew} {edge} {edge} {width} {period})
 Rlop lop_source lop 50
 Rlon lon_source lon 50
 
-* Driver, balun and antenna
+* Driver and balun
 Xdut vdd 0 en range code0 code1 code2 code3 lop lon outp outn jeweltx
 Xbalun outp outn ct ant 0 balun
-Rantenna ant 0 50
+
+* Antenna, 50 Ohm unless a bench sets another load
+* A load-pull bench sets a reactance at 2.44 GHz with the series inductor or the
+* shunt capacitor. Both are zero here, which leaves the plain 50 Ohm.
+.param antenna_r=50 antenna_l=0 antenna_c=0
+Lantenna ant load {antenna_l}
+Rantenna load 0 {antenna_r}
+Cantenna load 0 {antenna_c}
