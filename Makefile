@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SHARED_LOCK := ../shared/lock
 
-.PHONY: sim test pytest signoff window buffer attenuator mc crossed layout extract lock clean
+.PHONY: sim test pytest signoff window buffer attenuator mc crossed loadpull switching layout extract lock clean
 
 # Whole circuit at the typical corner
 sim:
@@ -51,6 +51,27 @@ extract: layout
 CROSSINGS := sf_cold_low,fs_cold_low,sf_hot_high,fs_hot_high,ff_hot_low,ss_cold_high,ss_passives_fast,ff_passives_slow
 crossed:
 	$(SIGNOFF) sim signoff/crossed/crossings.toml window buffer attenuator ratio balance --corner $(CROSSINGS)
+
+# Records on the extracted core, run by hand and committed in doc/records
+# Each run takes tens of minutes a corner, so CI leaves them out.
+RECORDS := signoff/records/robustness.toml
+CORE := the extracted core (merged extraction of output_stage and range_attenuator with the schematic of lo_buffer and cascode_bias)
+
+# Device peaks with the antenna at VSWR 2:1 at four phases and the largest VSWR that every device holds
+loadpull: extract
+	$(SIGNOFF) sim $(RECORDS) loadpull --corner fast_cold,tt -j 2 --out build/records/loadpull
+	mkdir -p doc/records
+	$(PYTHON) tools/record.py build/records/loadpull loadpull doc/records/load_pull.csv --post \
+	  --corner fast_cold --corner tt \
+	  --title "made by make loadpull from signoff sim $(RECORDS) loadpull --corner fast_cold,tt on $(CORE) and written by tools/record.py"
+
+# Settling and device peaks while EN and RANGE change in one run
+switching: extract
+	$(SIGNOFF) sim $(RECORDS) switching --corner fast_cold,slow_hot -j 2 --out build/records/switching
+	mkdir -p doc/records
+	$(PYTHON) tools/record.py build/records/switching switching doc/records/switching.csv --post \
+	  --corner fast_cold --corner slow_hot \
+	  --title "made by make switching from signoff sim $(RECORDS) switching --corner fast_cold,slow_hot on $(CORE) and written by tools/record.py"
 
 # Copy the locked limits; CI never runs this
 lock:
