@@ -40,9 +40,11 @@ layout:
 	$(PYTHON) layout/draw.py
 
 # Extract the drawn blocks and merge each transistor's fingers for the whole-circuit benches
+# The attenuator's configuration simulates the merged netlist, so its extraction
+# clears that key and takes Magic's netlist.
 extract: layout
 	$(SIGNOFF) extract signoff/output_stage.toml output_stage
-	$(SIGNOFF) extract signoff/range_attenuator.toml range_attenuator
+	$(SIGNOFF) extract -D merged= signoff/range_attenuator.toml range_attenuator
 	mkdir -p build/merged
 	$(PYTHON) tools/merge_fingers.py build/extracted/output_stage.spice build/merged/output_stage.spice
 	$(PYTHON) tools/merge_fingers.py build/extracted/range_attenuator.spice build/merged/range_attenuator.spice
