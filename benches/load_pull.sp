@@ -23,12 +23,20 @@ set others_peak = 0
 save v(ant) v(load)
 .include $ROOT/benches/peak_nodes.sp
 
+* Define the device peaks on a run of two steps
+* ngspice evaluates every function over the current vectors as it defines it.
+* Over 60,000 time points the definitions alone took 4 GB.
+tran 1p 2p
+.include $ROOT/benches/peaks.sp
+
 * Run the matched antenna, the four phases at 2:1, the search and the check
 * Runs 5 to 10 are the six bisection steps, and runs 11 to 13 the other three
 * phases at the VSWR that the search found.
 foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13
 
   * Choose the VSWR and the phase of the reflection
+  * Keep them in the constant plot, where the run that follows can read them.
+  setplot const
   let index = $run
   let vswr = 2
   let angle = 90 * (index - 1)
@@ -84,7 +92,6 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13
   end
 
   * Read every device peak once the tank has settled
-.include $ROOT/benches/peaks.sp
   let settled = time ge settle_start
   let cascode_peak_v = cascode_peak(v(xdut.xstage.cascode_gate3), v(xdut.xstage.unit_p7), v(xdut.xstage.unit_n7), settled)
   let cascode_vds_max_v = halves(v(xdut.drainp) - v(xdut.xstage.unit_p7), v(xdut.drainn) - v(xdut.xstage.unit_n7), settled)

@@ -23,7 +23,5 @@ define switch_vds_peak(window) max(max(peak(v(xdut.drainp) - v(outp), window), p
 define off_vgs(gate, one, other, window) vecmax((max(one, other) - gate) * window)
 define shunt_off_vgs(window) max(max(off_vgs(v(xdut.xattenuator.drain_arm_gp), v(xdut.drainp), v(xdut.xattenuator.drain_arm_p), window), off_vgs(v(xdut.xattenuator.drain_arm_gn), v(xdut.drainn), v(xdut.xattenuator.drain_arm_n), window)), max(off_vgs(v(xdut.xattenuator.out_arm_gp), v(outp), v(xdut.xattenuator.out_arm_p), window), off_vgs(v(xdut.xattenuator.out_arm_gn), v(outn), v(xdut.xattenuator.out_arm_n), window)))
 
-* Define the peaks of the on unit in group 3 and of every attenuator switch
-define stage_peak(window) max(cascode_peak(v(xdut.xstage.cascode_gate3), v(xdut.xstage.unit_p7), v(xdut.xstage.unit_n7), window), lo_peak(v(xdut.gatep7), v(xdut.gaten7), v(xdut.xstage.unit_p7), v(xdut.xstage.unit_n7), window))
-define switch_peak(window) max(switch_gate_peak(window), switch_vds_peak(window))
+* Define the drains' crest
 define drain_crest(window) max(vecmax(v(xdut.drainp) * window), vecmax(v(xdut.drainn) * window))

@@ -117,12 +117,16 @@ def in_segment(stamps, half_width, start, end):
 
 
 def settled_after(stamps, good, change):
-    """Time from the change to the first window from which every window is good."""
+    """Time from the change to the first window from which every window is good.
+
+    A change after which no window leaves the band takes no time.
+    """
     if not good[-1]:
         raise MeasurementError(f"the change at {change * 1e9:.3f} ns never settles")
     bad = np.nonzero(~good)[0]
-    first = bad[-1] + 1 if len(bad) else 0
-    return float(stamps[first] - change)
+    if len(bad) == 0:
+        return 0.0
+    return float(stamps[bad[-1] + 1] - change)
 
 
 def segment(vectors, start, end):

@@ -97,6 +97,18 @@ def test_hd2_step_reads_back():
     assert figures["en_rise_hd2_ns"] == pytest.approx(5.0, abs=PERIOD * 1e9)
 
 
+def test_change_that_stays_in_band_takes_no_time():
+    time = synth_raw.time_axis(40e-9)
+    range_pin = pin(time, 1, [10e-9])
+    path = write_case("in_band.raw", time,
+                      {"v(ant)": wave(time, 2.0, -60.0), "v(range)": range_pin})
+    completed, figures = run_script(path, "--pin", "range")
+    assert completed.returncode == 0, completed.stderr
+    assert figures["range_fall_carrier_ns"] == 0.0
+    assert figures["range_fall_hd2_ns"] == 0.0
+    assert figures["range_fall_hd2_peak_dbm"] == pytest.approx(-60.0, abs=0.1)
+
+
 def test_key_off_time():
     time = synth_raw.time_axis(36e-9)
     on = 4.0
