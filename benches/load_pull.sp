@@ -82,6 +82,10 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13
   alterparam antenna_l = $&l
   alterparam antenna_c = $&c
   reset
+
+  * Give the save list again, because a reset drops it
+  save v(ant) v(load)
+.include $ROOT/benches/peak_nodes.sp
   tran 1p 10n 0 1p
 
   * Scale the load's voltage to the 50 Ohm wave of the same power

@@ -35,7 +35,10 @@ tran 1p 2p
 .include $ROOT/benches/peaks.sp
 
 * Run every change
+* Give the save list again, because a reset drops it.
 reset
+save v(ant) v(en) v(range)
+.include $ROOT/benches/peak_nodes.sp
 tran 1p $&stop 0 1p
 write switching.raw v(ant) v(en) v(range)
 let time_steps = length(time)
