@@ -245,6 +245,62 @@ The buffer's skew drifts furthest at ss_cold_high, sf_hot_high and ss_passives_f
 
 No block stopped working at a crossing and no row of the project's configurations was missed there, so no crossing became a row. The buffer's per-edge skew without mismatch drifts to 3.00 ps at ss_cold_high, over the 1.0 ps budget that it meets at the five corners, and HD2 there is -53.6 dBm against the -45 dBm limit. Figures that only drift are recorded here and are not rows.
 
+## Antenna mismatch
+
+A real antenna does not present 50 Ohm, and a load above 50 Ohm raises the drain swing. `make loadpull` runs benches/load_pull.sp on the extracted core at fast_cold and tt and writes every figure to doc/records/load_pull.csv. Both corners took 23 minutes of wall time on two cores. The bench holds the high range at code 15 and sets the antenna load at 2.44 GHz with the plain elements of the antenna model in benches/stimulus.sp. A positive reactance is an inductor in series with the resistor and a negative one a capacitor across it, so the harmonics see those networks and not the same impedance again. Each run reads the device peaks of `tx` over the settled last 7 ns, and benches/harmonics.py reads the power delivered into the load's resistance.
+
+The four phases of VSWR 2:1 gave these figures (`make loadpull`, extracted core). The carrier is the power delivered into the antenna.
+
+| Antenna | Corner | Carrier (dBm) | HD2 (dBm) | Drain crest (V) | On cascode (V) | LO transistor (V) | Switch gate (V) | Switch drain-source (V) |
+|---|---|---|---|---|---|---|---|---|
+| 50 Ohm | fast_cold | 4.35 | -75.5 | 1.821 | 1.491 | 1.371 | 1.324 | 1.030 |
+| 100 Ohm | fast_cold | 5.50 | -78.9 | 2.109 | **1.763** | 1.371 | 1.328 | 1.328 |
+| 40+j30 Ohm (40 Ohm, 1.957 nH in series) | fast_cold | 3.15 | -80.3 | 1.863 | 1.553 | 1.371 | 1.325 | 1.059 |
+| 25 Ohm | fast_cold | 2.35 | -73.1 | 1.616 | 1.305 | 1.371 | 1.324 | 0.824 |
+| 40-j30 Ohm (62.5 Ohm across 0.783 pF) | fast_cold | 4.25 | -73.7 | 1.824 | 1.470 | 1.371 | 1.325 | 1.028 |
+| 50 Ohm | tt | 1.64 | -58.3 | 1.569 | 1.236 | 1.250 | 1.205 | 0.836 |
+| 100 Ohm | tt | 2.79 | -61.1 | 1.779 | 1.426 | 1.250 | 1.208 | 1.051 |
+| 40+j30 Ohm | tt | 1.21 | -62.1 | 1.613 | 1.304 | 1.250 | 1.207 | 0.894 |
+| 25 Ohm | tt | -0.32 | -55.8 | 1.421 | 1.100 | 1.249 | 1.206 | 0.689 |
+| 40-j30 Ohm | tt | 0.77 | -58.6 | 1.530 | 1.266 | 1.249 | 1.206 | 0.807 |
+
+The on cascode's drain-source voltage is the highest peak at 100 Ohm and at both reactive phases, and the LO transistor's at 25 Ohm, where the drains swing less. Only the 100 Ohm phase at fast_cold breaks the 1.65 V limit of the process specification (section 2.1). The 50 Ohm runs repeat the `tx` figures of the same corners.
+
+The bench then bisects the VSWR six times along the worst phase, between 1 and 2 where that phase breaks the limit at 2:1 and between 2 and 4 where it holds, and runs the other three phases at the VSWR found.
+
+| Corner | Worst phase | Largest VSWR that holds | Peak there (V) | Other three phases there (V) |
+|---|---|---|---|---|
+| fast_cold | 100 Ohm side, resistive | 1.52:1 (75.8 Ohm) | 1.647 | 1.527 at most |
+| tt | 100 Ohm side, resistive | at least 3.97:1, the top of the search | 1.630 | 1.379 at most |
+
+At fast_cold the next step up, 1.53:1, reads 1.651 V. Every device therefore holds 1.65 V up to a VSWR of 1.5:1 at each of the four phases at fast_cold, the corner with the highest peaks at 50 Ohm, and up to at least 3.97:1 at tt. fast_hot (1.394 V at 50 Ohm) and the slow corners were not run. A cascode gate level that splits the crest between the cascode and the LO transistor would raise the fast_cold figure, at a cost at the slow corners that has not been measured.
+
+## Switching EN and RANGE
+
+`make switching` runs benches/switching.sp on the extracted core at fast_cold and slow_hot and writes every figure to doc/records/switching.csv. One run holds code 15 and starts with EN low in the high range. EN rises at 3 ns, RANGE falls at 28 ns and rises at 128 ns, and EN falls at 228 ns. The run ends at 243 ns after about 256,000 time steps, and both corners took 37 minutes of wall time on two cores. The times below count from each pin's mid-swing.
+
+benches/settling.py reads the antenna voltage in windows that slide by an eighth of an LO period. The carrier comes from one LO period. HD2 comes from eight periods with a Hann taper, because a rectangular window reads the carrier's own change as second harmonic. A segment's final level comes from the two windows of eight periods at its end, read by benches/harmonics.py as in `tx`, so a segment that has not settled to 0.05 dB gives no figure. The carrier time runs until the carrier stays within 0.2 dB of that level, or after EN falls until it stays 40 dB under its level before the change. The HD2 time runs until HD2 stays under -45 dBm and is zero where HD2 never rose above. The device peaks are the largest of the on unit's and the attenuator switches' figures of `tx` from each change to the next.
+
+| Change | Corner | Carrier time (ns) | HD2 time (ns) | HD2 peak (dBm) | Final carrier (dBm) | On unit peak (V) | Switch peak (V) |
+|---|---|---|---|---|---|---|---|
+| EN rises | fast_cold | 2.67 | 0 | -56.6 | 4.35 | 1.491 | 1.326 |
+| EN rises | slow_hot | 4.92 | 0 | -59.3 | -1.85 | 1.163 | 1.087 |
+| RANGE falls | fast_cold | 31.66 | 0 | -68.7 | -16.29 | 1.492 | 1.314 |
+| RANGE falls | slow_hot | 57.23 | 0 | -60.0 | -21.30 | 1.124 | 1.081 |
+| RANGE rises | fast_cold | 38.79 | 0 | -71.1 | 4.35 | 1.491 | 1.316 |
+| RANGE rises | slow_hot | 41.60 | 0 | -60.0 | -1.85 | 1.124 | 1.080 |
+| EN falls, 40 dB down | fast_cold | 1.90 | 0 | -54.3 | keyed off | 1.491 | 1.317 |
+| EN falls, 40 dB down | slow_hot | 2.21 | 0 | -45.5 | keyed off | 1.124 | 1.080 |
+
+At these two corners, allow 60 ns after a change of RANGE and 5 ns after EN rises. These times replace the earlier estimates from the switch gates' time constants. HD2 stays under the -45 dBm limit through every change. The highest reading, -45.5 dBm at slow_hot in the 2 ns after EN falls, is the driver's own output and not the window's. In a scratch script, the measured carrier alone, rebuilt as a pure tone and read the same way, gave -63.6 dBm there. Its cause was not traced. No device exceeds 1.492 V at fast_cold or 1.163 V at slow_hot in any change, and only the EN rise at slow_hot lifts the on unit 39 mV over its settled peak. The carrier passes through every level between the ranges for up to 57 ns, so the datasheet advises changing RANGE with EN low. This record does not cover a RANGE change with EN low followed by EN rising.
+
+The same scratch script read the runs with a rectangular window of one LO period. It gave HD2 up to -32.0 dBm, and over -45 dBm for 7.4 ns, while RANGE falls at fast_cold, and over -45 dBm for 1.5 to 2.7 ns after each change of EN, as the carrier's own change leaks into the second harmonic. The Hann window over eight periods reads the rebuilt pure carrier at -73.2 dBm there.
+
+### Failures on the way
+
+- The first switching run at slow_hot was stopped by the kernel at 23.8 GB while it read the device peaks. ngspice evaluates a function over the current vectors as it defines it. In a scratch deck of 60,000 time points the definitions alone took 4 GB, and a call that nests every group of devices 2.5 GB, against 256,000 points in the run. The benches now define the peak functions after a run of two steps and read each group of devices in a command of its own, which held 592 MB in a scratch deck of 243,000 points.
+- A reset drops the save list, so a run after a reset saved every node of the circuit. The load-pull and switching benches give the list again after each reset.
+
 ## Earlier failures
 
 ### Cascode gates settled in 4 ns
