@@ -7,7 +7,7 @@ SHARED_LOCK := ../shared/lock
 
 .PHONY: sim test pytest signoff model window buffer attenuator mc crossed layout extract lock clean
 .PHONY: records-transistors records-codes records-supply records-temperature
-.PHONY: records-mismatch records-buffer records-stage records-mc records-model plots
+.PHONY: records-mismatch records-buffer records-stage records-mc records-model loadpull switching plots
 
 # Whole circuit at the typical corner
 sim: extract model
@@ -49,9 +49,11 @@ layout:
 	$(PYTHON) layout/draw.py
 
 # Extract the drawn blocks and merge each transistor's fingers for the whole-circuit benches
+# The attenuator's configuration simulates the merged netlist, so its extraction
+# clears that key and takes Magic's netlist.
 extract: layout
 	$(SIGNOFF) extract signoff/output_stage.toml output_stage
-	$(SIGNOFF) extract signoff/range_attenuator.toml range_attenuator
+	$(SIGNOFF) extract -D merged= signoff/range_attenuator.toml range_attenuator
 	mkdir -p build/merged
 	$(PYTHON) tools/merge_fingers.py build/extracted/output_stage.spice build/merged/output_stage.spice
 	$(PYTHON) tools/merge_fingers.py build/extracted/range_attenuator.spice build/merged/range_attenuator.spice
@@ -125,6 +127,27 @@ records-mc:
 records-model: extract model
 	$(MODEL_RUN)
 	$(PYTHON) tools/model_records.py $(RECORDS)/model/spec/model --agree $(RECORDS)/model/spec/agree --command "$(MODEL_RUN)"
+
+# Antenna mismatch and pin changes on the extracted core, run by hand and committed in doc/records
+# Each run takes tens of minutes a corner, so CI leaves them out.
+ROBUSTNESS_CONFIG := signoff/records/robustness.toml
+CORE := the extracted core (merged extraction of output_stage and range_attenuator with the schematic of lo_buffer and cascode_bias)
+
+# Device peaks with the antenna at VSWR 2:1 at four phases and the largest VSWR that every device holds
+loadpull: extract
+	$(SIGNOFF) sim $(ROBUSTNESS_CONFIG) loadpull --corner fast_cold,tt -j 2 --out build/records/loadpull
+	mkdir -p doc/records
+	$(PYTHON) tools/record.py build/records/loadpull loadpull doc/records/load_pull.csv --post \
+	  --corner fast_cold --corner tt \
+	  --title "made by make loadpull from signoff sim $(ROBUSTNESS_CONFIG) loadpull --corner fast_cold,tt on $(CORE) and written by tools/record.py"
+
+# Settling and device peaks while EN and RANGE change in one run
+switching: extract
+	$(SIGNOFF) sim $(ROBUSTNESS_CONFIG) switching --corner fast_cold,slow_hot -j 2 --out build/records/switching
+	mkdir -p doc/records
+	$(PYTHON) tools/record.py build/records/switching switching doc/records/switching.csv --post \
+	  --corner fast_cold --corner slow_hot \
+	  --title "made by make switching from signoff sim $(ROBUSTNESS_CONFIG) switching --corner fast_cold,slow_hot on $(CORE) and written by tools/record.py"
 
 # Datasheet plots from the committed records
 plots:
