@@ -198,6 +198,18 @@ The same script draws the attenuator into build/layout/range_attenuator.gds. The
 
 `signoff run signoff/range_attenuator.toml` gave zero DRC errors, an LVS match and an area of 11190 um² (229.30 by 48.80 um). Its own rows come from `benches/attenuator_ratio.sp`, which drives the extracted attenuator from the output stage's schematic into the bench balun: the ratio of the ranges read 19.16 to 20.53 dB over the five corners, against 19 to 21 dB, and the drains' balance in the low range -0.32 to -0.09%, against ±1% (`signoff sim signoff/range_attenuator.toml ratio` at the five corners). The planted fault draws the P series arm at half its width. LVS still matches, because the script reads the sizes from the patched netlist, and the balance row catches it.
 
+Those figures came from Magic's netlist with every finger. The configuration now simulates the merged netlist from `make extract`, as signoff/jeweltx.toml does. `signoff run signoff/range_attenuator.toml -j 2` passed in 333 s of wall time, of which the rows took 153 s and the planted fault 179 s. The fault's build runs `make extract`, so the merged netlist follows the patched layout, and the balance row read 34.5 to 36.3% under the fault at all five corners. The same rows on Magic's netlist (`signoff sim signoff/range_attenuator.toml ratio -D merged= -j 2` at the five corners) took 24 minutes of wall time.
+
+| Corner | Ratio, merged (dB) | Ratio, every finger (dB) | Low balance, merged (%) | Low balance, every finger (%) |
+|---|---|---|---|---|
+| tt | 20.03 | 19.94 | -0.141 | -0.144 |
+| slow_cold | 19.46 | 19.24 | -0.320 | -0.322 |
+| slow_hot | 19.42 | 19.16 | -0.231 | -0.233 |
+| fast_cold | 20.33 | 20.44 | -0.084 | -0.088 |
+| fast_hot | 20.47 | 20.53 | -0.099 | -0.109 |
+
+The balance agrees within 0.01 points. The merged netlist reads the ratio up to 0.26 dB higher at the slow corners and 0.1 dB lower at the fast ones, and the cause of that difference has not been traced. Both sets hold 19 to 21 dB, with the slow_hot margin 0.42 dB on the merged netlist against 0.16 dB on the full one.
+
 ### Failures on the way
 
 - The divider's lower resistor had its Via1 but no Metal2 over its upper head, so its foot was open and LVS saw a net of its own (M2.c1 at the same place). The Metal2 now runs from the head to the footer's strap.
@@ -206,6 +218,8 @@ The same script draws the attenuator into build/layout/range_attenuator.gds. The
 ## Extracted netlists in the whole circuit
 
 Magic extracts every finger as a transistor of its own, 594 in the output stage and 1078 in the attenuator against 80 and 12 devices in the schematics. A 10 ns transient of the whole circuit with the output stage unmerged took about 300 s at tt against about 70 s on the schematic, which does not fit the CI budget with five corners and twelve mismatch samples. `make extract` therefore runs `signoff extract` on each drawn block's own configuration and merges the fingers of each transistor that share all four nets, the model and the length with tools/merge_fingers.py, summing widths, finger counts and junction areas and dropping dummies whose terminals are all on one net. Every wiring capacitance is kept. signoff/jeweltx.toml simulates the merged netlists through the `extracted` key, which signoff matches against the schematic and against Magic's capacitance. In a scratch run of the high range at tt the merged output stage gave 1.706 dBm and -60.83 dBm of HD2 against 1.711 dBm and -60.74 dBm unmerged, in 74 s against about 300 s. The estimated wire loads inside the drawn blocks are gone from ip/jeweltx.sp. Those between blocks stay.
+
+signoff/range_attenuator.toml simulates the merged attenuator too, through a [vars] entry named merged. With the `extracted` key set, `signoff extract` hands back that netlist and runs no Magic, so `make extract` calls it with `-D merged=`, which clears the key.
 
 ## Crossed corners
 
