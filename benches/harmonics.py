@@ -165,10 +165,8 @@ def mean_power(vectors, node, current, start, end):
     return float(np.mean(power))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("runs", nargs="+", metavar="RUN=FILE",
-                        help="a run's name and its raw file, relative to $SIGNOFF_DIR when set")
+def window_options(parser):
+    """The antenna node, load and windows, shared by every reader of the antenna's raw file."""
     parser.add_argument("--node", default="ant", help="antenna node (default ant)")
     parser.add_argument("--load", type=float, default=50.0, help="antenna load in ohm")
     parser.add_argument("--f0", type=float, default=2.44e9, help="LO frequency in Hz")
@@ -176,6 +174,13 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=8, help="LO periods a window")
     parser.add_argument("--tolerance", type=float, default=0.05,
                         help="largest carrier difference between windows in dB")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("runs", nargs="+", metavar="RUN=FILE",
+                        help="a run's name and its raw file, relative to $SIGNOFF_DIR when set")
+    window_options(parser)
     parser.add_argument("--leak", action="append", default=[], metavar="RUN",
                         help="a run whose carrier is leakage with the driver disabled")
     parser.add_argument("--difference", action="append", default=[], metavar="NAME=RUN:RUN",

@@ -44,13 +44,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("raw", help="raw file of a transient with the antenna node")
     parser.add_argument("--count", type=int, default=5, help="harmonics, carrier included")
-    parser.add_argument("--node", default="ant", help="antenna node (default ant)")
-    parser.add_argument("--load", type=float, default=50.0, help="antenna load in ohm")
-    parser.add_argument("--f0", type=float, default=2.44e9, help="LO frequency in Hz")
-    parser.add_argument("--settle", type=float, default=3e-9, help="settling time in s")
-    parser.add_argument("--periods", type=int, default=8, help="LO periods a window")
-    parser.add_argument("--tolerance", type=float, default=0.05,
-                        help="largest carrier difference between windows in dB")
+    harmonics.window_options(parser)
     args = parser.parse_args(argv)
     try:
         print(f"spectrum: reading {args.raw}", file=sys.stderr)

@@ -68,14 +68,18 @@ def figure(figures, name, path):
     return value
 
 
+def read_lines(path):
+    try:
+        with open(path) as handle:
+            return handle.read().splitlines()
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error.strerror}")
+
+
 def read_deck(folder):
     """Supply, temperature, seed and mismatch of a run from its run.sp."""
     path = os.path.join(folder, "run.sp")
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error.strerror}")
+    lines = read_lines(path)
     deck = {"mismatch": False, "seed": None, "vdd": None, "temp": None}
     for line in lines:
         fields = line.split()
@@ -101,11 +105,7 @@ def read_deck(folder):
 def read_netlist(folder):
     """Which cells of a run are extracted and which are schematics, from cells.spice."""
     path = os.path.join(folder, "cells.spice")
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error.strerror}")
+    lines = read_lines(path)
     extracted = {}
     cells = []
     for line in lines:
