@@ -234,6 +234,36 @@ cascode_bias.
        missing extraction as a 'tool:' row.
      - ``tx``, ``attenuator`` and ``ratio`` in
        signoff/range_attenuator.toml
+   * - V1
+     - With the antenna at VSWR 2:1 on the 100 Ohm side at fast_cold,
+       code 15, the drain crest reaches 2.11 V and the on cascode's
+       \|Vds\| 1.763 V, over the 1.65 V of the process specification.
+     - Device stress under a real antenna; no row of the specification
+     - No design change. The load-pull record runs the four phases of
+       VSWR 2:1 at fast_cold and tt and bisects the VSWR along the
+       worst phase. Every device holds 1.65 V up to 1.5:1 at fast_cold
+       (1.647 V at 1.52:1, 1.527 V at most at the other phases there)
+       and up to at least 3.97:1 at tt. The datasheet states the limit.
+       A cascode gate level that splits the crest between the two
+       devices stays an option for later work, its cost at the slow
+       corners not measured.
+     - ``make loadpull`` (signoff/records/robustness.toml), recorded in
+       doc/records/load_pull.csv
+   * - M1
+     - The settling after EN and RANGE changes was an estimate from the
+       gate time constants.
+     - Low; a datasheet needs measured figures
+     - A switching bench raises EN, lowers and raises RANGE and lowers EN
+       in one run at fast_cold and slow_hot. The carrier settles within
+       0.2 dB in 2.7 and 4.9 ns after EN rises and in 31.7 to 57.2 ns
+       after RANGE changes. HD2 over eight LO periods stays under
+       -45 dBm, and no device exceeds 1.492 V. A rectangular window of
+       one period reads up to -32 dBm during the RANGE change, because
+       the carrier's own change leaks into it, which is the likely source
+       of the review's -43.8 dBm. The datasheet advises changing RANGE
+       with EN low.
+     - ``make switching`` (signoff/records/robustness.toml), recorded in
+       doc/records/switching.csv
    * - D1
      - The first Newton iteration starts every node at 0 V, where every
        code bit reads 0 and the antenna power is 0, so a logarithm of it

@@ -30,7 +30,7 @@ EN ------------------>| cascode_bias |------------+
 
 ## Results
 
-These figures come from `signoff sim signoff/jeweltx.toml tx code_step --corner tt,slow_cold,slow_hot,fast_cold,fast_hot` and `signoff sim signoff/jeweltx.toml mc --corner slow_cold --samples 12`, the benches that `make test` judges. They simulate the merged extraction of the drawn output stage and range attenuator with the schematic of lo_buffer and cascode_bias, and the bench balun tuned for 150 Ohm differential. No figure comes from a model yet.
+These figures come from `signoff sim signoff/jeweltx.toml tx code_step --corner tt,slow_cold,slow_hot,fast_cold,fast_hot`, `signoff sim signoff/jeweltx.toml mc --corner slow_cold --samples 12` and `make records-model`, which runs the `model` and `agree` benches at the five corners. These are the benches that `make test` judges. The transistor figures simulate the merged extraction of the drawn output stage and range attenuator with the schematic of lo_buffer and cascode_bias, and the bench balun tuned for 150 Ohm differential. The rows marked model come from the Verilog-A model with the parameters that the `model` bench took from block runs at the same corner.
 
 | Figure | Specification | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -51,22 +51,26 @@ These figures come from `signoff sim signoff/jeweltx.toml tx code_step --corner 
 | Off shunt switch margin under \|Vth\| (V) | 0.1, own row | 0.293 | 0.436 | 0.339 | 0.251 | 0.144 |
 | VCAS time constant after code 7 to 8 (ns) | 1, own row | 0.71 | 0.48 | 0.54 | 0.39 | 0.50 |
 | Drain DC level, high and low range (V) | | 1.18, 1.08 | 1.07, 0.99 | 1.07, 0.99 | 1.30, 1.16 | 1.30, 1.16 |
-| Power steps, code 4 to 15, and model agreement | 0.3 to 2.5 dB, 0.5 dB | not built | | | | |
+| Power steps, code 4 to 15, high range (dB, model) | 0.3 to 2.5 | 0.574 to 1.912 | 0.582 to 1.920 | 0.583 to 1.922 | 0.568 to 1.905 | 0.571 to 1.909 |
+| Power steps, code 4 to 15, low range (dB, model) | 0.3 to 2.5 | 0.590 to 1.929 | 0.593 to 1.932 | 0.593 to 1.932 | 0.589 to 1.927 | 0.590 to 1.929 |
+| Model minus transistors, high range, code 15 (dB, model and extracted) | -0.5 to 0.5 | +0.018 | +0.039 | +0.041 | +0.027 | +0.027 |
+| Model minus transistors, low range, code 15 (dB, model and extracted) | -0.5 to 0.5 | +0.162 | +0.206 | +0.164 | +0.163 | +0.144 |
+| Load-line loss at code 15, high and low range (dB, model) | | 0.39, 0.13 | 0.27, 0.10 | 0.25, 0.09 | 0.49, 0.16 | 0.44, 0.14 |
 
-With EN low the carrier at the antenna is at the simulator's numerical floor, so the keyed figure says only that no path was found. The full table of a run is in build/signoff/jeweltx/spec/table.md after `make test`. The items not met yet stand in signoff/pending with their reasons and best figures: the model, its agreement bench and its planted fault, the datasheet, the stretch rows, the n-well junctions that the extraction leaves out (a row that starts with 'tool:', with the kit's diodes standing in at the top level), and three design budgets (supply power at tt, HD2 of the worst mismatch sample, and the buffer's skew under mismatch). doc/design_notes.md gives the analysis and the attempts behind each of them, and doc/design_review.rst the findings of the reviews with the run that covers each.
+With EN low the carrier at the antenna is at the simulator's numerical floor, so the keyed figure says only that no path was found. The full table of a run is in build/signoff/jeweltx/spec/table.md after `make test`. The items not met yet stand in signoff/pending with their reasons and best figures: the stretch rows, the n-well junctions that the extraction leaves out (a row that starts with 'tool:', with the kit's diodes standing in at the top level), and three design budgets (supply power at tt, HD2 of the worst mismatch sample, and the buffer's skew under mismatch). doc/design_notes.md gives the analysis and the attempts behind each of them, and doc/design_review.rst the findings of the reviews with the run that covers each. doc/datasheet.md is the user's datasheet, with every figure, its run and its source, and the curves.
 
 ### Switching RANGE and EN
 
-The benches start each run from its operating point, where the attenuator's switch gates already sit at their levels. After a change of RANGE the switch gates settle through their gate resistors, the shunt gates in about 20 and 70 ns and the bypass gates in about 35 ns, so allow about 120 ns from a RANGE change to a settled carrier. After EN rises, allow about 40 ns. These times are estimates from the gate resistors and switch gate capacitances in ip/range_attenuator.sp. No bench of the project steps RANGE or EN during a run, so they are not judged by a row.
+After EN rises the carrier is within 0.2 dB of its final level in 2.7 ns at fast_cold and 4.9 ns at slow_hot. After a change of RANGE it takes 31.7 to 57.2 ns, and HD2 stays under -45 dBm through every change (`make switching`, extracted). Allow 5 ns after EN rises and 60 ns after a change of RANGE, and change RANGE with EN low, because the carrier passes through every level between the ranges meanwhile. doc/datasheet.md gives the table with the device peaks during each change.
 
 ## Layout
 
-`make layout` draws the output stage and the range attenuator from the kit's SG13G2 PCells into build/layout/, and `make extract` extracts them and merges each transistor's fingers for the whole-circuit benches. Each block has its own sign-off configuration with DRC, LVS, its own row and a planted fault.
+`make layout` draws the output stage and the range attenuator from the kit's SG13G2 PCells into build/layout/, and `make extract` extracts them and merges each transistor's fingers for the whole-circuit benches. Each block has its own sign-off configuration with DRC, LVS, its own row and a planted fault. A unit that the netlist lacks is drawn as a dummy, so a slip in ip/output_stage.sp reaches the drawn and extracted stage.
 
 | Block | Size (um) | Area (um²) | Own row, extracted, five corners | Planted fault |
 |---|---|---|---|---|
-| output_stage | 200.35 by 22.00 | 4408 | imbalance of the halves' drain currents 0.04 to 0.15%, against ±1% | one unit left out of the N half, caught by LVS |
-| range_attenuator | 229.30 by 48.80 | 11190 | ratio of the ranges 19.16 to 20.53 dB, against 19 to 21 dB, and drain balance in the low range -0.32 to -0.09%, against ±1% | the P series arm at half its width, caught by the balance row |
+| output_stage | 200.35 by 22.00 | 4408 | imbalance of the halves' drain currents 0.04 to 0.15%, against ±1% | one unit left out of the N half, caught by LVS; half of group 3 deleted from the netlist, caught by the model's steps_high in signoff/jeweltx.toml |
+| range_attenuator | 229.30 by 48.80 | 11190 | ratio of the ranges 19.42 to 20.47 dB, against 19 to 21 dB, and drain balance in the low range -0.32 to -0.08%, against ±1%, on its merged extraction | the P series arm at half its width, caught by the balance row |
 
 The pictures are drawn by layout/picture.py from build/layout.
 
@@ -86,7 +90,13 @@ Run the harmonic measurement's tests and the whole sign-off, then print the open
 
     make test
 
-`make window`, `make buffer` and `make attenuator` run one block bench at the typical corner, and `make mc` runs the twelve mismatch samples at slow_cold. `make crossed` runs the block benches at the crossed corners recorded in doc/design_notes.md, outside CI. The `records-*` targets run the long records of the datasheet outside CI into doc/records, and `make plots` draws the datasheet's plots from them, as doc/records/README.md describes. `.ci/run` installs what the project needs and calls `make test`.
+`make window`, `make buffer` and `make attenuator` run one block bench at the typical corner, and `make mc` runs the twelve mismatch samples at slow_cold. `make crossed` runs the block benches at the crossed corners recorded in doc/design_notes.md, outside CI. `.ci/run` installs what the project needs and calls `make test`.
+
+`make model` compiles the Verilog-A model model/jeweltx.va with OpenVAF into build/model/jeweltx.osdi, which every simulation of signoff/jeweltx.toml loads. The `model` bench takes the model's parameters from block runs at a corner and runs the model over codes 4 to 15, and the `agree` bench compares it with the whole circuit at code 15:
+
+    signoff sim signoff/jeweltx.toml model agree --corner tt
+
+The long records of the datasheet run outside CI into doc/records, as doc/records/README.md describes. `make records-model` runs the model and agree benches at the five corners and evaluates the model over code, supply, temperature and the mismatch samples. `make records-transistors` runs the transistor points and mismatch samples, `make loadpull` and `make switching` the antenna mismatch and the pin changes, and `make plots` draws the datasheet's curves from the records. doc/datasheet.md is written from those records and from `make test`.
 
 ## Ports
 
@@ -115,7 +125,14 @@ The subcircuit is `jeweltx VDD VSS EN RANGE CODE0 CODE1 CODE2 CODE3 LOP LON OUTP
 | benches/attenuator_ratio.sp | ratio and low-range drain balance, the attenuator's own row |
 | benches/stage_balance.sp | balance of the output stage's halves, its own row |
 | benches/harmonics.py | carrier, HD2 and HD3 from the raw file of tx and mc |
+| benches/model.py | the `model` and `agree` command benches: block runs, the model's card, the model over codes 4 to 15, the whole circuit at code 15 |
+| benches/model_bias.sp, model_load.sp, model_drive.sp | block runs of the model's parameters: operating points, AC of the load, the stage's drive with its drains at VDD and forced |
+| benches/model_sweep.sp, model_whole.sp | the compiled model over codes 4 to 15 in both ranges, and the whole circuit at code 15 in both ranges |
 | benches/power_code.sp | whole circuit at codes 4, 8 and 12 in both ranges, for the records |
+| benches/load_pull.sp | whole circuit at code 15 with the antenna at VSWR 2:1 at four phases and a bisection of the VSWR, for the records |
+| benches/switching.sp | whole circuit while EN and RANGE change in one run, for the records |
+| benches/settling.py | carrier and HD2 in sliding windows, and the settling time after each change |
+| benches/peaks.sp, peak_nodes.sp | the device peak functions and the nodes that tx, the load-pull and the switching benches read |
 | benches/spectrum.py | carrier and harmonics up to the fifth from a raw file, for the records |
 
 benches/stimulus.sp holds the LO, supplies, pins, balun and antenna that tx and mc share, and benches/balun.sp is the bench balun.
