@@ -34,7 +34,7 @@ These figures come from `signoff sim signoff/jeweltx.toml tx code_step --corner 
 
 | Figure | Specification | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| Output power, high range, code 15 (dBm) | at least -3 | 1.64 | -1.73 | -1.85 | 4.34 | 4.04 |
+| Output power, high range, code 15 (dBm) | at least -3 | 1.64 | -1.73 | -1.85 | 4.35 | 4.04 |
 | Low range below high range, code 15 (dB) | 18 to 22 | 20.22 | 19.64 | 19.50 | 20.64 | 20.74 |
 | Last step, code 14 to 15 (dB) | | 0.570 | 0.575 | 0.577 | 0.571 | 0.588 |
 | HD2, high range, code 15 (dBm) | at most -45 | -58.3 | -59.1 | -59.2 | -75.5 | -63.9 |
@@ -139,7 +139,21 @@ benches/stimulus.sp holds the LO, supplies, pins, balun and antenna that tx and 
 
 ## Run time
 
-A whole CI run, `.ci/run` on a fresh clone with its installs and an empty HOME, took 875 s of wall time on this 8-core machine, of which `make test` took 859 s, inside the 30 minute budget. In that run the rows of signoff/jeweltx.toml took 321 s, and the attenuator's own rows and its planted fault took 269 s and 229 s, because its configuration simulates Magic's extraction with every finger. The time on 2 cores was not run.
+A whole CI run, `.ci/run` on a fresh clone of main with CI=true and an empty HOME, took 24.8 minutes of wall time on this 8-core machine, of which `make test` took 1451 s, inside the 30 minute budget. The signoff run of signoff/jeweltx.toml took 1033 s for its rows and 166 s for its planted fault, and the two drawn blocks took 1.3 and 3.1 minutes with theirs.
+
+Its run folders, each timed from the first file that signoff wrote there to the last, add up to 146 core-minutes of simulation:
+
+| Bench | Core-minutes |
+|---|---|
+| tx, five corners | 46.0 |
+| agree, five corners | 32.9 |
+| mc, twelve samples | 23.5 |
+| model, five corners | 11.7 |
+| code_step, five corners | 10.9 |
+| model under fault_half_group | 10.3 |
+| ratio and balance of the drawn blocks, with the attenuator's fault | 10.5 |
+
+The whole run took 150 CPU-minutes, by the shell's `time`. On 2 cores that is at least 75 minutes, against the 100 minute budget. A run on 2 cores was not made.
 
 ## References
 

@@ -64,11 +64,11 @@ The subcircuit is `jeweltx VDD VSS EN RANGE CODE0 CODE1 CODE2 CODE3 LOP LON OUTP
 
 ## Performance
 
-The table gives every row of the specification and of the project's own configuration at the five corners. The transistor figures come from `make test`, whose `signoff run signoff/jeweltx.toml` runs the benches `tx`, `mc`, `code_step`, `model` and `agree` (extracted), and from `signoff run signoff/output_stage.toml` and `signoff run signoff/range_attenuator.toml` for the drawn blocks on their own (Magic's extraction of that block, merged fingers for the attenuator). The corners are tt (1.20 V, 27 °C), slow_cold (ss, 1.08 V, -40 °C), slow_hot (ss, 1.08 V, 85 °C), fast_cold (ff, 1.32 V, -40 °C) and fast_hot (ff, 1.32 V, 85 °C).
+The table gives every row of the specification and of the project's own configuration at the five corners. The figures come from one `.ci/run` on a fresh clone. Its `make test` runs `signoff run signoff/jeweltx.toml`, whose benches `tx`, `mc`, `code_step`, `model` and `agree` simulate the extracted core, and `signoff run` on signoff/output_stage.toml and signoff/range_attenuator.toml for the drawn blocks on their own (Magic's extraction of the output stage, the merged extraction of the attenuator). The corners are tt (1.20 V, 27 °C), slow_cold (ss, 1.08 V, -40 °C), slow_hot (ss, 1.08 V, 85 °C), fast_cold (ff, 1.32 V, -40 °C) and fast_hot (ff, 1.32 V, 85 °C).
 
 | Row | Limit | Source | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| Output power, high range, code 15 (dBm) | at least -3 | extracted | 1.64 | -1.73 | -1.85 | 4.34 | 4.04 |
+| Output power, high range, code 15 (dBm) | at least -3 | extracted | 1.64 | -1.73 | -1.85 | 4.35 | 4.04 |
 | Low range below high range, code 15 (dB) | 18 to 22 | extracted | 20.22 | 19.64 | 19.50 | 20.64 | 20.74 |
 | HD2, high range, code 15 (dBm) | at most -45 | extracted | -58.3 | -59.1 | -59.2 | -75.5 | -63.9 |
 | HD2, worst of 12 mismatch samples (dBm) | at most -43 | extracted | | -43.3 | | | |
@@ -87,6 +87,7 @@ The table gives every row of the specification and of the project's own configur
 | Last step, code 14 to 15 (dB) | at least 0.4 | extracted | 0.570 | 0.575 | 0.577 | 0.571 | 0.588 |
 | Supply current with EN low (uA) | at most 20 at tt | extracted | 4.14 | 3.98 | 4.05 | 4.23 | 6.02 |
 | VCAS time constant after code 7 to 8 (ns) | at most 1 | extracted | 0.71 | 0.48 | 0.54 | 0.39 | 0.50 |
+| Group 3 cascode gate time constant after code 7 to 8 (ns) | at most 1 | extracted | 0.47 | 0.60 | 0.60 | 0.37 | 0.38 |
 | Output stage, imbalance of the halves (%) | -1 to 1 | extracted block | 0.07 | 0.15 | 0.09 | 0.05 | 0.04 |
 | Range attenuator, ratio of the ranges (dB) | 19 to 21 | extracted block | 20.03 | 19.46 | 19.42 | 20.33 | 20.47 |
 | Range attenuator, drain balance in the low range (%) | -1 to 1 | extracted block | -0.14 | -0.32 | -0.23 | -0.08 | -0.10 |
