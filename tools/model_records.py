@@ -145,13 +145,11 @@ def main(argv=None):
         cards = {corner: read_card(runs / corner / "model.card") for corner in CORNERS}
 
         # Power against code at each corner's own supply and temperature
-        points = [{"corner": corner, "vdd": card["supply_nominal"], "temp": card["temp_nominal"],
-                   "en": 1, "range": high, "code": code}
-                  for corner, card in cards.items() for high in (1, 0) for code in range(1, 16)]
         rows = []
-        for corner in CORNERS:
-            chosen = [point for point in points if point["corner"] == corner]
-            for point, (pout, _) in zip(chosen, evaluate(work, cards[corner], chosen)):
+        for corner, card in cards.items():
+            points = [{"vdd": card["supply_nominal"], "temp": card["temp_nominal"], "en": 1, "range": high,
+                       "code": code} for high in (1, 0) for code in range(1, 16)]
+            for point, (pout, _) in zip(points, evaluate(work, card, points)):
                 rows.append(["model", corner, "high" if point["range"] else "low", point["code"], f"{pout:.4f}"])
         write_csv(records / "power_vs_code.csv", source,
                   ["source", "corner", "range", "code", "pout_dbm"], rows)
