@@ -1,0 +1,69 @@
+"""Jeweltx model records: cards, record files and the mismatch pairing"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import model_records  # noqa: E402
+
+from test_model import CARD  # noqa: E402
+
+
+def write_card(folder, card):
+    model_records.model.write_card(folder, card)
+    return folder / "model.card"
+
+
+def test_card_reads_back(tmp_path):
+    card = model_records.read_card(write_card(tmp_path, CARD))
+    assert card == pytest.approx(CARD)
+
+
+def test_card_refuses_missing_parameter(tmp_path):
+    path = write_card(tmp_path, CARD)
+    text = path.read_text().replace("+ conductance=0.0005\n", "", 1)
+    path.write_text(text)
+    with pytest.raises(model_records.model.ModelError, match="conductance"):
+        model_records.read_card(path)
+
+
+def test_record_keeps_other_sources(tmp_path):
+    path = tmp_path / "power_vs_supply.csv"
+    path.write_text("# transistors: made by a run\nsource,vdd,pout_dbm\ntransistors,1.2,1.6\nmodel,1.2,9.9\n")
+    model_records.write_csv(path, "model: made by another run", ["source", "vdd", "pout_dbm"],
+                            [["model", 1.2, "1.7"]])
+    lines = path.read_text().splitlines()
+    assert lines == ["# transistors: made by a run", "# model: made by another run", "source,vdd,pout_dbm",
+                     "transistors,1.2,1.6", "model,1.2,1.7"]
+
+
+def test_record_refuses_other_columns(tmp_path):
+    path = tmp_path / "power_vs_supply.csv"
+    path.write_text("# transistors: made by a run\nsource,temp,pout_dbm\ntransistors,27,1.6\n")
+    with pytest.raises(model_records.model.ModelError, match="columns"):
+        model_records.write_csv(path, "model: made by a run", ["source", "vdd", "pout_dbm"], [])
+
+
+def test_records_need_their_comment(tmp_path):
+    path = tmp_path / "mismatch_stage.csv"
+    path.write_text("source,corner,seed,imbalance_pct\ntransistors,slow_cold,1,0.1\n")
+    with pytest.raises(model_records.model.ModelError, match="comment"):
+        model_records.read_records(path)
+
+
+def test_mismatch_pairs_by_seed_in_seconds_and_fractions():
+    buffer = [{"seed": "2", "skew_edge_ps": "-3.5"}, {"seed": "1", "skew_edge_ps": "2.0"}]
+    stage = [{"seed": "1", "imbalance_pct": "0.4"}, {"seed": "2", "imbalance_pct": "-0.2"}]
+    points = model_records.mismatch_points(buffer, stage, CARD)
+    assert [point["seed"] for point in points] == [2, 1]
+    assert points[0]["skew"] == pytest.approx(-3.5e-12)
+    assert points[0]["imbalance"] == pytest.approx(-0.002)
+    assert points[1]["imbalance"] == pytest.approx(0.004)
+
+
+def test_mismatch_refuses_missing_seed():
+    with pytest.raises(model_records.model.ModelError, match="seed 3"):
+        model_records.mismatch_points([{"seed": "3", "skew_edge_ps": "1"}], [], CARD)
