@@ -14,6 +14,8 @@ Run `make extract` once, then one record target at a time. Each target runs `sig
 | `make records-buffer` | `buffer` at slow_cold, 100 mismatch samples | mismatch_buffer.csv |
 | `make records-stage` | `balance` of signoff/output_stage.toml at slow_cold, 100 mismatch samples | mismatch_stage.csv |
 | `make records-mc` | `mc` at slow_cold, 12 mismatch samples | mismatch_mc.csv |
+| `make loadpull` | `loadpull` of signoff/records/robustness.toml at fast_cold and tt | load_pull.csv, a figure a row with a column a corner |
+| `make switching` | `switching` of signoff/records/robustness.toml at fast_cold and slow_hot | switching.csv, a figure a row with a column a corner |
 | `make records-model` | `model` and `agree` of signoff/jeweltx.toml at the five corners, then tools/model_records.py over each corner's card | the model rows of power_vs_code.csv, power_vs_supply.csv, power_vs_temperature.csv and mismatch_mc.csv, and model_parameters.csv |
 
 `make records-transistors` runs `make extract` and then every transistor target above in turn. Run `make records-model` after `make records-buffer` and `make records-stage`, because it maps their samples through the model's HD2. `make plots` needs matplotlib from requirements.txt, so run it as `make plots PYTHON=build/venv/bin/python` outside CI.
