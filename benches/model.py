@@ -71,6 +71,19 @@ def flatten(path):
     return "\n".join(lines)
 
 
+def parse_figures(text, where):
+    """Every "name = number" line of a simulator's output, the last value of each name."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            value = float(match.group(2))
+            if not math.isfinite(value):
+                raise ModelError(f"{where}: {match.group(1)} is {value}")
+            figures[match.group(1).lower()] = value
+    return figures
+
+
 def run_deck(folder, name, bench, includes, expect, parameters=None, variables=None):
     """Run one deck in batch mode and return every "name = number" that it printed."""
     lines = flatten(bench).splitlines()
@@ -104,14 +117,7 @@ def run_deck(folder, name, bench, includes, expect, parameters=None, variables=N
             raise ModelError(f"{name}.sp: {line.strip()}")
 
     # Read the figures, and insist on every one that the caller needs
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            value = float(match.group(2))
-            if not math.isfinite(value):
-                raise ModelError(f"{name}.sp: {match.group(1)} is {value}")
-            figures[match.group(1).lower()] = value
+    figures = parse_figures(output, f"{name}.sp")
     missing = [key for key in expect if key not in figures]
     if missing:
         raise ModelError(f"{name}.sp printed no {', '.join(missing)}")

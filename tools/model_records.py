@@ -36,16 +36,6 @@ def read_card(path):
     return card
 
 
-def read_figures(path):
-    """Every "name = number" line of a model or agree run's command log, the last of each name."""
-    figures = {}
-    for line in Path(path).read_text().splitlines():
-        match = model.FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
-
-
 def evaluate(folder, card, points):
     """POUT and HD2 of the compiled model at each point: vdd, temp, en, range, code, skew, imbalance."""
     results = [None] * len(points)
@@ -182,9 +172,11 @@ def main(argv=None):
         # Parameters and agreement at each corner
         rows = []
         for corner in CORNERS:
-            figures = read_figures(runs / corner / "command.log")
+            log = runs / corner / "command.log"
+            figures = model.parse_figures(log.read_text(), log)
             if args.agree:
-                figures.update(read_figures(Path(args.agree) / corner / "command.log"))
+                log = Path(args.agree) / corner / "command.log"
+                figures.update(model.parse_figures(log.read_text(), log))
             for name, value in figures.items():
                 if name != "step_high_db" and name != "step_low_db":
                     rows.append(["model", corner, name, f"{value:.6g}"])
