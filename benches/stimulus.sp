@@ -4,6 +4,7 @@
 .include $ROOT/benches/balun.sp
 .include $ROOT/ip/jeweltx.sp
 .include $ROOT/ip/well_junctions.sp
+.include $ROOT/ip/trap_inductors.sp
 
 * LO at 2.44 GHz, 30 ps 10-90% edges, LON 5 ps late
 .param period=409.836p edge=37.5p skew=5p start=100p

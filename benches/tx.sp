@@ -82,9 +82,10 @@ reset
 tran 1p 10n 0 1p
 write low.raw v(ant)
 meas tran drain_low_v avg v(xdut.drainp) from=$&settle_start to=$&stop
+meas tran link_low_v avg v(xdut.linkp) from=$&settle_start to=$&stop
 meas tran output_low_v avg v(outp) from=$&settle_start to=$&stop
 let drain_dc_low_v = drain_low_v
-let series_drop_low_v = output_low_v - drain_low_v
+let series_drop_low_v = output_low_v - link_low_v
 print drain_dc_low_v series_drop_low_v
 let settled = time ge settle_start
 let low_cascode_peak_v = cascode_peak(v(xdut.xstage.cascode_gate3), v(xdut.xstage.unit_p7), v(xdut.xstage.unit_n7), settled)

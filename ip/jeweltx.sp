@@ -16,8 +16,12 @@ Xstage VDD VSS
 + gaten0 gaten1 gaten2 gaten3 gaten4 gaten5 gaten6 gaten7 gaten8 gaten9 gaten10 gaten11 gaten12 gaten13 gaten14
 + CODE0 CODE1 CODE2 CODE3 vcas drainp drainn output_stage
 
+* HD3 trap and blockers between the stage and the attenuator
+Xtrap drainp drainn trapp trapn linkp linkn VSS hd3_trap
+Xinductors drainp drainn trapp trapn linkp linkn VSS trap_inductors
+
 * Range attenuator and tuning
-Xattenuator VDD VSS EN RANGE drainp drainn OUTP OUTN range_attenuator
+Xattenuator VDD VSS EN RANGE linkp linkn OUTP OUTN range_attenuator
 
 * Estimate the wire loads between the blocks
 * The unit gate nets run about 40 um each from the buffer into the array.
@@ -52,9 +56,19 @@ Xwire_gaten12 gaten12 VSS cparasitic c=4f
 Xwire_gaten13 gaten13 VSS cparasitic c=4f
 Xwire_gaten14 gaten14 VSS cparasitic c=4f
 
-* The drawn output stage and attenuator abut, so their drain link is short.
-Xwire_drainp drainp VSS cparasitic c=5f
-Xwire_drainn drainn VSS cparasitic c=5f
+* The drains run about 40 um to the trap's block and from there on TopMetal2
+* to the trap leg and the blocker outside the core, about 100 um each.
+Xwire_drainp drainp VSS cparasitic c=25f
+Xwire_drainn drainn VSS cparasitic c=25f
+
+* The trap nodes run about 100 um of TopMetal2 to their legs.
+Xwire_trapp trapp VSS cparasitic c=10f
+Xwire_trapn trapn VSS cparasitic c=10f
+
+* The link nets run from the blockers back into the core and about 40 um on
+* to the attenuator.
+Xwire_linkp linkp VSS cparasitic c=15f
+Xwire_linkn linkn VSS cparasitic c=15f
 
 * The output nets run about 150 um of wide Metal5 each to the balun.
 Xwire_outp OUTP VSS cparasitic c=20f
@@ -68,5 +82,5 @@ Xwire_vcas vcas VSS cparasitic c=10f
 Xwire_replicap replicap VSS cparasitic c=6f
 Xwire_replican replican VSS cparasitic c=6f
 * Add the attenuator's n-well junctions, from ip/well_junctions.sp
-Xwells OUTP OUTN drainp drainn VSS well_junctions
+Xwells OUTP OUTN linkp linkn VSS well_junctions
 .ends jeweltx
