@@ -54,6 +54,7 @@ layout:
 extract: layout
 	$(SIGNOFF) extract signoff/output_stage.toml output_stage
 	$(SIGNOFF) extract -D merged= signoff/range_attenuator.toml range_attenuator
+	$(SIGNOFF) extract signoff/hd3_trap.toml hd3_trap
 	mkdir -p build/merged
 	$(PYTHON) tools/merge_fingers.py build/extracted/output_stage.spice build/merged/output_stage.spice
 	$(PYTHON) tools/merge_fingers.py build/extracted/range_attenuator.spice build/merged/range_attenuator.spice

@@ -17,11 +17,12 @@ LAYERS = {
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
     "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0),
     "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+    "topvia2": (133, 0), "topmetal2": (134, 0),
 }
-METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2"]
 # Cut above each metal with its size, array space and enclosure
 CUTS = [("via1", 0.19, 0.29, 0.05), ("via2", 0.19, 0.29, 0.05), ("via3", 0.19, 0.29, 0.05),
-        ("via4", 0.19, 0.29, 0.05), ("topvia1", 0.42, 0.42, 0.42)]
+        ("via4", 0.19, 0.29, 0.05), ("topvia1", 0.42, 0.42, 0.42), ("topvia2", 0.9, 1.06, 0.5)]
 GRID = 0.005
 
 
@@ -787,12 +788,102 @@ def draw_range_attenuator(layout):
     return cell
 
 
+# HD3 trap floorplan
+# Heights in the P half above the axis; the N half is its mirror image. The trap
+# MIM sits at the axis, where a Metal5 bar joins its bottom plate to the N
+# half's on trap_mid, and the blocker MIM stands beside it. Each pin is a pad of
+# TopMetal1 and TopMetal2 in one row along the outer edge, where its inductor
+# lands: TRAP over the trap MIM, then STAGE and LINK over the blocker, so that
+# the trap leg runs from STAGE to one side and the blocker to the other. A
+# substrate tie rings the block.
+PLATE_ORIGIN = 0.5                  # bottom of both Metal5 plates, from the axis
+TIE = 1.0                           # width of the substrate tie's Activ
+TIE_GAP = 1.0                       # from the tie to any plate or pad
+TIE_AXIS = 0.2                      # the halves' tie pieces stop this far from the axis
+TIE_CORNER = 0.4                    # Activ gap at the ring's corners, for pSD space
+PLATE_GAP = 2.0                     # between the trap's and the blocker's Metal5 plates
+PAD = 6.0                           # pin pads, square
+# The LINK pad keeps TopMetal1's 1.64 um from the blocker's top plate, which the kit
+# draws up to 0.03 um past the MIM, itself 0.6 um inside the Metal5 plate.
+PAD_RISE = 1.2                      # pad row above the blocker's Metal5 plate
+PAD_SPACE = 2.0                     # TopMetal2 space between pads
+
+
+def draw_trap_half(sheet, devices, half, x_trap, x_block, pad_y):
+    """One half's trap MIM, blocker MIM and pads, with the trap_mid bar up to the axis."""
+    trap = draw_capacitor(sheet, devices[f"Xtrap_{half}"][2], x_trap, PLATE_ORIGIN)
+    block = draw_capacitor(sheet, devices[f"Xblock_{half}"][2], x_block, PLATE_ORIGIN)
+    # Join the trap's bottom plate to its mirror on trap_mid
+    plate = trap["plate"]
+    sheet.box("metal5", plate[0], 0, plate[2], PLATE_ORIGIN + 0.1)
+    pad_top = pad_y + PAD
+
+    def pad(name, left):
+        sheet.stack("topmetal1", "topmetal2", left, pad_y, left + PAD, pad_top)
+        sheet.label("topmetal2", f"{name}{half.upper()}", left + PAD / 2, pad_y + PAD / 2)
+        return left
+
+    # Lead each top plate up into its pad on TopMetal1
+    top = trap["top"]
+    middle = (top[0] + top[2]) / 2
+    lead = min(PAD, top[2] - top[0]) / 2
+    sheet.box("topmetal1", middle - lead, top[3] - 1.0, middle + lead, pad_top)
+    trap_pad = pad("TRAP", middle - PAD / 2)
+    top = block["top"]
+    stage_pad = pad("STAGE", top[0])
+    sheet.box("topmetal1", top[0], top[3] - 1.0, top[0] + PAD, pad_top)
+    # Raise the blocker's bottom plate into its pad through TopVia1, clear of the MIM
+    plate = block["plate"]
+    link_pad = pad("LINK", plate[2] - PAD)
+    sheet.box("metal5", link_pad, plate[3] - 0.1, plate[2], pad_top)
+    sheet.cuts(CUTS[4], link_pad, pad_y, plate[2], pad_top)
+    for left, right in ((trap_pad, stage_pad), (stage_pad, link_pad)):
+        if right - (left + PAD) < PAD_SPACE - 1e-6:
+            raise SystemExit(f"draw: hd3_trap pads at {left:.2f} and {right:.2f} um overlap; "
+                             "the MIMs are too small for the pad row")
+    return trap, block
+
+
+def draw_tie_half(sheet, width, height):
+    """One half of the substrate tie ring: both sides from near the axis and the outer edge."""
+    side = snap(height - TIE_AXIS)
+    for x in (0.0, width - TIE):
+        sheet.pcell("ptap1", x, TIE_AXIS, w=f"{TIE:g}u", l=f"{side:.3f}u")
+        sheet.box("metal1", x + 0.08, 0, x + TIE - 0.08, height - 0.08)
+    across = snap(width - 2 * (TIE + TIE_CORNER))
+    sheet.pcell("ptap1", TIE + TIE_CORNER, height - TIE, w=f"{across:.3f}u", l=f"{TIE:g}u")
+    sheet.box("metal1", 0.08, height - TIE + 0.08, width - 0.08, height - 0.08)
+
+
+def draw_hd3_trap(layout):
+    """The HD3 trap's MIMs: trap MIMs at the axis on trap_mid, blockers beside them, pads outside."""
+    print("draw: hd3_trap from ip/hd3_trap.sp")
+    devices = read_devices(ROOT / "ip/hd3_trap.sp")
+    cell = layout.create_cell("hd3_trap")
+    top = Sheet(cell)
+
+    # Size the floorplan from the larger of each pair, so that both halves fit
+    def plate(name):
+        return max(microns(devices[f"X{name}_{half}"][2][key]) for half in "pn" for key in ("w", "l")) + 1.2
+
+    x_trap = TIE + TIE_GAP
+    x_block = x_trap + plate("trap") + PLATE_GAP
+    width = x_block + plate("block") + TIE_GAP + TIE
+    pad_y = PLATE_ORIGIN + max(plate("trap"), plate("block")) + PAD_RISE
+    height = pad_y + PAD + TIE_GAP + TIE
+    for sheet, half in ((top, "p"), (top.mirrored(), "n")):
+        draw_trap_half(sheet, devices, half, x_trap, x_block, pad_y)
+        draw_tie_half(sheet, width, height)
+    top.label("metal1", "VSS", TIE / 2, height / 2)
+    return cell
+
+
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
     folder = ROOT / "build/layout"
     folder.mkdir(parents=True, exist_ok=True)
-    for draw in (draw_output_stage, draw_range_attenuator):
+    for draw in (draw_output_stage, draw_range_attenuator, draw_hd3_trap):
         cell = draw(layout)
         path = folder / f"{cell.name}.gds"
         cell.write(str(path))
