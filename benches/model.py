@@ -33,7 +33,8 @@ CARD = ["current0", "current1", "current2", "current3",
         "rtop_temp_coefficient", "fundamental_ratio",
         "antenna_high_real", "antenna_high_imag", "drain_high_real", "drain_high_imag",
         "antenna_low_real", "antenna_low_imag", "drain_low_real", "drain_low_imag",
-        "conductance", "branch_hd2", "rejection_high", "rejection_low"]
+        "conductance", "branch_hd2", "rejection_high", "rejection_low",
+        "branch_hd3", "rejection3_high", "rejection3_low"]
 
 
 class ModelError(Exception):
@@ -125,7 +126,7 @@ def run_deck(folder, name, bench, includes, expect, parameters=None, variables=N
 
 
 def drive_phasors(folder, name):
-    """Fundamental and second harmonic of the current that each half sinks, from drive.raw."""
+    """Fundamental, second and third harmonic of the current that each half sinks, from drive.raw."""
     vectors = harmonics.read_raw(folder / "drive.raw")
     (folder / "drive.raw").rename(folder / f"{name}.raw")
     time = vectors["time"]
@@ -193,7 +194,9 @@ def extract(folder, includes, corner_vdd, corner_temp):
                     ["antenna_high_real_ohm", "antenna_high_imag_ohm", "drain_high_real_ohm",
                      "drain_high_imag_ohm", "antenna_low_real_ohm", "antenna_low_imag_ohm",
                      "drain_low_real_ohm", "drain_low_imag_ohm", "rejection_high_db",
-                     "rejection_low_db"])
+                     "rejection_low_db", "rejection3_high_db", "rejection3_low_db",
+                     "f0_hz", "f2_hz", "f3_hz"])
+    check_harmonic_grid(load)
     drain_high = complex(load["drain_high_real_ohm"], load["drain_high_imag_ohm"])
     drain_low = complex(load["drain_low_real_ohm"], load["drain_low_imag_ohm"])
     stop = SETTLE + 2 * WINDOW_PERIODS * PERIOD
@@ -226,12 +229,11 @@ def extract(folder, includes, corner_vdd, corner_temp):
     if drive["conductance"] < 0:
         raise ModelError(f"output conductance {1e3 * drive['conductance']:.4f} mS is negative")
 
-    # Fundamental over DC, and one half's second harmonic
+    # Fundamental over DC, and one half's second and third harmonics
     half_dc = (bias["current15_a"] + bias["current15_n_a"]) / 2
     fundamental_ratio = abs(drive["current"]) / half_dc
-    still = drive["still"]
-    branch = [abs(still[half][1]) / abs(still[half][0]) for half in ("p", "n")]
-    branch_hd2 = 20 * math.log10(max(sum(branch) / 2, 1e-15))
+    branch_hd2 = branch_harmonic_db(drive["still"], 2)
+    branch_hd3 = branch_harmonic_db(drive["still"], 3)
 
     card = {
         "current0": bias["current0_a"], "current1": bias["current1_a"],
@@ -245,6 +247,8 @@ def extract(folder, includes, corner_vdd, corner_temp):
         "drain_low_real": drain_low.real, "drain_low_imag": drain_low.imag,
         "conductance": drive["conductance"], "branch_hd2": branch_hd2,
         "rejection_high": load["rejection_high_db"], "rejection_low": load["rejection_low_db"],
+        "branch_hd3": branch_hd3,
+        "rejection3_high": load["rejection3_high_db"], "rejection3_low": load["rejection3_low_db"],
     }
     checks = {
         "additivity_pct": 100 * (sum(bias[f"current{k}_a"] for k in range(4)) / full - 1),
@@ -253,6 +257,24 @@ def extract(folder, includes, corner_vdd, corner_temp):
         "susceptance_ms": 1e3 * drive["susceptance"],
     }
     return card, checks
+
+
+def check_harmonic_grid(load):
+    """Refuse a load run whose points are not f0, 2f0 and 3f0."""
+    for key, multiple in (("f0_hz", 1), ("f2_hz", 2), ("f3_hz", 3)):
+        if abs(load[key] / (multiple * FREQUENCY) - 1) > 1e-3:
+            raise ModelError(f"load run's {key} is {load[key]:.6g} Hz, not {multiple} times {FREQUENCY:.6g} Hz")
+
+
+def branch_harmonic_db(phasors, order):
+    """One half's harmonic of the given order over its fundamental, the mean of the halves, in dBc."""
+    ratios = []
+    for half in ("p", "n"):
+        fundamental = abs(phasors[half][0])
+        if not fundamental > 0:
+            raise ModelError(f"the {half.upper()} half's fundamental is {fundamental}")
+        ratios.append(abs(phasors[half][order - 1]) / fundamental)
+    return 20 * math.log10(max(sum(ratios) / 2, 1e-15))
 
 
 def write_card(folder, card):
@@ -286,13 +308,17 @@ def print_parameters(card, checks):
         print(f"rejection_{range_name}_db = {card[f'rejection_{range_name}']:.3f}")
     print(f"conductance_ms = {1e3 * card['conductance']:.5f}")
     print(f"branch_hd2_dbc = {card['branch_hd2']:.3f}")
+    print(f"branch_hd3_dbc = {card['branch_hd3']:.3f}")
+    for range_name in ("high", "low"):
+        print(f"rejection3_{range_name}_db = {card[f'rejection3_{range_name}']:.3f}")
     for key, value in checks.items():
         print(f"{key} = {value:.5f}")
 
 
 def run_model(folder, header):
     """The compiled model over codes 4 to 15 in both ranges."""
-    expect = ["pout_high_dbm", "pout_low_dbm", "loadline_loss_high_db", "loadline_loss_low_db"]
+    expect = ["pout_high_dbm", "pout_low_dbm", "loadline_loss_high_db", "loadline_loss_low_db",
+              "hd2_high_dbm", "hd3_high_dbm"]
     expect += [f"v(pout_{range_name}{code})" for range_name in ("high", "low") for code in range(4, 16)]
     figures = run_deck(folder, "sweep", BENCHES / "model_sweep.sp", [header], expect)
     power = {(range_name, code): figures[f"v(pout_{range_name}{code})"]
@@ -301,14 +327,13 @@ def run_model(folder, header):
 
 
 def whole_circuit(folder, includes):
-    """Antenna power of the whole circuit at code 15 in both ranges."""
+    """Antenna power, HD2 and HD3 of the whole circuit at code 15 in both ranges."""
     run_deck(folder, "whole", BENCHES / "model_whole.sp", includes, [])
-    power = {}
+    results = {}
     for range_name in ("high", "low"):
         vectors = harmonics.read_raw(folder / f"{range_name}.raw")
-        result = harmonics.measure(vectors, "ant", 50.0, 2.44e9, 3e-9, 8, 0.05)
-        power[range_name] = result["pout"]
-    return power
+        results[range_name] = harmonics.measure(vectors, "ant", 50.0, 2.44e9, 3e-9, 8, 0.05)
+    return results
 
 
 def main(argv=None):
@@ -337,6 +362,8 @@ def main(argv=None):
         for range_name in ("high", "low"):
             print(f"model_pout_{range_name}_dbm = {figures[f'pout_{range_name}_dbm']:.4f}")
             print(f"loadline_loss_{range_name}_db = {figures[f'loadline_loss_{range_name}_db']:.4f}")
+        print(f"model_hd2_dbm = {figures['hd2_high_dbm']:.3f}")
+        print(f"model_hd3_dbm = {figures['hd3_high_dbm']:.3f}")
 
         if args.bench == "steps":
             # Print every step, once per step
@@ -348,8 +375,8 @@ def main(argv=None):
             # Compare the model with the whole circuit at code 15
             transistors = whole_circuit(folder, includes)
             for range_name in ("high", "low"):
-                error = figures[f"pout_{range_name}_dbm"] - transistors[range_name]
-                print(f"transistor_pout_{range_name}_dbm = {transistors[range_name]:.4f}")
+                error = figures[f"pout_{range_name}_dbm"] - transistors[range_name]["pout"]
+                print(f"transistor_pout_{range_name}_dbm = {transistors[range_name]['pout']:.4f}")
                 print(f"pout_error_{range_name}_db = {error:.4f}")
     except (ModelError, harmonics.MeasurementError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)

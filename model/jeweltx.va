@@ -3,11 +3,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module jeweltx(VDD, VSS, EN, RANGE, CODE0, CODE1, CODE2, CODE3, POUT, HD2);
+module jeweltx(VDD, VSS, EN, RANGE, CODE0, CODE1, CODE2, CODE3, POUT, HD2, HD3);
     inout VDD, VSS;
     input EN, RANGE, CODE0, CODE1, CODE2, CODE3;
-    output POUT, HD2;
-    electrical VDD, VSS, EN, RANGE, CODE0, CODE1, CODE2, CODE3, POUT, HD2;
+    output POUT, HD2, HD3;
+    electrical VDD, VSS, EN, RANGE, CODE0, CODE1, CODE2, CODE3, POUT, HD2, HD3;
 
     // DC current of each group per half at the extraction point
     parameter real current0 = 0.58e-3 from [0:inf);     // A, group 0, one unit
@@ -47,6 +47,12 @@ module jeweltx(VDD, VSS, EN, RANGE, CODE0, CODE1, CODE2, CODE3, POUT, HD2);
     parameter real skew = 0;                           // s, delay of the N half behind the P half
     parameter real imbalance = 0 from (-1:inf);        // amplitude of the N half over the P half, less 1
 
+    // Third harmonic: one half's drain current and the load's rejection. The halves'
+    // third harmonics are in antiphase, as their fundamentals are, so they add.
+    parameter real branch_hd3 = -15;                   // dBc, third over fundamental of one half
+    parameter real rejection3_high = 20;               // dB, load at 3f0 against f0, high range
+    parameter real rejection3_low = 20;                // dB, low range
+
     parameter real frequency = 2.44e9 from (0:inf);    // Hz, LO
     parameter real antenna_resistance = 50 from (0:inf); // Ohm
     parameter real power_floor = 1e-21 from (0:inf);   // W, floor of every logarithm (-180 dBm)
@@ -54,7 +60,7 @@ module jeweltx(VDD, VSS, EN, RANGE, CODE0, CODE1, CODE2, CODE3, POUT, HD2);
     real supply, threshold, enable, high;
     real bit0, bit1, bit2, bit3;
     real vcas, scale, current, full, drive;
-    real antenna_real, antenna_imag, drain_real, drain_imag, rejection;
+    real antenna_real, antenna_imag, drain_real, drain_imag, rejection, rejection3;
     real g, load_real, load_imag, antenna_squared, power, pout, phase, sum;
 
     analog begin
@@ -85,6 +91,7 @@ module jeweltx(VDD, VSS, EN, RANGE, CODE0, CODE1, CODE2, CODE3, POUT, HD2);
         drain_real = high ? drain_high_real : drain_low_real;
         drain_imag = high ? drain_high_imag : drain_low_imag;
         rejection = high ? rejection_high : rejection_low;
+        rejection3 = high ? rejection3_high : rejection3_low;
 
         // Put the on units' conductance across the drains: Vant = Za I1 / (1 + g Zd)
         g = full > 0 ? conductance * current / full : 0;
@@ -103,5 +110,9 @@ module jeweltx(VDD, VSS, EN, RANGE, CODE0, CODE1, CODE2, CODE3, POUT, HD2);
 
         V(POUT, VSS) <+ pout;
         V(HD2, VSS) <+ pout + branch_hd2 - rejection + 10 * log(max(sum / 4, power_floor / 1e-3));
+
+        // Third harmonic: the carrier, one half's third over its fundamental, the load at 3f0.
+        // Its only logarithm is the carrier's, floored above.
+        V(HD3, VSS) <+ pout + branch_hd3 - rejection3;
     end
 endmodule

@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,7 +17,8 @@ import model  # noqa: E402
 CASES = ROOT / "tests/cases"
 
 # Hand-worked card: groups of 0.5, 1, 2 and 4 mA, a = 0.6, Za = 100 Ohm, Zd = 75 Ohm,
-# 0.5 mS of conductance at code 15, 10 ps of skew and 2% of imbalance
+# 0.5 mS of conductance at code 15, 10 ps of skew and 2% of imbalance, one half's
+# third harmonic at -12 dBc and the load's rejection at 3f0 of 40 and 30 dB
 CARD = {
     "current0": 0.5e-3, "current1": 1e-3, "current2": 2e-3, "current3": 4e-3,
     "supply_nominal": 1.2, "temp_nominal": 27, "vcas_nominal": 0.6,
@@ -25,17 +27,26 @@ CARD = {
     "antenna_high_real": 100, "antenna_high_imag": 0, "drain_high_real": 75, "drain_high_imag": 0,
     "antenna_low_real": 0, "antenna_low_imag": -10, "drain_low_real": 20, "drain_low_imag": 0,
     "conductance": 0.5e-3, "branch_hd2": -20, "rejection_high": 13, "rejection_low": 4,
+    "branch_hd3": -12, "rejection3_high": 40, "rejection3_low": 30,
 }
 
 
-def run_model(tmp_path, pins, supply=1.2, temp=27, extra=""):
+def run_model(tmp_path, pins, supply=1.2, temp=27, changes=None):
     """Run the compiled model by .op from a zero start and return POUT and HD2."""
+    point = run_point(tmp_path, pins, supply, temp, changes)
+    return point["pout"], point["hd2"]
+
+
+def run_point(tmp_path, pins, supply=1.2, temp=27, changes=None):
+    """Run the compiled model by .op from a zero start and return POUT, HD2 and HD3."""
     osdi = ROOT / "build/model/jeweltx.osdi"
     if not osdi.is_file():
         pytest.fail(f"{osdi} is missing; run make model")
-    card = " ".join(f"{key}={value}" for key, value in CARD.items())
+    values = dict(CARD, skew=10e-12, imbalance=0.02)
+    values.update(changes or {})
+    card = " ".join(f"{key}={value}" for key, value in values.items())
     deck = f"""Model at one point
-.model card jeweltx {card} skew=10p imbalance=0.02 {extra}
+.model card jeweltx {card}
 .temp {temp}
 Vsupply vdd 0 {supply}
 Ven en 0 {pins['en'] * supply}
@@ -44,11 +55,11 @@ Vcode0 code0 0 {pins['code'] >> 0 & 1 and supply}
 Vcode1 code1 0 {pins['code'] >> 1 & 1 and supply}
 Vcode2 code2 0 {pins['code'] >> 2 & 1 and supply}
 Vcode3 code3 0 {pins['code'] >> 3 & 1 and supply}
-Nmodel vdd 0 en range code0 code1 code2 code3 pout hd2 card
+Nmodel vdd 0 en range code0 code1 code2 code3 pout hd2 hd3 card
 .control
 pre_osdi {osdi}
 op
-print v(pout) v(hd2)
+print v(pout) v(hd2) v(hd3)
 .endc
 .end
 """
@@ -57,9 +68,9 @@ print v(pout) v(hd2)
     result = subprocess.run(["ngspice", "-b", "point.sp"], cwd=tmp_path, capture_output=True, text=True)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
-    values = dict(re.findall(r"v\((pout|hd2)\)\s*=\s*(\S+)", output))
-    assert set(values) == {"pout", "hd2"}, output
-    return float(values["pout"]), float(values["hd2"])
+    values = dict(re.findall(r"v\((pout|hd2|hd3)\)\s*=\s*(\S+)", output))
+    assert set(values) == {"pout", "hd2", "hd3"}, output
+    return {key: float(value) for key, value in values.items()}
 
 
 def test_code15_high_range(tmp_path):
@@ -107,6 +118,96 @@ def test_temperature_scales_the_current(tmp_path):
     assert pout == pytest.approx(2.7445 - 0.3517, abs=0.002)
 
 
+def test_hd3_code15_high_range(tmp_path):
+    # The carrier of test_code15_high_range, -12 dBc from one half, 40 dB of rejection at 3f0
+    point = run_point(tmp_path, {"en": 1, "range": 1, "code": 15})
+    assert point["pout"] == pytest.approx(2.7445, abs=0.001)
+    assert point["hd3"] == pytest.approx(2.7445 - 12 - 40, abs=0.002)
+
+
+def test_hd3_code15_low_range(tmp_path):
+    # The low range's carrier of test_code15_low_range and its own rejection, 30 dB
+    point = run_point(tmp_path, {"en": 1, "range": 0, "code": 15})
+    assert point["hd3"] == pytest.approx(-17.0225 - 12 - 30, abs=0.002)
+
+
+@pytest.mark.parametrize("pins", [{"en": 1, "range": 1, "code": 0}, {"en": 0, "range": 1, "code": 15}])
+def test_harmonics_from_zero_start_read_the_floor(tmp_path, pins):
+    # No current: the carrier at the -180 dBm floor, and the harmonics at fixed offsets from it
+    point = run_point(tmp_path, pins)
+    assert point["pout"] == pytest.approx(-180.0, abs=1e-6)
+    assert point["hd3"] == pytest.approx(-180.0 - 12 - 40, abs=1e-6)
+    assert point["hd2"] == pytest.approx(-180.0 - 20 - 13 - 16.2184, abs=0.001)
+
+
+def test_hd2_from_skew_alone(tmp_path):
+    # 10 ps, no imbalance: |1 - exp(-j 0.30662)|^2 / 4 = sin^2(0.15331) = 0.023320, -16.323 dB
+    point = run_point(tmp_path, {"en": 1, "range": 1, "code": 15}, changes={"imbalance": 0})
+    assert point["hd2"] == pytest.approx(2.7445 - 20 - 13 - 16.3227, abs=0.002)
+
+
+def test_hd2_from_imbalance_alone(tmp_path):
+    # 2%, no skew: 0.02^2 / 4 = 1e-4, -40 dB
+    point = run_point(tmp_path, {"en": 1, "range": 1, "code": 15}, changes={"skew": 0})
+    assert point["hd2"] == pytest.approx(2.7445 - 20 - 13 - 40, abs=0.002)
+
+
+def test_hd2_of_balanced_halves_reads_its_floor(tmp_path):
+    # No skew and no imbalance: the sum is zero and its logarithm takes the floor, -180 dB
+    point = run_point(tmp_path, {"en": 1, "range": 1, "code": 15}, changes={"skew": 0, "imbalance": 0})
+    assert point["hd2"] == pytest.approx(2.7445 - 20 - 13 - 180, abs=0.002)
+    assert point["hd3"] == pytest.approx(2.7445 - 12 - 40, abs=0.002)
+
+
+def test_sweep_prints_the_harmonics_at_code15(tmp_path):
+    # The model bench's own sweep deck over the hand-worked card
+    print("test_model: running the sweep deck over the hand-worked card")
+    model.write_spiceinit(tmp_path)
+    model.write_card(tmp_path, CARD)
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+    figures, power = model.run_model(tmp_path, header)
+    assert figures["pout_high_dbm"] == pytest.approx(2.7445, abs=0.001)
+    assert figures["hd3_high_dbm"] == pytest.approx(2.7445 - 12 - 40, abs=0.002)
+    assert power[("high", 15)] == pytest.approx(figures["pout_high_dbm"])
+
+
+def test_sweep_refuses_missing_harmonic(tmp_path, monkeypatch):
+    # A sweep deck that prints no HD3 at code 15 fails the bench
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    text = (ROOT / "benches/model_sweep.sp").read_text()
+    assert "print hd2_high_dbm hd3_high_dbm" in text
+    (benches / "model_sweep.sp").write_text(text.replace("print hd2_high_dbm hd3_high_dbm", "print hd2_high_dbm"))
+    monkeypatch.setattr(model, "BENCHES", benches)
+    print("test_model: running a sweep deck that prints no HD3")
+    model.write_spiceinit(tmp_path)
+    model.write_card(tmp_path, CARD)
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+    with pytest.raises(model.ModelError, match="printed no hd3_high_dbm"):
+        model.run_model(tmp_path, header)
+
+
+def test_branch_harmonics_of_each_half():
+    # Third over fundamental of 0.25 in both halves, whatever its phase: -12.04 dBc
+    phasors = {"p": np.array([2.0, 0.1, 0.5]), "n": np.array([-2.0, 0.1j, -0.5j])}
+    assert model.branch_harmonic_db(phasors, 3) == pytest.approx(20 * math.log10(0.25))
+    assert model.branch_harmonic_db(phasors, 2) == pytest.approx(20 * math.log10(0.05))
+
+
+def test_branch_harmonics_refuse_a_dead_half():
+    phasors = {"p": np.array([2.0, 0.1, 0.5]), "n": np.array([0.0, 0.1, 0.5])}
+    with pytest.raises(model.ModelError, match="N half"):
+        model.branch_harmonic_db(phasors, 3)
+
+
+def test_load_grid_must_hold_the_harmonics():
+    model.check_harmonic_grid({"f0_hz": 2.44e9, "f2_hz": 4.88e9, "f3_hz": 7.32e9})
+    with pytest.raises(model.ModelError, match="f3_hz"):
+        model.check_harmonic_grid({"f0_hz": 2.44e9, "f2_hz": 4.88e9, "f3_hz": 4.88e9})
+
+
 def test_card_names_match_the_model():
     declared = re.findall(r"parameter\s+real\s+(\w+)", (ROOT / "model/jeweltx.va").read_text())
     assert set(model.CARD) <= set(declared)
@@ -124,6 +225,21 @@ def test_card_refuses_garbled_parameter(tmp_path):
     card = dict(CARD, fundamental_ratio=float("nan"))
     with pytest.raises(model.ModelError, match="fundamental_ratio"):
         model.write_card(tmp_path, card)
+
+
+@pytest.mark.parametrize("key", ["branch_hd3", "rejection3_high", "rejection3_low"])
+def test_card_refuses_missing_new_parameter(tmp_path, key):
+    card = dict(CARD)
+    del card[key]
+    with pytest.raises(model.ModelError, match=key):
+        model.write_card(tmp_path, card)
+
+
+@pytest.mark.parametrize("key", ["branch_hd3", "rejection3_high", "rejection3_low"])
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_card_refuses_garbled_new_parameter(tmp_path, key, value):
+    with pytest.raises(model.ModelError, match=key):
+        model.write_card(tmp_path, dict(CARD, **{key: value}))
 
 
 def test_forced_drains_read_a_resistor(tmp_path):

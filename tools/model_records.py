@@ -54,7 +54,7 @@ def evaluate(folder, card, points):
             pins += [supply if point["code"] >> bit & 1 else "0" for bit in range(4)]
             lines.append(f".model card{index} jeweltx {values}")
             lines.append(f"V{supply} {supply} 0 {point['vdd']}")
-            lines.append(f"N{index} {supply} 0 {' '.join(pins)} pout{index} hd2{index} card{index}")
+            lines.append(f"N{index} {supply} 0 {' '.join(pins)} pout{index} hd2{index} hd3{index} card{index}")
             names.append(index)
         lines += [".control", "op"]
         lines += [f"print v(pout{index}) v(hd2{index})" for index in names]
