@@ -33,7 +33,7 @@ CARD = ["current0", "current1", "current2", "current3",
         "rtop_temp_coefficient", "fundamental_ratio",
         "antenna_high_real", "antenna_high_imag", "drain_high_real", "drain_high_imag",
         "antenna_low_real", "antenna_low_imag", "drain_low_real", "drain_low_imag",
-        "conductance", "branch_hd2", "rejection_high", "rejection_low",
+        "conductance", "branch_hd2", "rejection_high", "rejection_low", "skew", "imbalance",
         "branch_hd3", "rejection3_high", "rejection3_low"]
 
 
@@ -60,13 +60,19 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def flatten(path):
-    """The deck's text with every .include of $ROOT replaced by the file it names."""
+def flatten(path, omit=()):
+    """The deck's text with every .include of $ROOT replaced by the file it names.
+
+    An include named in omit is dropped, because the corner's netlist already
+    holds that block, and ngspice would silently keep the first of two copies.
+    """
     lines = []
     for line in Path(path).read_text().splitlines():
         match = re.match(r"\s*\.include\s+\$ROOT/(\S+)\s*$", line, re.I)
+        if match and match.group(1) in omit:
+            continue
         if match:
-            lines.extend(flatten(ROOT / match.group(1)).splitlines())
+            lines.extend(flatten(ROOT / match.group(1), omit).splitlines())
         else:
             lines.append(line.replace("$ROOT", str(ROOT)))
     return "\n".join(lines)
@@ -85,9 +91,9 @@ def parse_figures(text, where):
     return figures
 
 
-def run_deck(folder, name, bench, includes, expect, parameters=None, variables=None):
+def run_deck(folder, name, bench, includes, expect, parameters=None, variables=None, omit=()):
     """Run one deck in batch mode and return every "name = number" that it printed."""
-    lines = flatten(bench).splitlines()
+    lines = flatten(bench, omit).splitlines()
     body = lines[1:]
 
     # Set the deck's own parameters and control variables
@@ -148,6 +154,68 @@ def drive_phasors(folder, name):
     return phasors
 
 
+def crossing(time, wave, level, direction, after):
+    """First time after a given time at which the wave crosses a level, rising (+1) or falling (-1)."""
+    above = wave > level
+    if direction > 0:
+        edges = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        edges = np.nonzero(above[:-1] & ~above[1:])[0]
+    edges = edges[time[edges + 1] > after]
+    for index in edges:
+        # Interpolate between the two points about the crossing, as ngspice's meas does
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = wave[index], wave[index + 1]
+        at = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if at > after:
+            return at
+    raise ModelError(f"no {'rising' if direction > 0 else 'falling'} crossing of {level:.3f} V "
+                     f"after {after * 1e9:.4f} ns")
+
+
+def edge_skews(time, gatep, gaten, level, start, periods):
+    """Per-edge skew and duty of a pair of unit gates, as benches/lo_buffer.sp measures them.
+
+    Each period: the first GATEP rise after start + k T, the GATEN fall that opposes
+    it, searched from a quarter period before, the GATEP fall after it and the GATEN
+    rise that opposes that. The skews are GATEN's edge less the opposite GATEP edge,
+    so LON late is positive. Returns the rise and fall pairs' mean skews in s, the
+    worse of the two in magnitude, and the duty of each half.
+    """
+    if time[-1] < start + (periods + 1) * PERIOD * (1 - 1e-9):
+        raise ModelError(f"gate waveforms end at {time[-1] * 1e9:.3f} ns, before {periods} periods from "
+                         f"{start * 1e9:.3f} ns")
+    rises, falls, duty_p, duty_n = [], [], [], []
+    for k in range(periods):
+        rise_p = crossing(time, gatep, level, +1, start + k * PERIOD)
+        fall_n = crossing(time, gaten, level, -1, rise_p - PERIOD / 4)
+        fall_p = crossing(time, gatep, level, -1, rise_p)
+        rise_n = crossing(time, gaten, level, +1, fall_p - PERIOD / 4)
+        fall_n2 = crossing(time, gaten, level, -1, rise_n)
+        rises.append(fall_n - rise_p)
+        falls.append(rise_n - fall_p)
+        duty_p.append((fall_p - rise_p) / PERIOD)
+        duty_n.append((fall_n2 - rise_n) / PERIOD)
+    rise, fall = float(np.mean(rises)), float(np.mean(falls))
+    for value, what in ((rise, "rise"), (fall, "fall")):
+        if abs(value) > PERIOD / 4:
+            raise ModelError(f"{what} pair skew of {value * 1e12:.1f} ps is not an opposing edge")
+    return {"rise": rise, "fall": fall, "edge": max(rise, fall, key=abs),
+            "duty_p": float(np.mean(duty_p)), "duty_n": float(np.mean(duty_n))}
+
+
+def gate_skews(folder, name, supply):
+    """Per-edge skew of unit gates 0 of the two halves over the drive run's windows."""
+    vectors = harmonics.read_raw(folder / f"{name}.raw")
+    for key in ("v(gatep0)", "v(gaten0)"):
+        if key not in vectors:
+            raise ModelError(f"{name}: no vector {key}")
+    time = vectors["time"]
+    start = time[-1] - 2 * WINDOW_PERIODS * PERIOD
+    return edge_skews(time, vectors["v(gatep0)"], vectors["v(gaten0)"], supply / 2,
+                      start, 2 * WINDOW_PERIODS - 1)
+
+
 def forced_drive(folder, bench, includes, drain, stop):
     """The stage's fundamental with its drains at VDD, then forced as the load would swing them.
 
@@ -202,6 +270,15 @@ def extract(folder, includes, corner_vdd, corner_temp):
     stop = SETTLE + 2 * WINDOW_PERIODS * PERIOD
     drive = forced_drive(folder, BENCHES / "model_drive.sp", includes, drain_high, stop)
 
+    # Take the per-edge skew at the unit gates from the run with the drains at VDD,
+    # which is the buffer bench's circuit with its 5 ps at the pins
+    skews = gate_skews(folder, "drive_still", corner_vdd)
+
+    # Take the halves' imbalance from the stage balance deck, whose bias the netlist holds
+    balance = run_deck(folder, "balance", BENCHES / "stage_balance.sp", includes,
+                       ["half_p_ma", "half_n_ma", "imbalance_pct"], omit=["ip/cascode_bias.sp"])
+    imbalance = balance_imbalance(balance)
+
     # Group currents and the bias's slopes
     vcas = bias["vcas_v"]
     full = bias["current15_a"]
@@ -247,6 +324,7 @@ def extract(folder, includes, corner_vdd, corner_temp):
         "drain_low_real": drain_low.real, "drain_low_imag": drain_low.imag,
         "conductance": drive["conductance"], "branch_hd2": branch_hd2,
         "rejection_high": load["rejection_high_db"], "rejection_low": load["rejection_low_db"],
+        "skew": skews["edge"], "imbalance": imbalance,
         "branch_hd3": branch_hd3,
         "rejection3_high": load["rejection3_high_db"], "rejection3_low": load["rejection3_low_db"],
     }
@@ -255,6 +333,10 @@ def extract(folder, includes, corner_vdd, corner_temp):
         "supply_scale_error_pct": max(errors, key=abs),
         "forced_swing_v": abs(drive["swing"]),
         "susceptance_ms": 1e3 * drive["susceptance"],
+        "skew_rise_ps": 1e12 * skews["rise"],
+        "skew_fall_ps": 1e12 * skews["fall"],
+        "duty_difference_pct": 100 * (skews["duty_p"] - skews["duty_n"]),
+        "differential_hd2_dbc": differential_harmonic_db(drive["still"], 2),
     }
     return card, checks
 
@@ -275,6 +357,27 @@ def branch_harmonic_db(phasors, order):
             raise ModelError(f"the {half.upper()} half's fundamental is {fundamental}")
         ratios.append(abs(phasors[half][order - 1]) / fundamental)
     return 20 * math.log10(max(sum(ratios) / 2, 1e-15))
+
+
+def differential_harmonic_db(phasors, order):
+    """The halves' differential harmonic over their differential fundamental, in dBc.
+
+    The drive run holds every difference between the halves at once: skew, duty and
+    amplitude. The card does not use this figure; it shows what the HD2 relation
+    leaves out.
+    """
+    fundamental = abs(phasors["p"][0] - phasors["n"][0])
+    if not fundamental > 0:
+        raise ModelError(f"the halves' differential fundamental is {fundamental}")
+    return 20 * math.log10(max(abs(phasors["p"][order - 1] - phasors["n"][order - 1]) / fundamental, 1e-15))
+
+
+def balance_imbalance(balance):
+    """Amplitude of the N half over the P half, less 1, from the stage balance run."""
+    p, n = balance["half_p_ma"], balance["half_n_ma"]
+    if not (p > 0 and n > 0):
+        raise ModelError(f"stage balance gave halves of {p} and {n} mA")
+    return n / p - 1
 
 
 def write_card(folder, card):
@@ -311,6 +414,8 @@ def print_parameters(card, checks):
     print(f"branch_hd3_dbc = {card['branch_hd3']:.3f}")
     for range_name in ("high", "low"):
         print(f"rejection3_{range_name}_db = {card[f'rejection3_{range_name}']:.3f}")
+    print(f"skew_edge_ps = {1e12 * card['skew']:.4f}")
+    print(f"imbalance_n_over_p_pct = {100 * card['imbalance']:.5f}")
     for key, value in checks.items():
         print(f"{key} = {value:.5f}")
 

@@ -69,8 +69,8 @@ Xwire_vcas vcas 0 cparasitic c=10f
 
 .control
 set filetype=binary
-save i(vforcep) i(vforcen) v(vcas)
+save i(vforcep) i(vforcen) v(vcas) v(gatep0) v(gaten0)
 tran 1p $stop 0 1p
-write drive.raw i(vforcep) i(vforcen) v(vcas)
+write drive.raw i(vforcep) i(vforcen) v(vcas) v(gatep0) v(gaten0)
 .endc
 .end

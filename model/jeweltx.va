@@ -44,7 +44,7 @@ module jeweltx(VDD, VSS, EN, RANGE, CODE0, CODE1, CODE2, CODE3, POUT, HD2, HD3);
     parameter real branch_hd2 = -20;                   // dBc, second over fundamental of one half
     parameter real rejection_high = 13;                // dB, load at 2f0 against f0, high range
     parameter real rejection_low = 13;                 // dB, low range
-    parameter real skew = 0;                           // s, delay of the N half behind the P half
+    parameter real skew = 0;                           // s, residual per-edge skew of the N half behind the P half
     parameter real imbalance = 0 from (-1:inf);        // amplitude of the N half over the P half, less 1
 
     // Third harmonic: one half's drain current and the load's rejection. The halves'

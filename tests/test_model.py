@@ -15,6 +15,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import model  # noqa: E402
 
 CASES = ROOT / "tests/cases"
+sys.path.insert(0, str(CASES))
+import synth_raw  # noqa: E402
+
+BENCHES_BALANCE = ROOT / "benches/stage_balance.sp"
 
 # Hand-worked card: groups of 0.5, 1, 2 and 4 mA, a = 0.6, Za = 100 Ohm, Zd = 75 Ohm,
 # 0.5 mS of conductance at code 15, 10 ps of skew and 2% of imbalance, one half's
@@ -27,6 +31,7 @@ CARD = {
     "antenna_high_real": 100, "antenna_high_imag": 0, "drain_high_real": 75, "drain_high_imag": 0,
     "antenna_low_real": 0, "antenna_low_imag": -10, "drain_low_real": 20, "drain_low_imag": 0,
     "conductance": 0.5e-3, "branch_hd2": -20, "rejection_high": 13, "rejection_low": 4,
+    "skew": 10e-12, "imbalance": 0.02,
     "branch_hd3": -12, "rejection3_high": 40, "rejection3_low": 30,
 }
 
@@ -42,9 +47,7 @@ def run_point(tmp_path, pins, supply=1.2, temp=27, changes=None):
     osdi = ROOT / "build/model/jeweltx.osdi"
     if not osdi.is_file():
         pytest.fail(f"{osdi} is missing; run make model")
-    values = dict(CARD, skew=10e-12, imbalance=0.02)
-    values.update(changes or {})
-    card = " ".join(f"{key}={value}" for key, value in values.items())
+    card = " ".join(f"{key}={value}" for key, value in dict(CARD, **(changes or {})).items())
     deck = f"""Model at one point
 .model card jeweltx {card}
 .temp {temp}
@@ -168,6 +171,7 @@ def test_sweep_prints_the_harmonics_at_code15(tmp_path):
     header.write_text(".temp 27\n.param vdd=1.2\n")
     figures, power = model.run_model(tmp_path, header)
     assert figures["pout_high_dbm"] == pytest.approx(2.7445, abs=0.001)
+    assert figures["hd2_high_dbm"] == pytest.approx(2.7445 - 20 - 13 - 16.2184, abs=0.002)
     assert figures["hd3_high_dbm"] == pytest.approx(2.7445 - 12 - 40, abs=0.002)
     assert power[("high", 15)] == pytest.approx(figures["pout_high_dbm"])
 
@@ -189,11 +193,74 @@ def test_sweep_refuses_missing_harmonic(tmp_path, monkeypatch):
         model.run_model(tmp_path, header)
 
 
+def gate_waves(rise_skew, fall_skew, duty=0.502, delay=150e-12, periods=12, edge=30e-12):
+    """Unit gates with known per-edge skews: GATEN falls rise_skew after GATEP rises
+    and rises fall_skew after GATEP falls, on a 0.25 ps grid, 0 to 1.2 V."""
+    period = model.PERIOD
+    high = duty * period
+    points_p, points_n = [(0.0, 0.0)], [(0.0, 1.2)]
+    for k in range(periods):
+        rise = delay + k * period
+        fall = rise + high
+        points_p += [(rise - edge / 2, 0.0), (rise + edge / 2, 1.2), (fall - edge / 2, 1.2), (fall + edge / 2, 0.0)]
+        points_n += [(rise + rise_skew - edge / 2, 1.2), (rise + rise_skew + edge / 2, 0.0),
+                     (fall + fall_skew - edge / 2, 0.0), (fall + fall_skew + edge / 2, 1.2)]
+    time = np.arange(0.0, delay + periods * period, 0.25e-12)
+    gatep = np.interp(time, *zip(*points_p))
+    gaten = np.interp(time, *zip(*points_n))
+    return time, gatep, gaten
+
+
+def test_edge_skews_read_known_edges():
+    # Rise pair +0.8 ps, fall pair -0.3 ps: the worse edge is +0.8 ps, and the N half is high
+    # for T - W + 0.8 ps + 0.3 ps of each period
+    time, gatep, gaten = gate_waves(0.8e-12, -0.3e-12)
+    skews = model.edge_skews(time, gatep, gaten, 0.6, 2 * model.PERIOD, 7)
+    assert skews["rise"] == pytest.approx(0.8e-12, abs=0.01e-12)
+    assert skews["fall"] == pytest.approx(-0.3e-12, abs=0.01e-12)
+    assert skews["edge"] == pytest.approx(0.8e-12, abs=0.01e-12)
+    assert skews["duty_p"] == pytest.approx(0.502, abs=1e-5)
+    assert skews["duty_n"] == pytest.approx(0.498 + 1.1e-12 / model.PERIOD, abs=1e-5)
+
+
+def test_edge_skews_keep_the_sign_of_the_worse_edge():
+    time, gatep, gaten = gate_waves(0.2e-12, -0.9e-12)
+    skews = model.edge_skews(time, gatep, gaten, 0.6, 2 * model.PERIOD, 7)
+    assert skews["edge"] == pytest.approx(-0.9e-12, abs=0.01e-12)
+
+
+def test_edge_skews_refuse_short_run():
+    time, gatep, gaten = gate_waves(0.5e-12, 0.5e-12, periods=6)
+    with pytest.raises(model.ModelError, match="before 7 periods"):
+        model.edge_skews(time, gatep, gaten, 0.6, 2 * model.PERIOD, 7)
+
+
+def test_edge_skews_refuse_a_still_gate():
+    time, gatep, gaten = gate_waves(0.5e-12, 0.5e-12)
+    with pytest.raises(model.ModelError, match="no falling crossing"):
+        model.edge_skews(time, gatep, np.full_like(gaten, 1.2), 0.6, 2 * model.PERIOD, 7)
+
+
+def test_gate_skews_refuse_missing_gate(tmp_path):
+    time = np.linspace(0, 7e-9, 7001)
+    synth_raw.write_raw(tmp_path / "drive_still.raw", {"time": time, "i(vforcep)": np.sin(time * 1e10),
+                                                       "v(gatep0)": np.zeros_like(time)})
+    with pytest.raises(model.ModelError, match=r"no vector v\(gaten0\)"):
+        model.gate_skews(tmp_path, "drive_still", 1.2)
+
+
 def test_branch_harmonics_of_each_half():
     # Third over fundamental of 0.25 in both halves, whatever its phase: -12.04 dBc
     phasors = {"p": np.array([2.0, 0.1, 0.5]), "n": np.array([-2.0, 0.1j, -0.5j])}
     assert model.branch_harmonic_db(phasors, 3) == pytest.approx(20 * math.log10(0.25))
     assert model.branch_harmonic_db(phasors, 2) == pytest.approx(20 * math.log10(0.05))
+
+
+def test_differential_harmonic_of_the_halves():
+    # Second harmonics of 0.11 and 0.09 in phase, fundamentals of 2 in antiphase: 0.02 / 4, -46.02 dBc
+    phasors = {"p": np.array([2.0, 0.11, 0.5]), "n": np.array([-2.0, 0.09, -0.5])}
+    assert model.differential_harmonic_db(phasors, 2) == pytest.approx(20 * math.log10(0.005))
+    assert model.differential_harmonic_db(phasors, 3) == pytest.approx(20 * math.log10(0.25))
 
 
 def test_branch_harmonics_refuse_a_dead_half():
@@ -202,10 +269,29 @@ def test_branch_harmonics_refuse_a_dead_half():
         model.branch_harmonic_db(phasors, 3)
 
 
+def test_balance_gives_n_over_p_less_one():
+    assert model.balance_imbalance({"half_p_ma": 5.0, "half_n_ma": 5.1}) == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("halves", [(5.0, 0.0), (-5.0, 5.0), (float("nan"), 5.0)])
+def test_balance_refuses_garbled_halves(halves):
+    with pytest.raises(model.ModelError, match="stage balance"):
+        model.balance_imbalance({"half_p_ma": halves[0], "half_n_ma": halves[1]})
+
+
 def test_load_grid_must_hold_the_harmonics():
     model.check_harmonic_grid({"f0_hz": 2.44e9, "f2_hz": 4.88e9, "f3_hz": 7.32e9})
     with pytest.raises(model.ModelError, match="f3_hz"):
         model.check_harmonic_grid({"f0_hz": 2.44e9, "f2_hz": 4.88e9, "f3_hz": 4.88e9})
+
+
+def test_balance_deck_takes_the_bias_from_the_netlist():
+    # The corner's netlist holds cascode_bias, so the model bench drops the deck's own copy
+    kept = model.flatten(BENCHES_BALANCE)
+    dropped = model.flatten(BENCHES_BALANCE, omit=["ip/cascode_bias.sp"])
+    assert ".subckt cascode_bias" in kept.lower()
+    assert ".subckt cascode_bias" not in dropped.lower()
+    assert "output_stage" in dropped
 
 
 def test_card_names_match_the_model():
@@ -227,7 +313,7 @@ def test_card_refuses_garbled_parameter(tmp_path):
         model.write_card(tmp_path, card)
 
 
-@pytest.mark.parametrize("key", ["branch_hd3", "rejection3_high", "rejection3_low"])
+@pytest.mark.parametrize("key", ["skew", "imbalance", "branch_hd3", "rejection3_high", "rejection3_low"])
 def test_card_refuses_missing_new_parameter(tmp_path, key):
     card = dict(CARD)
     del card[key]
@@ -235,7 +321,7 @@ def test_card_refuses_missing_new_parameter(tmp_path, key):
         model.write_card(tmp_path, card)
 
 
-@pytest.mark.parametrize("key", ["branch_hd3", "rejection3_high", "rejection3_low"])
+@pytest.mark.parametrize("key", ["skew", "imbalance", "branch_hd3", "rejection3_high", "rejection3_low"])
 @pytest.mark.parametrize("value", [float("nan"), float("inf")])
 def test_card_refuses_garbled_new_parameter(tmp_path, key, value):
     with pytest.raises(model.ModelError, match=key):

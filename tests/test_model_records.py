@@ -67,3 +67,14 @@ def test_mismatch_pairs_by_seed_in_seconds_and_fractions():
 def test_mismatch_refuses_missing_seed():
     with pytest.raises(model_records.model.ModelError, match="seed 3"):
         model_records.mismatch_points([{"seed": "3", "skew_edge_ps": "1"}], [], CARD)
+
+
+def test_points_take_the_cards_skew_unless_their_own(tmp_path):
+    # The card's 10 ps and 2% give -16.218 dB; a sample's 0 ps and 2% give -40 dB
+    print("test_model_records: evaluating the hand-worked card at two points")
+    model_records.model.write_spiceinit(tmp_path)
+    point = {"vdd": 1.2, "temp": 27, "en": 1, "range": 1, "code": 15}
+    results = model_records.evaluate(tmp_path, CARD, [point, dict(point, skew=0.0)])
+    assert results[0][0] == pytest.approx(2.7445, abs=0.001)
+    assert results[0][1] == pytest.approx(2.7445 - 20 - 13 - 16.2184, abs=0.002)
+    assert results[1][1] == pytest.approx(2.7445 - 20 - 13 - 40, abs=0.002)

@@ -37,7 +37,11 @@ def read_card(path):
 
 
 def evaluate(folder, card, points):
-    """POUT and HD2 of the compiled model at each point: vdd, temp, en, range, code, skew, imbalance."""
+    """POUT and HD2 of the compiled model at each point: vdd, temp, en, range, code, skew, imbalance.
+
+    A point without its own skew or imbalance takes the card's, which the model
+    bench took from the corner's block runs.
+    """
     results = [None] * len(points)
     temperatures = sorted({point["temp"] for point in points})
     for group, temp in enumerate(temperatures):
@@ -46,9 +50,8 @@ def evaluate(folder, card, points):
         for index, point in enumerate(points):
             if point["temp"] != temp:
                 continue
-            changes = {"skew": point.get("skew", 0.0), "imbalance": point.get("imbalance", 0.0)}
-            values = " ".join(f"{key}={card[key]:.9g}" for key in model.CARD)
-            values += " " + " ".join(f"{key}={value:.9g}" for key, value in changes.items())
+            changes = {key: point.get(key, card[key]) for key in ("skew", "imbalance")}
+            values = " ".join(f"{key}={changes.get(key, card[key]):.9g}" for key in model.CARD)
             supply = f"supply{index}"
             pins = [supply if point["en"] else "0", supply if point["range"] else "0"]
             pins += [supply if point["code"] >> bit & 1 else "0" for bit in range(4)]
