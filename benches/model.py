@@ -483,6 +483,12 @@ def main(argv=None):
                 error = figures[f"pout_{range_name}_dbm"] - transistors[range_name]["pout"]
                 print(f"transistor_pout_{range_name}_dbm = {transistors[range_name]['pout']:.4f}")
                 print(f"pout_error_{range_name}_db = {error:.4f}")
+
+            # The harmonics at code 15 in the high range, printed beside the model's; no row reads them
+            for order in ("hd2", "hd3"):
+                error = figures[f"{order}_high_dbm"] - transistors["high"][order]
+                print(f"transistor_{order}_dbm = {transistors['high'][order]:.3f}")
+                print(f"{order}_error_db = {error:.3f}")
     except (ModelError, harmonics.MeasurementError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
