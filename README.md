@@ -123,10 +123,10 @@ The subcircuit is `jeweltx VDD VSS EN RANGE CODE0 CODE1 CODE2 CODE3 LOP LON OUTP
 | benches/lo_buffer.sp | skew, duty cycle and power of the LO buffer loaded by the output stage |
 | benches/range_attenuator.sp | ratio, loss, DC drop and switch margins of the attenuator |
 | benches/attenuator_ratio.sp | ratio and low-range drain balance, the attenuator's own row |
-| benches/stage_balance.sp | balance of the output stage's halves, its own row |
+| benches/stage_balance.sp | balance of the output stage's halves, its own row and the model's imbalance |
 | benches/harmonics.py | carrier, HD2 and HD3 from the raw file of tx and mc |
 | benches/model.py | the `model` and `agree` command benches: block runs, the model's card, the model over codes 4 to 15, the whole circuit at code 15 |
-| benches/model_bias.sp, model_load.sp, model_drive.sp | block runs of the model's parameters: operating points, AC of the load, the stage's drive with its drains at VDD and forced |
+| benches/model_bias.sp, model_load.sp, model_drive.sp | block runs of the model's parameters: operating points, AC of the load with the HD3 trap at f0, 2f0 and 3f0, the stage's drive and the unit gates' skew with its drains at VDD, and the drive with its drains forced |
 | benches/model_sweep.sp, model_whole.sp | the compiled model over codes 4 to 15 in both ranges, and the whole circuit at code 15 in both ranges |
 | benches/power_code.sp | whole circuit at codes 4, 8 and 12 in both ranges, for the records |
 | benches/load_pull.sp | whole circuit at code 15 with the antenna at VSWR 2:1 at four phases and a bisection of the VSWR, for the records |

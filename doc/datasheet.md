@@ -182,12 +182,12 @@ The twelve whole-circuit samples of `mc` at slow_cold give HD2 from -57.2 to -43
 
 ## Model
 
-model/jeweltx.va is a figure model for .op or .dc, with the IP's pins as terminals and two outputs, POUT and HD2, whose voltages are the antenna power and its second harmonic in dBm. It reads the supply from VDD and the temperature from the simulator. `make model` compiles it with OpenVAF into build/model/jeweltx.osdi.
+model/jeweltx.va is a figure model for .op or .dc, with the IP's pins as terminals and three outputs, POUT, HD2 and HD3, whose voltages are the antenna power and its second and third harmonics in dBm. It reads the supply from VDD and the temperature from the simulator. `make model` compiles it with OpenVAF into build/model/jeweltx.osdi.
 
     .model card jeweltx current0=0.58064m ... rejection_low=3.869
-    Nmodel vdd 0 en range code0 code1 code2 code3 pout hd2 card
+    Nmodel vdd 0 en range code0 code1 code2 code3 pout hd2 hd3 card
 
-The antenna power is P = |a · Σ I_k · Za / (1 + g · Zd)|² / (2 · 50 Ohm), summed over the groups that the code turns on, with each group current scaled by (VDD - VCAS) / Rtop from the corner's operating point. Here a is the ratio of the fundamental drain current to the DC current, Za and Zd are the antenna and drain impedance of the range, and g is the output conductance at code 15 scaled by the code's share of the current. The HD2 output adds one half's second harmonic, the load's rejection at 2f0 and the imbalance relation of the thesis Low-Power and Small-Area RF Transceiver Front-End with Direct Antenna Interface, section 3.2.3, with its skew and imbalance parameters. Every logarithm takes an argument floored at 1e-21 W, so that a disabled driver reads -180 dBm.
+The antenna power is P = |a · Σ I_k · Za / (1 + g · Zd)|² / (2 · 50 Ohm), summed over the groups that the code turns on, with each group current scaled by (VDD - VCAS) / Rtop from the corner's operating point. Here a is the ratio of the fundamental drain current to the DC current, Za and Zd are the antenna and drain impedance of the range, and g is the output conductance at code 15 scaled by the code's share of the current. The HD2 output adds one half's second harmonic, the load's rejection at 2f0 and the imbalance relation of the thesis Low-Power and Small-Area RF Transceiver Front-End with Direct Antenna Interface, section 3.2.3, with its skew and imbalance parameters. The HD3 output adds one half's third harmonic and the load's rejection at 3f0. Every logarithm takes an argument floored at 1e-21 W, so that a disabled driver reads -180 dBm.
 
 The `model` bench of signoff/jeweltx.toml writes the card at each corner from block runs on the same netlists as the whole circuit, as benches/model.py describes. These are its parameters (`make records-model`, block runs with the drawn blocks extracted):
 

@@ -225,18 +225,19 @@ signoff/range_attenuator.toml simulates the merged attenuator too, through a [va
 
 ## Figure model
 
-model/jeweltx.va is the figure model of the driver's antenna power and HD2. `make model` compiles it with OpenVAF into build/model/jeweltx.osdi, which signoff/jeweltx.toml loads through [spice] osdi. benches/model.py takes its parameters from four block decks at the corner, run one after another through the corner's header and netlist, and writes them into the model's card:
+model/jeweltx.va is the figure model of the driver's antenna power, HD2 and HD3. `make model` compiles it with OpenVAF into build/model/jeweltx.osdi, which signoff/jeweltx.toml loads through [spice] osdi. benches/model.py takes its parameters from five block runs at the corner, run one after another through the corner's header and netlist, and writes them into the model's card:
 
 | Deck | What it runs | Parameters |
 |---|---|---|
 | benches/model_bias.sp | operating points of cascode_bias and output_stage at codes 1, 2, 4, 8 and 15, parked groups' unit gates low, and steps of 60 mV and 25 K either side of the corner | the group currents, VCAS and its slopes, the top resistor's temperature coefficient |
-| benches/model_load.sp | AC of range_attenuator, balun and antenna in both ranges, the stage at code 15 with its unit gates low, drains sunk by 1 A in antiphase | antenna and drain impedance of each range at f0, rejection at 2f0 |
-| benches/model_drive.sp | transient of lo_buffer, cascode_bias and output_stage at code 15, drains at VDD | fundamental over DC, one half's HD2 |
+| benches/model_load.sp | AC of hd3_trap with its lumped inductors, range_attenuator, balun and antenna in both ranges, with the wire loads and well junctions of ip/jeweltx.sp, the stage at code 15 with its unit gates low, drains sunk by 1 A in antiphase | antenna and drain impedance of each range at f0, rejection at 2f0 and 3f0 |
+| benches/model_drive.sp | transient of lo_buffer, cascode_bias and output_stage at code 15, drains at VDD, 5 ps of skew at the LO pins | fundamental over DC, one half's HD2 and HD3, the per-edge skew of unit gates 0 |
 | benches/model_drive.sp again | the same with each drain forced to VDD - Re{Zd I1 exp(jwt)} from the first run's phasor | in-phase output conductance of a half |
+| benches/stage_balance.sp | transient of output_stage and cascode_bias at code 15 from ideal LO sources of 50 Ohm, 20 Ohm loads | amplitude of the N half over the P half |
 
-The antenna power is P = |a Σ I_k Za / (1 + g Zd)|² / (2 · 50 Ohm), where g is the conductance at code 15 scaled by the code's share of the current. Supply and temperature scale every group current by (VDD - VCAS) / Rtop with the measured slopes of VCAS and Rtop. The model's HD2 follows the imbalance relation of the thesis Low-Power and Small-Area RF Transceiver Front-End with Direct Antenna Interface, section 3.2.3, written as the exact phasor sum |1 - K exp(-j 2wδ)|² / 4 of the two halves' second harmonics, where the thesis's approximate form reads 3 to 6 dB higher for a small imbalance. Skew and imbalance are zero in CI and are set by the mismatch records.
+The antenna power is P = |a Σ I_k Za / (1 + g Zd)|² / (2 · 50 Ohm), where g is the conductance at code 15 scaled by the code's share of the current. Supply and temperature scale every group current by (VDD - VCAS) / Rtop with the measured slopes of VCAS and Rtop. The model's HD2 follows the imbalance relation of the thesis Low-Power and Small-Area RF Transceiver Front-End with Direct Antenna Interface, section 3.2.3, written as the exact phasor sum |1 - K exp(-j 2wδ)|² / 4 of the two halves' second harmonics, where the thesis's approximate form reads 3 to 6 dB higher for a small imbalance. The skew δ is the worse per-edge skew of unit gates 0 in the first drive run, taken edge pair by edge pair as the buffer bench takes it, and K is the N half's amplitude over the P half's from the stage balance run. The mismatch records replace both with each sample's. The HD3 output is the carrier plus one half's third harmonic over its fundamental, less the load's rejection at 3f0. The halves' third harmonics are in antiphase, as their fundamentals are, so they add as the carrier does, and skew and imbalance leave them alone to first order. HD3 keeps the carrier's load-line loss at f0, 0.40 dB at tt, although the trap holds the drains' swing at 3f0 near zero, so it reads low by about that much.
 
-Each parameter of the five corners, from `make records-model` (model bench on the merged extraction of output_stage and range_attenuator with the schematic of lo_buffer and cascode_bias):
+Each parameter of the five corners, from `make records-model` (model bench on the merged extraction of output_stage and range_attenuator with the schematic of lo_buffer and cascode_bias). This table and the agreement table below were run before the HD3 trap was placed, and the section on harmonics gives the runs with it:
 
 | Parameter | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -265,11 +266,37 @@ The `agree` bench runs the same extraction and the whole circuit at code 15 in b
 
 The model reads high in the low range by 0.14 to 0.21 dB at every corner. In the low range the series arms carry the stage's DC current, so the drains sit 0.09 to 0.16 V below VDD (tx prints drain_dc_low_v), while the operating points and the forced run hold them at VDD. The units' DC output conductance then costs the transistors about that much current. The error is inside the 0.5 dB of model_low, so the model leaves it out.
 
+### Harmonics
+
+The model bench prints the model's HD2 and HD3 at code 15 in the high range as model_hd2_dbm and model_hd3_dbm, and the agree bench prints the whole circuit's as transistor_hd2_dbm and transistor_hd3_dbm with hd2_error_db and hd3_error_db. No row reads them. These figures come from `signoff sim signoff/jeweltx.toml model agree --corner tt,slow_cold,fast_cold -j 2`, with the merged extraction of output_stage and range_attenuator, the schematic of lo_buffer, cascode_bias and hd3_trap, and the trap's inductors lumped:
+
+| Corner | Per-edge skew (ps) | N over P, less 1 (%) | Model HD2 (dBm) | Transistors HD2 (dBm) | Model HD3 (dBm) | Transistors HD3 (dBm) | Model minus transistors, high range (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.470 | -0.049 | -68.8 | -54.1 | -53.6 | -51.8 | +0.067 |
+| slow_cold | 0.758 | -0.107 | -61.1 | -55.1 | -53.4 | -51.6 | +0.118 |
+| fast_cold | 0.488 | -0.029 | -71.3 | -77.3 | -55.8 | -56.0 | +0.095 |
+
+At slow_cold the whole circuit's low range gave no result, as the failures below describe, so its transistor figures come from the high range's raw file of that run, read by benches/harmonics.py. The low-range error was +0.191 dB at tt and +0.184 dB at fast_cold.
+
+The model reads HD3 within 1.9 dB. Its HD2 reads 14.8 dB under the transistors at tt and 6.0 dB under them at slow_cold. The drive run holds the answer: the difference of the two halves' second harmonics in that run, printed as differential_hd2_dbc, is -46.8 dBc at tt and -44.7 dBc at slow_cold, and with the carrier and the load's rejection at 2f0 it gives -54.0 and -55.4 dBm, within 0.3 dB of the transistors. The per-edge skew in the relation gives only about -62 dBc at tt. The unit gates' duty also differs between the halves, by 0.33% at tt and 0.47% at slow_cold (duty_difference_pct), so at tt the P gate stays high about 1.3 ps longer than the N gate in each period. For rectangular currents a difference of duty ΔD gives (π/2)·ΔD of the fundamental at 2f0, -45.8 dBc at tt, which is about what the drive run shows. The relation has no term for it. At fast_cold the duty differs by only 0.04% and the model reads 6 dB over the transistors.
+
+The model bench takes the skew from its first drive run, whose circuit is the buffer bench's first run: the buffer with its bias and the stage at code 15, the drains at VDD and 5 ps of skew at the LO pins. The buffer bench itself (`signoff sim signoff/jeweltx.toml buffer --corner tt,slow_cold,fast_cold`) takes 136 to 142 s a corner for its five runs, longer than the whole model bench, and gives the same per-edge skew:
+
+| Corner | Drive run (ps) | Buffer bench, skew_edge_ps (ps) |
+|---|---|---|
+| tt | 0.470 | 0.469 |
+| slow_cold | 0.758 | 0.760 |
+| fast_cold | 0.488 | 0.488 |
+
+The stage balance run takes 4 to 6 s a corner. The model bench took 132 s at slow_cold and 116 s at fast_cold on one core, against 119 s at both for the bench before the trap and the harmonics were added, run the same way on the same busy machine (`signoff sim signoff/jeweltx.toml model --corner slow_cold,fast_cold -j 1`). The load deck's operating point fails and ngspice falls back to a transient one, which takes 4 to 5 s more, as the failures below describe.
+
 ### Failures on the way
 
 - The first operating-point deck held every unit gate high at every code, as the window bench does at code 15. A parked group's cascode gates sit at VDD, so its units conducted fully, and group 0 alone read 28.9 mA at tt. The deck now holds a parked group's unit gates low, as lo_buffer does.
 - At the slow corners the first drive runs had not settled. VCAS starts from its operating point with the LO still, and then rises by 21 mV with a time constant of about 0.75 ns at slow_cold, so the fundamental moved 1.0% between two windows that began at 2 ns. The runs now settle for 3.3 ns, and the script refuses a run whose fundamental moves by more than 0.5% between its windows.
-- ngspice's `ac lin 2` from f0 to 2f0 returned a single point. The load deck runs `ac lin 3` and reads the first and last.
+- ngspice's `ac lin 2` from f0 to 2f0 returned a single point. The load deck runs `ac lin 5` from f0 to 3f0, reads points 0, 2 and 4, and prints their frequencies, which the script checks.
+- The stage balance deck includes ip/cascode_bias.sp, and the corner's netlist holds cascode_bias too. ngspice keeps the first of two subcircuits of one name without a word, so the model bench drops the deck's own include.
+- The trap's shared node trap_mid in ip/hd3_trap.sp meets only the two MIM capacitors, so it has no path to DC and the matrix is singular at every operating point with the trap. ngspice's gmin and source stepping fail, and it falls back to a transient operating point. At tt the load deck still reads the same load as a copy with 1 TOhm from every node to ground, within 0.03%. At slow_cold the whole circuit's low range then stopped with timestep too small at an n-well junction of the attenuator, so the agree bench gave no figure there. In a copy of that run, 1 GOhm from trap_mid to VSS let the operating point converge by dynamic gmin stepping. The node needs a DC path in ip/hd3_trap.sp, which is not changed here.
 - The half-group fault first stopped `make extract`, because layout/draw.py looked up all 15 units by name. It now draws a dummy in an empty slot, and the fault reads a step of -4.78 dB from code 7 to 8 at tt (-4.77 to -4.81 dB over the corners) on the model bench of the patched copy.
 
 ## Crossed corners
