@@ -5,15 +5,15 @@
 * resistance and every pair of windings is coupled with k = 0.8.
 .subckt balun OUTP OUTN CT ANT VSS
 
-* Primary halves, 0.617 nH each
-Lprimary_p OUTP primary_p 0.617n
-Rprimary_p primary_p CT 0.946
-Lprimary_n CT primary_n 0.617n
-Rprimary_n primary_n OUTN 0.946
+* Primary halves, 0.60 nH each
+Lprimary_p OUTP primary_p 0.60n
+Rprimary_p primary_p CT 0.920
+Lprimary_n CT primary_n 0.60n
+Rprimary_n primary_n OUTN 0.920
 
-* Secondary, 1.090 nH
-Lsecondary secondary VSS 1.090n
-Rsecondary ANT secondary 1.671
+* Secondary, 0.82 nH
+Lsecondary secondary VSS 0.82n
+Rsecondary ANT secondary 1.257
 
 * Couple every pair
 Khalves Lprimary_p Lprimary_n 0.8

@@ -263,7 +263,7 @@ def extract(folder, includes, corner_vdd, corner_temp):
                      "drain_high_imag_ohm", "antenna_low_real_ohm", "antenna_low_imag_ohm",
                      "drain_low_real_ohm", "drain_low_imag_ohm", "rejection_high_db",
                      "rejection_low_db", "rejection3_high_db", "rejection3_low_db",
-                     "f0_hz", "f2_hz", "f3_hz"])
+                     "f0_hz", "f2_hz", "f3_hz", "drain_difference_f0_ohm", "drain_common_2f0_ohm"])
     check_harmonic_grid(load)
     drain_high = complex(load["drain_high_real_ohm"], load["drain_high_imag_ohm"])
     drain_low = complex(load["drain_low_real_ohm"], load["drain_low_imag_ohm"])
@@ -337,6 +337,8 @@ def extract(folder, includes, corner_vdd, corner_temp):
         "skew_fall_ps": 1e12 * skews["fall"],
         "duty_difference_pct": 100 * (skews["duty_p"] - skews["duty_n"]),
         "differential_hd2_dbc": differential_harmonic_db(drive["still"], 2),
+        "drain_difference_f0_ohm": load["drain_difference_f0_ohm"],
+        "drain_common_2f0_ohm": load["drain_common_2f0_ohm"],
     }
     return card, checks
 

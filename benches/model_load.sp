@@ -40,6 +40,20 @@ Rantenna_low ant_low 0 50
 Idrainp_low drainp_low 0 dc 0 ac 1 0
 Idrainn_low drainn_low 0 dc 0 ac 1 180
 
+* High range again, drains driven in phase for their common-mode impedance
+Xbias_common vdd 0 vdd vcas_common vdd 0 cascode_bias
+Xstage_common vdd 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vdd vdd vdd vdd vcas_common drainp_common drainn_common output_stage
+Xtrap_common drainp_common drainn_common trapp_common trapn_common linkp_common linkn_common 0 hd3_trap
+Xinductors_common drainp_common drainn_common trapp_common trapn_common linkp_common linkn_common 0 trap_inductors
+Xattenuator_common vdd 0 vdd vdd linkp_common linkn_common outp_common outn_common range_attenuator
+Xbalun_common outp_common outn_common vdd ant_common 0 balun
+Rantenna_common ant_common 0 50
+Idrainp_common drainp_common 0 dc 0 ac 1 0
+Idrainn_common drainn_common 0 dc 0 ac 1 0
+
 * Estimate the wire loads and add the well junctions, as ip/jeweltx.sp does
 Xwire_drainp_high drainp_high 0 cparasitic c=25f
 Xwire_drainn_high drainn_high 0 cparasitic c=25f
@@ -61,6 +75,16 @@ Xwire_outp_low outp_low 0 cparasitic c=20f
 Xwire_outn_low outn_low 0 cparasitic c=20f
 Xwire_vcas_low vcas_low 0 cparasitic c=10f
 Xwells_low outp_low outn_low linkp_low linkn_low 0 well_junctions
+Xwire_drainp_common drainp_common 0 cparasitic c=25f
+Xwire_drainn_common drainn_common 0 cparasitic c=25f
+Xwire_trapp_common trapp_common 0 cparasitic c=10f
+Xwire_trapn_common trapn_common 0 cparasitic c=10f
+Xwire_linkp_common linkp_common 0 cparasitic c=15f
+Xwire_linkn_common linkn_common 0 cparasitic c=15f
+Xwire_outp_common outp_common 0 cparasitic c=20f
+Xwire_outn_common outn_common 0 cparasitic c=20f
+Xwire_vcas_common vcas_common 0 cparasitic c=10f
+Xwells_common outp_common outn_common linkp_common linkn_common 0 well_junctions
 
 .control
 * Take the LO frequency and its second and third harmonics, points 0, 2 and 4 of five
@@ -87,5 +111,12 @@ print antenna_high_real_ohm antenna_high_imag_ohm drain_high_real_ohm drain_high
 print antenna_low_real_ohm antenna_low_imag_ohm drain_low_real_ohm drain_low_imag_ohm
 print rejection_high_db rejection_low_db drain_balance_high
 print rejection3_high_db rejection3_low_db f0_hz f2_hz f3_hz
+
+* Drains' impedances, differential at f0 and common mode at 2f0, high range
+* The common-mode run sinks 1 A from each drain in phase, so its drain volts per
+* ampere are the impedance of one drain with its twin driven alike.
+let drain_difference_f0_ohm = abs(v(drainp_high)[0] - v(drainn_high)[0])
+let drain_common_2f0_ohm = abs(v(drainp_common)[2])
+print drain_difference_f0_ohm drain_common_2f0_ohm
 .endc
 .end

@@ -2,6 +2,8 @@ Jeweltx range attenuator bench, code 15, high range, low range and straight wiri
 .option num_threads=1
 .include $ROOT/benches/balun.sp
 .include $ROOT/ip/well_junctions.sp
+.include $ROOT/ip/hd3_trap.sp
+.include $ROOT/ip/trap_inductors.sp
 
 * Supply and range pins
 Vsupply vdd 0 {vdd}
@@ -12,19 +14,25 @@ Vrange_low range_low 0 0
 Vlop lop 0 pulse(0 {vdd} 0 20p 20p 184.918p 409.836p)
 Vlon lon 0 pulse({vdd} 0 0 20p 20p 184.918p 409.836p)
 
-* Attenuator in the high range
+* Attenuator in the high range, driven through the HD3 trap and its blockers as ip/jeweltx.sp places them
 Rgatep_high lop gatep_high 20
 Rgaten_high lon gaten_high 20
 Xbias_high vdd 0 vdd vcas_high gatep_high gaten_high cascode_bias
 Xstage_high vdd 0
 + gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high gatep_high
 + gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high gaten_high
-+ vdd vdd vdd vdd vcas_high drainp_high drainn_high output_stage
++ vdd vdd vdd vdd vcas_high stagep_high stagen_high output_stage
+Xtrap_high stagep_high stagen_high trapp_high trapn_high drainp_high drainn_high 0 hd3_trap
+Xinductors_high stagep_high stagen_high trapp_high trapn_high drainp_high drainn_high 0 trap_inductors
 Xdut_high vdd 0 vdd range_high drainp_high drainn_high outp_high outn_high range_attenuator
 Xbalun_high outp_high outn_high vdd ant_high 0 balun
 Rant_high ant_high 0 50
-Xwire_drainp_high drainp_high 0 cparasitic c=5f
-Xwire_drainn_high drainn_high 0 cparasitic c=5f
+Xwire_stagep_high stagep_high 0 cparasitic c=25f
+Xwire_stagen_high stagen_high 0 cparasitic c=25f
+Xwire_trapp_high trapp_high 0 cparasitic c=10f
+Xwire_trapn_high trapn_high 0 cparasitic c=10f
+Xwire_drainp_high drainp_high 0 cparasitic c=15f
+Xwire_drainn_high drainn_high 0 cparasitic c=15f
 Xwire_outp_high outp_high 0 cparasitic c=20f
 Xwire_outn_high outn_high 0 cparasitic c=20f
 * Add the well junctions that the extraction leaves out
@@ -37,12 +45,18 @@ Xbias_low vdd 0 vdd vcas_low gatep_low gaten_low cascode_bias
 Xstage_low vdd 0
 + gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low gatep_low
 + gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low gaten_low
-+ vdd vdd vdd vdd vcas_low drainp_low drainn_low output_stage
++ vdd vdd vdd vdd vcas_low stagep_low stagen_low output_stage
+Xtrap_low stagep_low stagen_low trapp_low trapn_low drainp_low drainn_low 0 hd3_trap
+Xinductors_low stagep_low stagen_low trapp_low trapn_low drainp_low drainn_low 0 trap_inductors
 Xdut_low vdd 0 vdd range_low drainp_low drainn_low outp_low outn_low range_attenuator
 Xbalun_low outp_low outn_low vdd ant_low 0 balun
 Rant_low ant_low 0 50
-Xwire_drainp_low drainp_low 0 cparasitic c=5f
-Xwire_drainn_low drainn_low 0 cparasitic c=5f
+Xwire_stagep_low stagep_low 0 cparasitic c=25f
+Xwire_stagen_low stagen_low 0 cparasitic c=25f
+Xwire_trapp_low trapp_low 0 cparasitic c=10f
+Xwire_trapn_low trapn_low 0 cparasitic c=10f
+Xwire_drainp_low drainp_low 0 cparasitic c=15f
+Xwire_drainn_low drainn_low 0 cparasitic c=15f
 Xwire_outp_low outp_low 0 cparasitic c=20f
 Xwire_outn_low outn_low 0 cparasitic c=20f
 * Add the well junctions that the extraction leaves out

@@ -16,12 +16,14 @@ Xstage VDD VSS
 + gaten0 gaten1 gaten2 gaten3 gaten4 gaten5 gaten6 gaten7 gaten8 gaten9 gaten10 gaten11 gaten12 gaten13 gaten14
 + CODE0 CODE1 CODE2 CODE3 vcas drainp drainn output_stage
 
-* HD3 trap and blockers between the stage and the attenuator
-Xtrap drainp drainn trapp trapn linkp linkn VSS hd3_trap
-Xinductors drainp drainn trapp trapn linkp linkn VSS trap_inductors
-
 * Range attenuator and tuning
 Xattenuator VDD VSS EN RANGE linkp linkn OUTP OUTN range_attenuator
+
+* HD3 trap and blockers between the stage and the attenuator
+* Place them after the other blocks, so that a mismatch sample of the blocks
+* above draws the same values as it did before the trap.
+Xtrap drainp drainn trapp trapn linkp linkn VSS hd3_trap
+Xinductors drainp drainn trapp trapn linkp linkn VSS trap_inductors
 
 * Estimate the wire loads between the blocks
 * The unit gate nets run about 40 um each from the buffer into the array.
