@@ -795,7 +795,9 @@ def draw_range_attenuator(layout):
 # TopMetal1 and TopMetal2 in one row along the outer edge, where its inductor
 # lands: TRAP over the trap MIM, then STAGE and LINK over the blocker, so that
 # the trap leg runs from STAGE to one side and the blocker to the other. A
-# substrate tie rings the block.
+# substrate tie rings the block. The bleed resistor lies along the axis, from
+# under the trap_mid bar out between the blocker plates to the ring's far side,
+# so that it is its own mirror image.
 PLATE_ORIGIN = 0.5                  # bottom of both Metal5 plates, from the axis
 TIE = 1.0                           # width of the substrate tie's Activ
 TIE_GAP = 1.0                       # from the tie to any plate or pad
@@ -807,6 +809,7 @@ PAD = 6.0                           # pin pads, square
 # draws up to 0.03 um past the MIM, itself 0.6 um inside the Metal5 plate.
 PAD_RISE = 1.2                      # pad row above the blocker's Metal5 plate
 PAD_SPACE = 2.0                     # TopMetal2 space between pads
+BLEED_INSET = 1.0                   # bleed body's start inside the trap plate's far edge
 
 
 def draw_trap_half(sheet, devices, half, x_trap, x_block, pad_y):
@@ -855,8 +858,23 @@ def draw_tie_half(sheet, width, height):
     sheet.box("metal1", 0.08, height - TIE + 0.08, width - 0.08, height - 0.08)
 
 
+def draw_bleed(sheet, params, trap, width):
+    """The bleed resistor from the trap_mid bar to the ring, its body centred on the axis."""
+    w, l = microns(params["w"]), microns(params["l"])
+    x = trap["plate"][2] - BLEED_INSET
+    ring = width - TIE
+    if x + l + 0.43 > ring - TIE_GAP + 1e-6:
+        raise SystemExit(f"draw: hd3_trap bleed resistor of {l:g} um reaches the ring; "
+                         "the blocker plates are too small to hold it")
+    low, high = draw_resistor(sheet, params, x, -w / 2, across=True)
+    # Raise the trap_mid head into the bar on Metal5
+    sheet.stack("metal1", "metal5", *lead(low))
+    # Run the VSS head into the ring's Metal1 along the axis
+    sheet.box("metal1", high[0], high[1], ring + TIE / 2, high[3])
+
+
 def draw_hd3_trap(layout):
-    """The HD3 trap's MIMs: trap MIMs at the axis on trap_mid, blockers beside them, pads outside."""
+    """The HD3 trap: trap MIMs at the axis on trap_mid, blockers beside them, bleed on the axis, pads outside."""
     print("draw: hd3_trap from ip/hd3_trap.sp")
     devices = read_devices(ROOT / "ip/hd3_trap.sp")
     cell = layout.create_cell("hd3_trap")
@@ -871,9 +889,11 @@ def draw_hd3_trap(layout):
     width = x_block + plate("block") + TIE_GAP + TIE
     pad_y = PLATE_ORIGIN + max(plate("trap"), plate("block")) + PAD_RISE
     height = pad_y + PAD + TIE_GAP + TIE
+    traps = []
     for sheet, half in ((top, "p"), (top.mirrored(), "n")):
-        draw_trap_half(sheet, devices, half, x_trap, x_block, pad_y)
+        traps.append(draw_trap_half(sheet, devices, half, x_trap, x_block, pad_y)[0])
         draw_tie_half(sheet, width, height)
+    draw_bleed(top, devices["Xtrap_bleed"][2], traps[0], width)
     top.label("metal1", "VSS", TIE / 2, height / 2)
     return cell
 
