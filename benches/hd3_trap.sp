@@ -7,12 +7,12 @@ Jeweltx HD3 trap notch bench, extracted MIMs with their lumped inductors
 * tank looks like at 3f0, where its capacitance and the resistor set the load.
 * The balun's inductance is left out, because the balun is chosen again around
 * the trap; a fixed inductor tuned to 1.2 pF at f0 would count the trap's own
-* capacitance as detuning at f0 that the chosen balun removes (with one, the
-* rejection at 3f0 read 0.3 to 0.7 dB lower). A copy of the same load driven
-* through a short stands in for the network, and the rejection at each
-* frequency is the network's loss there less its loss at f0.
-* rshunt gives trap_mid, which only capacitors reach, a DC path.
-.option num_threads=1 rshunt=1e12
+* capacitance as detuning at f0 that the chosen balun removes (with 3.545 nH
+* across the links, the rejection at 3f0 read 0.4 to 0.7 dB lower at tt,
+* slow_cold and fast_cold). A copy of the same load driven through a short
+* stands in for the network, and the rejection at each frequency is the
+* network's loss there less its loss at f0.
+.option num_threads=1
 .include $ROOT/ip/trap_inductors.sp
 
 * Network under test
