@@ -65,15 +65,15 @@ After EN rises the carrier is within 0.2 dB of its final level in 2.7 ns at fast
 
 ## Layout
 
-`make layout` draws the output stage and the range attenuator from the kit's SG13G2 PCells into build/layout/, and `make extract` extracts them and merges each transistor's fingers for the whole-circuit benches. Each block has its own sign-off configuration with DRC, LVS, its own row and a planted fault. A unit that the netlist lacks is drawn as a dummy, so a slip in ip/output_stage.sp reaches the drawn and extracted stage. `make layout` also draws the HD3 trap's four MIMs from the sizes in ip/hd3_trap.sp, mirrored about the axis of the halves, with a pad on TopMetal1 and TopMetal2 for each inductor and a substrate ring; its inductors stay lumped in ip/trap_inductors.sp.
+`make layout` draws the output stage and the range attenuator from the kit's SG13G2 PCells into build/layout/, and `make extract` extracts them and merges each transistor's fingers for the whole-circuit benches. Each block has its own sign-off configuration with DRC, LVS, its own row and a planted fault. A unit that the netlist lacks is drawn as a dummy, so a slip in ip/output_stage.sp reaches the drawn and extracted stage. `make layout` also draws the HD3 trap's four MIMs and its bleed resistor from the sizes in ip/hd3_trap.sp, mirrored about the axis of the halves, with a pad on TopMetal1 and TopMetal2 for each inductor and a substrate ring. The bleed resistor lies on the axis itself, from trap_mid to the ring. The trap's inductors stay lumped in ip/trap_inductors.sp.
 
 | Block | Size (um) | Area (um²) | Own row, extracted, five corners | Planted fault |
 |---|---|---|---|---|
 | output_stage | 200.35 by 22.00 | 4408 | imbalance of the halves' drain currents 0.04 to 0.15%, against ±1% | one unit left out of the N half, caught by LVS; half of group 3 deleted from the netlist, caught by the model's steps_high in signoff/jeweltx.toml |
 | range_attenuator | 229.30 by 48.80 | 11190 | ratio of the ranges 19.42 to 20.47 dB, against 19 to 21 dB, and drain balance in the low range -0.32 to -0.08%, against ±1%, on its merged extraction | the P series arm at half its width, caught by the balance row |
-| hd3_trap | 52.55 by 74.66 | 3923 | depth of the trap's and blockers' notches between 2.5 f0 and 3.5 f0, less their loss at f0, 32.76 to 33.26 dB, against at least 30 dB, with the lumped inductors (the rejection at 3f0 itself reads 18.5 to 32.7 dB) | both trap MIMs at 0.7 of their area, caught by the notch row at 22.7 to 22.8 dB |
+| hd3_trap | 68.23 by 101.54 | 6928 | depth of the trap's and blockers' notches between 2.5 f0 and 3.5 f0, less their loss at f0, 26.92 to 27.27 dB, against at least 24 dB, with the lumped inductors (the rejection at 3f0 itself reads 13.8 to 26.9 dB) | both trap MIMs at 0.7 of their area, caught by the notch row at 17.43 to 17.76 dB |
 
-The pictures are drawn by layout/picture.py from build/layout.
+The hd3_trap row comes from `signoff run signoff/hd3_trap.toml` after `make layout extract`, on the extracted layout at the five corners, and its fault figures from the same run's fault check. The pictures are drawn by layout/picture.py from build/layout.
 
 ![Output stage layout](doc/output_stage_layout.png)
 
