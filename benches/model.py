@@ -33,8 +33,8 @@ CARD = ["current0", "current1", "current2", "current3",
         "rtop_temp_coefficient", "fundamental_ratio",
         "antenna_high_real", "antenna_high_imag", "drain_high_real", "drain_high_imag",
         "antenna_low_real", "antenna_low_imag", "drain_low_real", "drain_low_imag",
-        "conductance", "branch_hd2", "rejection_high", "rejection_low", "skew", "imbalance",
-        "branch_hd3", "rejection3_high", "rejection3_low"]
+        "conductance", "branch_hd2", "branch_hd2_phase", "rejection_high", "rejection_low", "skew",
+        "imbalance", "on_time_difference", "branch_hd3", "rejection3_high", "rejection3_low"]
 
 
 class ModelError(Exception):
@@ -180,7 +180,8 @@ def edge_skews(time, gatep, gaten, level, start, periods):
     it, searched from a quarter period before, the GATEP fall after it and the GATEN
     rise that opposes that. The skews are GATEN's edge less the opposite GATEP edge,
     so LON late is positive. Returns the rise and fall pairs' mean skews in s, the
-    worse of the two in magnitude, and the duty of each half.
+    worse of the two in magnitude, their mean, which is the N half's delay, and
+    the duty of each half.
     """
     if time[-1] < start + (periods + 1) * PERIOD * (1 - 1e-9):
         raise ModelError(f"gate waveforms end at {time[-1] * 1e9:.3f} ns, before {periods} periods from "
@@ -200,12 +201,12 @@ def edge_skews(time, gatep, gaten, level, start, periods):
     for value, what in ((rise, "rise"), (fall, "fall")):
         if abs(value) > PERIOD / 4:
             raise ModelError(f"{what} pair skew of {value * 1e12:.1f} ps is not an opposing edge")
-    return {"rise": rise, "fall": fall, "edge": max(rise, fall, key=abs),
+    return {"rise": rise, "fall": fall, "edge": max(rise, fall, key=abs), "mean": (rise + fall) / 2,
             "duty_p": float(np.mean(duty_p)), "duty_n": float(np.mean(duty_n))}
 
 
 def gate_skews(folder, name, supply):
-    """Per-edge skew of unit gates 0 of the two halves over the drive run's windows."""
+    """Skews and duties of unit gates 0 of the two halves over the drive run's windows."""
     vectors = harmonics.read_raw(folder / f"{name}.raw")
     for key in ("v(gatep0)", "v(gaten0)"):
         if key not in vectors:
@@ -270,9 +271,10 @@ def extract(folder, includes, corner_vdd, corner_temp):
     stop = SETTLE + 2 * WINDOW_PERIODS * PERIOD
     drive = forced_drive(folder, BENCHES / "model_drive.sp", includes, drain_high, stop)
 
-    # Take the per-edge skew at the unit gates from the run with the drains at VDD,
+    # Take the skews and duties at the unit gates from the run with the drains at VDD,
     # which is the buffer bench's circuit with its 5 ps at the pins
     skews = gate_skews(folder, "drive_still", corner_vdd)
+    on_time_difference = (skews["duty_p"] - skews["duty_n"]) * PERIOD
 
     # Take the halves' imbalance from the stage balance deck, whose bias the netlist holds
     balance = run_deck(folder, "balance", BENCHES / "stage_balance.sp", includes,
@@ -310,6 +312,7 @@ def extract(folder, includes, corner_vdd, corner_temp):
     half_dc = (bias["current15_a"] + bias["current15_n_a"]) / 2
     fundamental_ratio = abs(drive["current"]) / half_dc
     branch_hd2 = branch_harmonic_db(drive["still"], 2)
+    branch_hd2_phase = branch_second_phase(drive["still"])
     branch_hd3 = branch_harmonic_db(drive["still"], 3)
 
     card = {
@@ -322,9 +325,9 @@ def extract(folder, includes, corner_vdd, corner_temp):
         "drain_high_real": drain_high.real, "drain_high_imag": drain_high.imag,
         "antenna_low_real": load["antenna_low_real_ohm"], "antenna_low_imag": load["antenna_low_imag_ohm"],
         "drain_low_real": drain_low.real, "drain_low_imag": drain_low.imag,
-        "conductance": drive["conductance"], "branch_hd2": branch_hd2,
+        "conductance": drive["conductance"], "branch_hd2": branch_hd2, "branch_hd2_phase": branch_hd2_phase,
         "rejection_high": load["rejection_high_db"], "rejection_low": load["rejection_low_db"],
-        "skew": skews["edge"], "imbalance": imbalance,
+        "skew": skews["mean"], "imbalance": imbalance, "on_time_difference": on_time_difference,
         "branch_hd3": branch_hd3,
         "rejection3_high": load["rejection3_high_db"], "rejection3_low": load["rejection3_low_db"],
     }
@@ -335,6 +338,7 @@ def extract(folder, includes, corner_vdd, corner_temp):
         "susceptance_ms": 1e3 * drive["susceptance"],
         "skew_rise_ps": 1e12 * skews["rise"],
         "skew_fall_ps": 1e12 * skews["fall"],
+        "skew_edge_ps": 1e12 * skews["edge"],
         "duty_difference_pct": 100 * (skews["duty_p"] - skews["duty_n"]),
         "differential_hd2_dbc": differential_harmonic_db(drive["still"], 2),
         "drain_difference_f0_ohm": load["drain_difference_f0_ohm"],
@@ -361,12 +365,27 @@ def branch_harmonic_db(phasors, order):
     return 20 * math.log10(max(sum(ratios) / 2, 1e-15))
 
 
+def branch_second_phase(phasors):
+    """Phase in rad of one half's second harmonic less twice its fundamental's, for the mean of the halves.
+
+    A delay of a half leaves this phase alone, and so does the antiphase of the
+    halves' fundamentals.
+    """
+    ratios = []
+    for half in ("p", "n"):
+        fundamental = phasors[half][0]
+        if not abs(fundamental) > 0:
+            raise ModelError(f"the {half.upper()} half's fundamental is {fundamental}")
+        ratios.append(phasors[half][1] * abs(fundamental) / fundamental ** 2)
+    return cmath.phase(sum(ratios) / 2)
+
+
 def differential_harmonic_db(phasors, order):
     """The halves' differential harmonic over their differential fundamental, in dBc.
 
-    The drive run holds every difference between the halves at once: skew, duty and
-    amplitude. The card does not use this figure; it shows what the HD2 relation
-    leaves out.
+    The drive run holds every difference between the halves at once: delay, duty and
+    amplitude. The card does not use this figure; it checks the HD2 relation, whose
+    imbalance comes from another run.
     """
     fundamental = abs(phasors["p"][0] - phasors["n"][0])
     if not fundamental > 0:
@@ -416,8 +435,10 @@ def print_parameters(card, checks):
     print(f"branch_hd3_dbc = {card['branch_hd3']:.3f}")
     for range_name in ("high", "low"):
         print(f"rejection3_{range_name}_db = {card[f'rejection3_{range_name}']:.3f}")
-    print(f"skew_edge_ps = {1e12 * card['skew']:.4f}")
+    print(f"branch_hd2_phase_deg = {math.degrees(card['branch_hd2_phase']):.3f}")
+    print(f"skew_mean_ps = {1e12 * card['skew']:.4f}")
     print(f"imbalance_n_over_p_pct = {100 * card['imbalance']:.5f}")
+    print(f"on_time_difference_ps = {1e12 * card['on_time_difference']:.4f}")
     for key, value in checks.items():
         print(f"{key} = {value:.5f}")
 
@@ -470,6 +491,9 @@ def main(argv=None):
             print(f"model_pout_{range_name}_dbm = {figures[f'pout_{range_name}_dbm']:.4f}")
             print(f"loadline_loss_{range_name}_db = {figures[f'loadline_loss_{range_name}_db']:.4f}")
         print(f"model_hd2_dbm = {figures['hd2_high_dbm']:.3f}")
+        # The relation's HD2 at the drains, to read against differential_hd2_dbc
+        differential = figures["hd2_high_dbm"] - figures["pout_high_dbm"] + card["rejection_high"]
+        print(f"model_differential_hd2_dbc = {differential:.3f}")
         print(f"model_hd3_dbm = {figures['hd3_high_dbm']:.3f}")
 
         if args.bench == "steps":

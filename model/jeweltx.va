@@ -40,12 +40,17 @@ module jeweltx(VDD, VSS, EN, RANGE, CODE0, CODE1, CODE2, CODE3, POUT, HD2, HD3);
     // In-phase output conductance of one half at code 15, under the load's own swing
     parameter real conductance = 0 from [0:inf);       // S
 
-    // Second harmonic: one half's drain current, the load's rejection, the halves' imbalance
+    // LO, ahead of the bound on the on-time that uses it
+    parameter real frequency = 2.44e9 from (0:inf);    // Hz
+
+    // Second harmonic: one half's drain current, the load's rejection, the halves' differences
     parameter real branch_hd2 = -20;                   // dBc, second over fundamental of one half
+    parameter real branch_hd2_phase = 0 from [-`M_PI:`M_PI]; // rad, phase of that second less twice the fundamental's
     parameter real rejection_high = 13;                // dB, load at 2f0 against f0, high range
     parameter real rejection_low = 13;                 // dB, low range
-    parameter real skew = 0;                           // s, residual per-edge skew of the N half behind the P half
+    parameter real skew = 0;                           // s, delay of the N half behind the P half, mean of its edges
     parameter real imbalance = 0 from (-1:inf);        // amplitude of the N half over the P half, less 1
+    parameter real on_time_difference = 0 from (-0.25 / frequency:0.25 / frequency); // s, P half's on-time less the N half's
 
     // Third harmonic: one half's drain current and the load's rejection. The halves'
     // third harmonics are in antiphase, as their fundamentals are, so they add.
@@ -53,7 +58,6 @@ module jeweltx(VDD, VSS, EN, RANGE, CODE0, CODE1, CODE2, CODE3, POUT, HD2, HD3);
     parameter real rejection3_high = 20;               // dB, load at 3f0 against f0, high range
     parameter real rejection3_low = 20;                // dB, low range
 
-    parameter real frequency = 2.44e9 from (0:inf);    // Hz, LO
     parameter real antenna_resistance = 50 from (0:inf); // Ohm
     parameter real power_floor = 1e-21 from (0:inf);   // W, floor of every logarithm (-180 dBm)
 
@@ -61,7 +65,9 @@ module jeweltx(VDD, VSS, EN, RANGE, CODE0, CODE1, CODE2, CODE3, POUT, HD2, HD3);
     real bit0, bit1, bit2, bit3;
     real vcas, scale, current, full, drive;
     real antenna_real, antenna_imag, drain_real, drain_imag, rejection, rejection3;
-    real g, load_real, load_imag, antenna_squared, power, pout, phase, sum;
+    real g, load_real, load_imag, antenna_squared, power, pout;
+    real ratio, phase, duty, weight, difference_real, difference_imag, common_real, common_imag;
+    real rotated_real, rotated_imag, sum;
 
     analog begin
         // Read the pins as logic levels
@@ -104,9 +110,22 @@ module jeweltx(VDD, VSS, EN, RANGE, CODE0, CODE1, CODE2, CODE3, POUT, HD2, HD3);
         power = antenna_squared / (2 * antenna_resistance);
         pout = 10 * log(max(power, power_floor) / 1e-3);
 
-        // Second harmonic from the halves' imbalance: |1 - K exp(-j 2 w skew)|^2 / 4 of one half's
+        // Second harmonic of the halves over one half's c exp(j phi), squared:
+        // |1 - K exp(-j 2 w skew) - (pi D / 2c) exp(-j phi) (1 + K exp(-j 2 w skew))|^2 / 4.
+        // The N half is the P half delayed by the skew and scaled by K = 1 + imbalance. A P half
+        // longer by D of the period has (pi / 2) D less second over fundamental and the N half
+        // as much more, as rectangular currents give.
+        ratio = pow(10, branch_hd2 / 20);
         phase = 2 * `M_TWO_PI * frequency * skew;
-        sum = 1 + (1 + imbalance) * (1 + imbalance) - 2 * (1 + imbalance) * cos(phase);
+        duty = on_time_difference * frequency;
+        weight = `M_PI * duty / (2 * ratio);
+        difference_real = 1 - (1 + imbalance) * cos(phase);
+        difference_imag = (1 + imbalance) * sin(phase);
+        common_real = 1 + (1 + imbalance) * cos(phase);
+        common_imag = -(1 + imbalance) * sin(phase);
+        rotated_real = common_real * cos(branch_hd2_phase) + common_imag * sin(branch_hd2_phase);
+        rotated_imag = common_imag * cos(branch_hd2_phase) - common_real * sin(branch_hd2_phase);
+        sum = pow(difference_real - weight * rotated_real, 2) + pow(difference_imag - weight * rotated_imag, 2);
 
         V(POUT, VSS) <+ pout;
         V(HD2, VSS) <+ pout + branch_hd2 - rejection + 10 * log(max(sum / 4, power_floor / 1e-3));

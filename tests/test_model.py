@@ -21,8 +21,8 @@ import synth_raw  # noqa: E402
 BENCHES_BALANCE = ROOT / "benches/stage_balance.sp"
 
 # Hand-worked card: groups of 0.5, 1, 2 and 4 mA, a = 0.6, Za = 100 Ohm, Zd = 75 Ohm,
-# 0.5 mS of conductance at code 15, 10 ps of skew and 2% of imbalance, one half's
-# third harmonic at -12 dBc and the load's rejection at 3f0 of 40 and 30 dB
+# 0.5 mS of conductance at code 15, 10 ps of skew and 2% of imbalance, halves of equal
+# on-time, one half's third harmonic at -12 dBc and the load's rejection at 3f0 of 40 and 30 dB
 CARD = {
     "current0": 0.5e-3, "current1": 1e-3, "current2": 2e-3, "current3": 4e-3,
     "supply_nominal": 1.2, "temp_nominal": 27, "vcas_nominal": 0.6,
@@ -30,8 +30,8 @@ CARD = {
     "fundamental_ratio": 0.6,
     "antenna_high_real": 100, "antenna_high_imag": 0, "drain_high_real": 75, "drain_high_imag": 0,
     "antenna_low_real": 0, "antenna_low_imag": -10, "drain_low_real": 20, "drain_low_imag": 0,
-    "conductance": 0.5e-3, "branch_hd2": -20, "rejection_high": 13, "rejection_low": 4,
-    "skew": 10e-12, "imbalance": 0.02,
+    "conductance": 0.5e-3, "branch_hd2": -20, "branch_hd2_phase": 0, "rejection_high": 13, "rejection_low": 4,
+    "skew": 10e-12, "imbalance": 0.02, "on_time_difference": 0,
     "branch_hd3": -12, "rejection3_high": 40, "rejection3_low": 30,
 }
 
@@ -162,6 +162,52 @@ def test_hd2_of_balanced_halves_reads_its_floor(tmp_path):
     assert point["hd3"] == pytest.approx(2.7445 - 12 - 40, abs=0.002)
 
 
+def test_hd2_from_on_time_alone(tmp_path):
+    # 2 ps longer P half: D = 2 ps * 2.44 GHz = 0.00488, (pi / 2) D = 0.0076655 of the carrier, -42.309 dBc,
+    # whatever one half's own second harmonic and its phase
+    for phase in (0, 1.0):
+        point = run_point(tmp_path, {"en": 1, "range": 1, "code": 15},
+                          changes={"skew": 0, "imbalance": 0, "on_time_difference": 2e-12, "branch_hd2_phase": phase})
+        assert point["hd2"] == pytest.approx(2.7445 - 13 - 42.3092, abs=0.002)
+    point = run_point(tmp_path, {"en": 1, "range": 1, "code": 15},
+                      changes={"skew": 0, "imbalance": 0, "on_time_difference": 2e-12, "branch_hd2": -30})
+    assert point["hd2"] == pytest.approx(2.7445 - 13 - 42.3092, abs=0.002)
+
+
+def test_hd2_on_time_partly_cancels_skew(tmp_path):
+    # With K = 1 the sum is |j sin(w skew) - m exp(-j phi) cos(w skew)|^2, m = pi D / 2c = 0.076655.
+    # At phi = -90 degrees: 0.152710 - 0.075756 = 0.076954, -22.275 dB, under the skew's -16.323 dB
+    # alone. At +90 degrees the two add: 0.228466, -12.824 dB.
+    changes = {"imbalance": 0, "on_time_difference": 2e-12}
+    point = run_point(tmp_path, {"en": 1, "range": 1, "code": 15},
+                      changes=dict(changes, branch_hd2_phase=-math.pi / 2))
+    assert point["hd2"] == pytest.approx(2.7445 - 20 - 13 - 22.2754, abs=0.002)
+    point = run_point(tmp_path, {"en": 1, "range": 1, "code": 15},
+                      changes=dict(changes, branch_hd2_phase=math.pi / 2))
+    assert point["hd2"] == pytest.approx(2.7445 - 20 - 13 - 12.8236, abs=0.002)
+
+
+def test_hd2_on_time_against_imbalance(tmp_path):
+    # No skew, phi = 0: |(1 - K) - m (1 + K)| / 2 = |-0.02 + 0.076655 * 2.02| / 2 = 0.067421, -23.424 dB
+    point = run_point(tmp_path, {"en": 1, "range": 1, "code": 15},
+                      changes={"skew": 0, "on_time_difference": -2e-12})
+    assert point["hd2"] == pytest.approx(2.7445 - 20 - 13 - 23.4240, abs=0.002)
+
+
+def test_hd2_on_time_from_zero_start_reads_the_floor(tmp_path):
+    # No current: the duty term leaves the carrier's floor finite
+    point = run_point(tmp_path, {"en": 0, "range": 1, "code": 15}, changes={"on_time_difference": 2e-12})
+    assert point["pout"] == pytest.approx(-180.0, abs=1e-6)
+    assert math.isfinite(point["hd2"])
+
+
+@pytest.mark.parametrize("changes", [{"on_time_difference": 110e-12}, {"branch_hd2_phase": 4.0}])
+def test_model_refuses_garbled_new_parameter(tmp_path, changes):
+    # An on-time difference beyond a quarter period, or a phase beyond pi, stops the simulator
+    with pytest.raises(AssertionError, match="out of bounds"):
+        run_point(tmp_path, {"en": 1, "range": 1, "code": 15}, changes=changes)
+
+
 def test_sweep_prints_the_harmonics_at_code15(tmp_path):
     # The model bench's own sweep deck over the hand-worked card
     print("test_model: running the sweep deck over the hand-worked card")
@@ -221,6 +267,20 @@ def test_edge_skews_read_known_edges():
     assert skews["edge"] == pytest.approx(0.8e-12, abs=0.01e-12)
     assert skews["duty_p"] == pytest.approx(0.502, abs=1e-5)
     assert skews["duty_n"] == pytest.approx(0.498 + 1.1e-12 / model.PERIOD, abs=1e-5)
+    assert skews["mean"] == pytest.approx(0.25e-12, abs=0.01e-12)
+
+
+def test_edge_skews_split_delay_from_on_time():
+    # Both N edges 0.6 ps late on P halves of 50%: a delay of 0.6 ps and equal on-times.
+    # The rise pair alone late by 1.2 ps: a delay of 0.6 ps and an N half 1.2 ps longer.
+    time, gatep, gaten = gate_waves(0.6e-12, 0.6e-12, duty=0.5)
+    skews = model.edge_skews(time, gatep, gaten, 0.6, 2 * model.PERIOD, 7)
+    assert skews["mean"] == pytest.approx(0.6e-12, abs=0.01e-12)
+    assert (skews["duty_p"] - skews["duty_n"]) * model.PERIOD == pytest.approx(0, abs=0.02e-12)
+    time, gatep, gaten = gate_waves(1.2e-12, 0, duty=0.5)
+    skews = model.edge_skews(time, gatep, gaten, 0.6, 2 * model.PERIOD, 7)
+    assert skews["mean"] == pytest.approx(0.6e-12, abs=0.01e-12)
+    assert (skews["duty_p"] - skews["duty_n"]) * model.PERIOD == pytest.approx(-1.2e-12, abs=0.02e-12)
 
 
 def test_edge_skews_keep_the_sign_of_the_worse_edge():
@@ -261,6 +321,16 @@ def test_differential_harmonic_of_the_halves():
     phasors = {"p": np.array([2.0, 0.11, 0.5]), "n": np.array([-2.0, 0.09, -0.5])}
     assert model.differential_harmonic_db(phasors, 2) == pytest.approx(20 * math.log10(0.005))
     assert model.differential_harmonic_db(phasors, 3) == pytest.approx(20 * math.log10(0.25))
+
+
+def test_branch_second_phase_ignores_delay_and_antiphase():
+    # Second over fundamental of 0.1 at 30 degrees in the P half; the N half is the P half
+    # in antiphase and delayed by 1 ps, which turns its fundamental by -w and its second by -2w
+    turn = 2 * math.pi / model.PERIOD * 1e-12
+    second = 0.1 * np.exp(1j * math.radians(30))
+    p = np.array([2.0, 2.0 * second, 0.0])
+    n = np.array([-2.0 * np.exp(-1j * turn), 2.0 * second * np.exp(-2j * turn), 0.0])
+    assert model.branch_second_phase({"p": p, "n": n}) == pytest.approx(math.radians(30), abs=1e-9)
 
 
 def test_branch_harmonics_refuse_a_dead_half():
@@ -313,7 +383,8 @@ def test_card_refuses_garbled_parameter(tmp_path):
         model.write_card(tmp_path, card)
 
 
-@pytest.mark.parametrize("key", ["skew", "imbalance", "branch_hd3", "rejection3_high", "rejection3_low"])
+@pytest.mark.parametrize("key", ["skew", "imbalance", "branch_hd3", "rejection3_high", "rejection3_low",
+                                 "on_time_difference", "branch_hd2_phase"])
 def test_card_refuses_missing_new_parameter(tmp_path, key):
     card = dict(CARD)
     del card[key]
@@ -321,7 +392,8 @@ def test_card_refuses_missing_new_parameter(tmp_path, key):
         model.write_card(tmp_path, card)
 
 
-@pytest.mark.parametrize("key", ["skew", "imbalance", "branch_hd3", "rejection3_high", "rejection3_low"])
+@pytest.mark.parametrize("key", ["skew", "imbalance", "branch_hd3", "rejection3_high", "rejection3_low",
+                                 "on_time_difference", "branch_hd2_phase"])
 @pytest.mark.parametrize("value", [float("nan"), float("inf")])
 def test_card_refuses_garbled_new_parameter(tmp_path, key, value):
     with pytest.raises(model.ModelError, match=key):
