@@ -15,6 +15,8 @@ import model  # noqa: E402
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 SUPPLIES = [round(1.08 + 0.02 * k, 2) for k in range(13)]
 TEMPERATURES = list(range(-40, 90, 5))
+HALVES = ("skew", "imbalance", "on_time_difference")
+BUFFER_COLUMNS = ("skew_ps", "duty_difference_pct")
 
 
 def read_card(path):
@@ -37,10 +39,11 @@ def read_card(path):
 
 
 def evaluate(folder, card, points):
-    """POUT and HD2 of the compiled model at each point: vdd, temp, en, range, code, skew, imbalance.
+    """POUT and HD2 of the compiled model at each point: vdd, temp, en, range, code, and the
+    halves' skew, imbalance and on-time difference.
 
-    A point without its own skew or imbalance takes the card's, which the model
-    bench took from the corner's block runs.
+    A point without its own skew, imbalance or on-time difference takes the card's,
+    which the model bench took from the corner's block runs.
     """
     results = [None] * len(points)
     temperatures = sorted({point["temp"] for point in points})
@@ -50,7 +53,7 @@ def evaluate(folder, card, points):
         for index, point in enumerate(points):
             if point["temp"] != temp:
                 continue
-            changes = {key: point.get(key, card[key]) for key in ("skew", "imbalance")}
+            changes = {key: point.get(key, card[key]) for key in HALVES}
             values = " ".join(f"{key}={changes.get(key, card[key]):.9g}" for key in model.CARD)
             supply = f"supply{index}"
             pins = [supply if point["en"] else "0", supply if point["range"] else "0"]
@@ -87,16 +90,22 @@ def mismatch_points(buffer_rows, stage_rows, card):
     """Pair the buffer's and the stage's samples by seed, for the model's HD2 at code 15, high range.
 
     The two blocks draw their mismatch independently, so the pairing by seed is
-    as good as any other. The skew is the worse per-edge skew of the sample.
+    as good as any other. Each buffer sample gives the model's skew as the mean of
+    its two edge pairs' skews, which is the N half's delay, and its on-time
+    difference as the duty difference of the halves, as the model bench takes both.
     """
     stage = {row["seed"]: float(row["imbalance_pct"]) for row in stage_rows}
     points = []
     for row in buffer_rows:
         if row["seed"] not in stage:
             raise model.ModelError(f"stage records lack seed {row['seed']}")
+        missing = [column for column in BUFFER_COLUMNS if not row.get(column)]
+        if missing:
+            raise model.ModelError(f"buffer record of seed {row['seed']} lacks {', '.join(missing)}")
         points.append({"seed": int(row["seed"]), "vdd": card["supply_nominal"], "temp": card["temp_nominal"],
-                       "en": 1, "range": 1, "code": 15, "skew": float(row["skew_edge_ps"]) * 1e-12,
-                       "imbalance": stage[row["seed"]] / 100})
+                       "en": 1, "range": 1, "code": 15, "skew": float(row["skew_ps"]) * 1e-12,
+                       "imbalance": stage[row["seed"]] / 100,
+                       "on_time_difference": float(row["duty_difference_pct"]) / 100 * model.PERIOD})
     return points
 
 
@@ -164,8 +173,8 @@ def main(argv=None):
         rows = [["model", "slow_cold", point["seed"], f"{pout:.4f}", f"{hd2:.3f}", f"{hd2 - pout:.3f}"]
                 for point, (pout, hd2) in zip(points, results)]
         write_csv(records / "mismatch_mc.csv",
-                  source + ", slow_cold card, with the skew_edge_ps of mismatch_buffer.csv and the "
-                  "imbalance_pct of mismatch_stage.csv paired by seed",
+                  source + ", slow_cold card, with the skew_ps and duty_difference_pct of mismatch_buffer.csv "
+                  "and the imbalance_pct of mismatch_stage.csv paired by seed",
                   ["source", "corner", "seed", "pout_dbm", "hd2_dbm", "hd2_dbc"], rows)
         passing = sum(hd2 <= args.limit for _, hd2 in results)
         worst = max(hd2 for _, hd2 in results)
