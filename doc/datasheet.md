@@ -178,7 +178,7 @@ fast_hot, which peaks at 1.394 V at 50 Ohm, and the slow corners were not run.
 
 ![HD2 over mismatch samples](hd2_mismatch.png)
 
-The twelve whole-circuit samples of `mc` at slow_cold give HD2 from -57.2 to -43.31 dBm, all inside the -43 dBm limit (`make test`, extracted). The model maps 100 samples of the buffer's per-edge skew and 100 samples of the stage's imbalance (`make records-buffer` and `make records-stage`) through its HD2 relation. By that mapping all 100 samples lie at or below -43 dBm, the worst at -46.0 dBm. The mapping does not hold, because the model's median lies 2.9 dB and its worst 2.7 dB under the twelve whole-circuit samples. The model takes the worse per-edge skew as a delay of one whole half. Mismatch in the buffer leaves a difference of duty between the halves as well, which gives more HD2 for the same per-edge skew, and is the likely cause. That cause was not tested by a run. Take the yield from the whole-circuit samples, which meet the limit by 0.31 dB at the worst of twelve, and not from the model.
+The twelve whole-circuit samples of `mc` at slow_cold give HD2 from -57.2 to -43.31 dBm, all inside the -43 dBm limit (`make test`, extracted). The model maps 100 samples of the buffer's per-edge skew and 100 samples of the stage's imbalance (`make records-buffer` and `make records-stage`) through its HD2 relation. By that mapping all 100 samples lie at or below -43 dBm, the worst at -46.0 dBm. The mapping does not hold, because the model's median lies 2.9 dB and its worst 2.7 dB under the twelve whole-circuit samples. That mapping ran before the model took the halves' difference of on-time, and it took the worse per-edge skew as a delay of one whole half. Mismatch in the buffer leaves a difference of duty between the halves as well, which gives more HD2 for the same per-edge skew, and is the likely cause. The model now holds that term, and `make records-model` has not been run again with it. Take the yield from the whole-circuit samples, which meet the limit by 0.31 dB at the worst of twelve, and not from the model.
 
 ## Model
 
@@ -187,7 +187,7 @@ model/jeweltx.va is a figure model for .op or .dc, with the IP's pins as termina
     .model card jeweltx current0=0.58064m ... rejection_low=3.869
     Nmodel vdd 0 en range code0 code1 code2 code3 pout hd2 hd3 card
 
-The antenna power is P = |a · Σ I_k · Za / (1 + g · Zd)|² / (2 · 50 Ohm), summed over the groups that the code turns on, with each group current scaled by (VDD - VCAS) / Rtop from the corner's operating point. Here a is the ratio of the fundamental drain current to the DC current, Za and Zd are the antenna and drain impedance of the range, and g is the output conductance at code 15 scaled by the code's share of the current. The HD2 output adds one half's second harmonic, the load's rejection at 2f0 and the imbalance relation of the thesis Low-Power and Small-Area RF Transceiver Front-End with Direct Antenna Interface, section 3.2.3, with its skew and imbalance parameters. The HD3 output adds one half's third harmonic and the load's rejection at 3f0. Every logarithm takes an argument floored at 1e-21 W, so that a disabled driver reads -180 dBm.
+The antenna power is P = |a · Σ I_k · Za / (1 + g · Zd)|² / (2 · 50 Ohm), summed over the groups that the code turns on, with each group current scaled by (VDD - VCAS) / Rtop from the corner's operating point. Here a is the ratio of the fundamental drain current to the DC current, Za and Zd are the antenna and drain impedance of the range, and g is the output conductance at code 15 scaled by the code's share of the current. The HD2 output adds one half's second harmonic, the load's rejection at 2f0 and the imbalance relation of the thesis Low-Power and Small-Area RF Transceiver Front-End with Direct Antenna Interface, section 3.2.3, with the N half's delay and imbalance. To that relation it adds the halves' difference of on-time, which gives (π/2)·ΔD of the carrier at 2f0 for a difference ΔD of duty, as doc/design_notes.md derives. The HD3 output adds one half's third harmonic and the load's rejection at 3f0. Every logarithm takes an argument floored at 1e-21 W, so that a disabled driver reads -180 dBm.
 
 The `model` bench of signoff/jeweltx.toml writes the card at each corner from block runs on the same netlists as the whole circuit, as benches/model.py describes. These are its parameters (`make records-model`, block runs with the drawn blocks extracted):
 

@@ -231,11 +231,11 @@ model/jeweltx.va is the figure model of the driver's antenna power, HD2 and HD3.
 |---|---|---|
 | benches/model_bias.sp | operating points of cascode_bias and output_stage at codes 1, 2, 4, 8 and 15, parked groups' unit gates low, and steps of 60 mV and 25 K either side of the corner | the group currents, VCAS and its slopes, the top resistor's temperature coefficient |
 | benches/model_load.sp | AC of hd3_trap with its lumped inductors, range_attenuator, balun and antenna in both ranges, with the wire loads and well junctions of ip/jeweltx.sp, the stage at code 15 with its unit gates low, drains sunk by 1 A in antiphase | antenna and drain impedance of each range at f0, rejection at 2f0 and 3f0 |
-| benches/model_drive.sp | transient of lo_buffer, cascode_bias and output_stage at code 15, drains at VDD, 5 ps of skew at the LO pins | fundamental over DC, one half's HD2 and HD3, the per-edge skew of unit gates 0 |
+| benches/model_drive.sp | transient of lo_buffer, cascode_bias and output_stage at code 15, drains at VDD, 5 ps of skew at the LO pins | fundamental over DC, one half's HD2 with its phase and HD3, the delay and the difference of on-time of unit gates 0 |
 | benches/model_drive.sp again | the same with each drain forced to VDD - Re{Zd I1 exp(jwt)} from the first run's phasor | in-phase output conductance of a half |
 | benches/stage_balance.sp | transient of output_stage and cascode_bias at code 15 from ideal LO sources of 50 Ohm, 20 Ohm loads | amplitude of the N half over the P half |
 
-The antenna power is P = |a Σ I_k Za / (1 + g Zd)|² / (2 · 50 Ohm), where g is the conductance at code 15 scaled by the code's share of the current. Supply and temperature scale every group current by (VDD - VCAS) / Rtop with the measured slopes of VCAS and Rtop. The model's HD2 follows the imbalance relation of the thesis Low-Power and Small-Area RF Transceiver Front-End with Direct Antenna Interface, section 3.2.3, written as the exact phasor sum |1 - K exp(-j 2wδ)|² / 4 of the two halves' second harmonics, where the thesis's approximate form reads 3 to 6 dB higher for a small imbalance. The skew δ is the worse per-edge skew of unit gates 0 in the first drive run, taken edge pair by edge pair as the buffer bench takes it, and K is the N half's amplitude over the P half's from the stage balance run. The mismatch records replace both with each sample's. The HD3 output is the carrier plus one half's third harmonic over its fundamental, less the load's rejection at 3f0. The halves' third harmonics are in antiphase, as their fundamentals are, so they add as the carrier does, and skew and imbalance leave them alone to first order. HD3 keeps the carrier's load-line loss at f0, 0.40 dB at tt, although the trap holds the drains' swing at 3f0 near zero, so it reads low by about that much.
+The antenna power is P = |a Σ I_k Za / (1 + g Zd)|² / (2 · 50 Ohm), where g is the conductance at code 15 scaled by the code's share of the current. Supply and temperature scale every group current by (VDD - VCAS) / Rtop with the measured slopes of VCAS and Rtop. The model's HD2 adds to the carrier one half's second harmonic, the load's rejection at 2f0 and the halves' differences of delay, amplitude and on-time, as the section on harmonics derives. The delay, the difference of on-time and the phase of one half's second harmonic come from the first drive run, and the amplitude from the stage balance run. The mismatch records replace the delay, the amplitude and the on-time with each sample's. The HD3 output is the carrier plus one half's third harmonic over its fundamental, less the load's rejection at 3f0. The halves' third harmonics are in antiphase, as their fundamentals are, so they add as the carrier does, and skew and imbalance leave them alone to first order. HD3 keeps the carrier's load-line loss at f0, 0.40 dB at tt, although the trap holds the drains' swing at 3f0 near zero, so it reads low by about that much.
 
 Each parameter of the five corners, from `make records-model` (model bench on the merged extraction of output_stage and range_attenuator with the schematic of lo_buffer and cascode_bias). This table and the agreement table below were run before the HD3 trap was placed, and the section on harmonics gives the runs with it:
 
@@ -268,19 +268,43 @@ The model reads high in the low range by 0.14 to 0.21 dB at every corner. In the
 
 ### Harmonics
 
-The model bench prints the model's HD2 and HD3 at code 15 in the high range as model_hd2_dbm and model_hd3_dbm, and the agree bench prints the whole circuit's as transistor_hd2_dbm and transistor_hd3_dbm with hd2_error_db and hd3_error_db. No row reads them. These figures come from `signoff sim signoff/jeweltx.toml model agree --corner tt,slow_cold,fast_cold -j 2`, with the merged extraction of output_stage and range_attenuator, the schematic of lo_buffer, cascode_bias and hd3_trap, and the trap's inductors lumped:
+The model bench prints the model's HD2 and HD3 at code 15 in the high range as model_hd2_dbm and model_hd3_dbm. It also prints model_differential_hd2_dbc, the model's HD2 at the drains before the load's rejection, beside differential_hd2_dbc, the difference of the two halves' second harmonics in the first drive run. The agree bench prints the whole circuit's HD2 and HD3 as transistor_hd2_dbm and transistor_hd3_dbm with hd2_error_db and hd3_error_db. No row reads them.
 
-| Corner | Per-edge skew (ps) | N over P, less 1 (%) | Model HD2 (dBm) | Transistors HD2 (dBm) | Model HD3 (dBm) | Transistors HD3 (dBm) | Model minus transistors, high range (dB) |
+#### The HD2 relation
+
+Each half sinks a train of current pulses. Write one half's second harmonic over its fundamental as c·e^(jφ), where φ is the phase of the second harmonic less twice the phase of the fundamental, so that a delay of the half leaves it alone. The model takes c as branch_hd2 and φ as branch_hd2_phase, both for the mean of the two halves in the first drive run.
+
+The N half differs from the P half in three ways. It is delayed by δ, its amplitude is K = 1 + ε times the P half's, and it is on for ΔD less of the period. The delay and the amplitude give the imbalance relation of the thesis Low-Power and Small-Area RF Transceiver Front-End with Direct Antenna Interface, section 3.2.3, here as the exact phasor sum c·e^(jφ)·(1 − K·e^(−j2ωδ)). For a rectangular pulse of duty D, the second harmonic over the fundamental is cos(πD), whose slope at D = 1/2 is −π. Against the mean of the halves the P half is on ΔD/2 longer, which lowers its ratio by (π/2)·ΔD, and the N half's ratio rises by as much. So a difference of on-time adds a second harmonic in phase with the square of the fundamental, whereas a delay turns the half's own second harmonic. Over the differential fundamental, which is about twice one half's, the HD2 at the drains is
+
+    HD2 = |c·e^(jφ)·(1 − K·e^(−j2ωδ)) − (π/2)·ΔD·(1 + K·e^(−j2ωδ))| / 2
+
+and the model adds it to the carrier with the load's rejection at 2f0. For small differences it reads |c·e^(jφ)·(j2ωδ − ε) − π·ΔD| / 2. The delay's term then stands 90° − φ from the on-time's term, 76° to 84° at the corners below, so the two add nearly in power and cancel in part only where δ and ΔD have opposite signs. The imbalance's term lies along c·e^(jφ). The model divides the sum by c before its floored logarithm, so that the floor stays where it was (review D1), and it refuses an on-time difference beyond a quarter period and a phase beyond π.
+
+The model bench takes δ as the mean of the rise and fall pairs' skews of unit gates 0, and ΔD from the two gates' duties, in the first drive run. It no longer takes the worse of the two pairs. Both gates are high for more than half the period at low levels, so each pair's skew moves with the level at which it is read: in the drive run at tt on the schematics the pairs read +2.00 and −1.64 ps at VDD/2 and +24.7 and −24.3 ps at a quarter of VDD. Over levels from a quarter to three quarters of VDD their mean stays within 0.178 to 0.184 ps and the duty difference within 0.325 to 0.333%. The phase of the N half's fundamental gives a delay of 0.175 ps in the same run. The part in which the two pairs differ is already in ΔD, so the worse pair would count it twice. The mismatch records take each buffer sample's delay as skew_ps and its difference of on-time as duty_difference_pct.
+
+#### Model against the transistors
+
+These figures come from `signoff sim signoff/jeweltx.toml model agree --corner tt,slow_cold,fast_cold --schematic -j 2`, which took 11 minutes. Every block is its schematic in that run, the trap's inductors lumped. The drawn hd3_trap does not match its schematic since trap_mid was held at VSS, and without `--schematic` signoff sim extracts that drawn trap without a word, so the run takes the schematics throughout. The parameters of the HD2 relation:
+
+| Corner | Delay δ (ps) | Rise and fall pairs (ps) | On-time difference (ps) | Duty difference (%) | N over P, less 1 (%) | One half's HD2 (dBc) | Its phase φ (°) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.470 | -0.049 | -68.8 | -54.1 | -53.6 | -51.8 | +0.067 |
-| slow_cold | 0.758 | -0.107 | -61.1 | -55.1 | -53.4 | -51.6 | +0.118 |
-| fast_cold | 0.488 | -0.029 | -71.3 | -77.3 | -55.8 | -56.0 | +0.095 |
+| tt | 0.180 | +2.00, −1.64 | 1.345 | 0.328 | −0.058 | −19.1 | 10.3 |
+| slow_cold | 0.303 | +2.04, −1.43 | 1.944 | 0.474 | −0.125 | −12.0 | 13.7 |
+| fast_cold | 0.155 | +0.85, −0.54 | 0.147 | 0.036 | −0.038 | −24.5 | 5.8 |
 
-At slow_cold the whole circuit's low range gave no result, as the failures below describe, so its transistor figures come from the high range's raw file of that run, read by benches/harmonics.py. The low-range error was +0.191 dB at tt and +0.184 dB at fast_cold.
+The harmonics at code 15 in the high range. The drive run's figure in dBm is its differential_hd2_dbc with the model's carrier and the load's rejection at 2f0. The model before the duty term ran on the same schematics from `signoff sim signoff/jeweltx.toml model --corner tt,slow_cold,fast_cold --schematic -j 2`, with the worse pair as its skew:
 
-The model reads HD3 within 1.9 dB. Its HD2 reads 14.8 dB under the transistors at tt and 6.0 dB under them at slow_cold. The drive run holds the answer: the difference of the two halves' second harmonics in that run, printed as differential_hd2_dbc, is -46.8 dBc at tt and -44.7 dBc at slow_cold, and with the carrier and the load's rejection at 2f0 it gives -54.0 and -55.4 dBm, within 0.3 dB of the transistors. The per-edge skew in the relation gives only about -62 dBc at tt. The unit gates' duty also differs between the halves, by 0.33% at tt and 0.47% at slow_cold (duty_difference_pct), so at tt the P gate stays high about 1.3 ps longer than the N gate in each period. For rectangular currents a difference of duty ΔD gives (π/2)·ΔD of the fundamental at 2f0, -45.8 dBc at tt, which is about what the drive run shows. The relation has no term for it. At fast_cold the duty differs by only 0.04% and the model reads 6 dB over the transistors.
+| Corner | Model at the drains (dBc) | Drive run at the drains (dBc) | Model HD2 (dBm) | Drive run (dBm) | Transistors HD2 (dBm) | Model before the duty term (dBm) | Model HD3 (dBm) | Transistors HD3 (dBm) |
+|---|---|---|---|---|---|---|---|---|
+| tt | −45.7 | −46.9 | −58.0 | −59.2 | −59.2 | −61.6 | −50.2 | −49.2 |
+| slow_cold | −42.3 | −44.7 | −58.4 | −60.8 | −59.8 | −58.2 | −50.5 | −49.3 |
+| fast_cold | −64.7 | −69.6 | −73.2 | −78.1 | −80.1 | −70.8 | −50.6 | −50.7 |
 
-The model bench takes the skew from its first drive run, whose circuit is the buffer bench's first run: the buffer with its bias and the stage at code 15, the drains at VDD and 5 ps of skew at the LO pins. The buffer bench itself (`signoff sim signoff/jeweltx.toml buffer --corner tt,slow_cold,fast_cold`) takes 136 to 142 s a corner for its five runs, longer than the whole model bench, and gives the same per-edge skew:
+The model's HD2 reads 1.2 dB over the transistors at tt, 1.3 dB over them at slow_cold and 6.8 dB over them at fast_cold, where HD2 lies 20 dB under the other two corners. Its HD3 reads within 1.2 dB, and the duty term leaves HD3 and the power as they were. The model's power minus the transistors' is +0.006, +0.049 and −0.016 dB in the high range and +0.196, +0.248 and +0.188 dB in the low range, inside the 0.5 dB of model_high and model_low.
+
+Against the drive run, the relation reads 1.2, 2.4 and 4.9 dB high. The two halves' ratios in that run differ by 0.0090 at tt, 0.0117 at slow_cold and 0.00061 at fast_cold, read from its drive_still.raw with the windows of benches/harmonics.py, where rectangular currents with the gates' duty difference give π·ΔD = 0.0103, 0.0149 and 0.00113. The drain currents are not rectangles. A pulse whose edges each take t_e has cos(ω·t_e/2) of the rectangle's slope, which fits tt with edges of about 67 ps and slow_cold with about 87 ps. At fast_cold it would need edges slower than at tt, so a difference between the halves' ratios of about 5e-4 remains there that the gates' duty does not show. Its cause was not found. The drive run itself lies within 0.1 dB of the transistors at tt, 1.0 dB under them at slow_cold and 1.9 dB over them at fast_cold.
+
+Before the trap's last change, the same benches with the merged extraction of output_stage and range_attenuator read the model's HD2, with the worse pair as its skew, at −68.8, −61.1 and −71.3 dBm against −54.1, −55.1 and −77.3 dBm from the transistors. The per-edge skew of that drive run matched the buffer bench (`signoff sim signoff/jeweltx.toml buffer --corner tt,slow_cold,fast_cold`), which takes 136 to 142 s a corner for its five runs, longer than the whole model bench:
 
 | Corner | Drive run (ps) | Buffer bench, skew_edge_ps (ps) |
 |---|---|---|
@@ -288,7 +312,7 @@ The model bench takes the skew from its first drive run, whose circuit is the bu
 | slow_cold | 0.758 | 0.760 |
 | fast_cold | 0.488 | 0.488 |
 
-The stage balance run takes 4 to 6 s a corner. The model bench took 132 s at slow_cold and 116 s at fast_cold on one core, against 119 s at both for the bench before the trap and the harmonics were added, run the same way on the same busy machine (`signoff sim signoff/jeweltx.toml model --corner slow_cold,fast_cold -j 1`). The load deck's operating point fails and ngspice falls back to a transient one, which takes 4 to 5 s more, as the failures below describe.
+The buffer bench was not run again for its skew_ps and duty_difference_pct, which the model bench now takes from the same circuit.
 
 ### Failures on the way
 
@@ -296,7 +320,7 @@ The stage balance run takes 4 to 6 s a corner. The model bench took 132 s at slo
 - At the slow corners the first drive runs had not settled. VCAS starts from its operating point with the LO still, and then rises by 21 mV with a time constant of about 0.75 ns at slow_cold, so the fundamental moved 1.0% between two windows that began at 2 ns. The runs now settle for 3.3 ns, and the script refuses a run whose fundamental moves by more than 0.5% between its windows.
 - ngspice's `ac lin 2` from f0 to 2f0 returned a single point. The load deck runs `ac lin 5` from f0 to 3f0, reads points 0, 2 and 4, and prints their frequencies, which the script checks.
 - The stage balance deck includes ip/cascode_bias.sp, and the corner's netlist holds cascode_bias too. ngspice keeps the first of two subcircuits of one name without a word, so the model bench drops the deck's own include.
-- The trap's shared node trap_mid in ip/hd3_trap.sp meets only the two MIM capacitors, so it has no path to DC and the matrix is singular at every operating point with the trap. ngspice's gmin and source stepping fail, and it falls back to a transient operating point. At tt the load deck still reads the same load as a copy with 1 TOhm from every node to ground, within 0.03%. At slow_cold the whole circuit's low range then stopped with timestep too small at an n-well junction of the attenuator, so the agree bench gave no figure there. In a copy of that run, 1 GOhm from trap_mid to VSS let the operating point converge by dynamic gmin stepping. The node needs a DC path in ip/hd3_trap.sp, which is not changed here.
+- The trap's shared node trap_mid in ip/hd3_trap.sp meets only the two MIM capacitors, so it has no path to DC and the matrix is singular at every operating point with the trap. ngspice's gmin and source stepping fail, and it falls back to a transient operating point. At tt the load deck still reads the same load as a copy with 1 TOhm from every node to ground, within 0.03%. At slow_cold the whole circuit's low range then stopped with timestep too small at an n-well junction of the attenuator, so the agree bench gave no figure there. In a copy of that run, 1 GOhm from trap_mid to VSS let the operating point converge by dynamic gmin stepping. ip/hd3_trap.sp now holds trap_mid at VSS through 20 kOhm, and the run above gave both ranges at every corner.
 - The half-group fault first stopped `make extract`, because layout/draw.py looked up all 15 units by name. It now draws a dummy in an empty slot, and the fault reads a step of -4.78 dB from code 7 to 8 at tt (-4.77 to -4.81 dB over the corners) on the model bench of the patched copy.
 
 ## Crossed corners

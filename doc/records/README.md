@@ -59,4 +59,4 @@ At tt the antenna power rises from -0.09 dBm at 1.08 V to 3.07 dBm at 1.32 V, an
 
 Over 100 buffer samples at slow_cold the per-edge skew has a mean of 2.87 ps and a worst of 7.35 ps (seed 7), and 8 samples exceed 5 ps. Taken in the eight groups of twelve consecutive seeds from 1 to 96, the worst sample of each group lies from 4.51 to 7.35 ps, so the 5 ps budget for the worst of twelve is missed in five of the eight groups. The duty difference of the halves spreads with a standard deviation of 1.72%. Over 100 stage samples the imbalance of the halves lies from -0.42 to 0.75%, with a standard deviation of 0.25%. The twelve whole-circuit samples give HD2 from -57.2 to -43.3 dBm, the worst in seed 2, against the -43 dBm limit and the -44 dBm budget.
 
-Through the model, the 100 buffer and stage samples give HD2 from -73.0 to -46.0 dBm, so all of them lie at or below -43 dBm. The model's median lies 2.9 dB under the median of the twelve whole-circuit samples and its worst 2.7 dB under their worst, so the mapping does not hold and its yield of 100 in 100 is optimistic (doc/datasheet.md gives the reason).
+Through the model, the 100 buffer and stage samples give HD2 from -73.0 to -46.0 dBm, so all of them lie at or below -43 dBm. The model's median lies 2.9 dB under the median of the twelve whole-circuit samples and its worst 2.7 dB under their worst, so the mapping does not hold and its yield of 100 in 100 is optimistic (doc/datasheet.md gives the reason). That mapping took each sample's per-edge skew and ran before the model took the halves' difference of on-time. It has not been run again.
