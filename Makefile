@@ -8,6 +8,7 @@ SHARED_LOCK := ../shared/lock
 .PHONY: sim test pytest signoff model window buffer attenuator mc crossed layout extract lock clean
 .PHONY: records-transistors records-codes records-supply records-temperature
 .PHONY: records-mismatch records-buffer records-stage records-mc records-model loadpull switching plots
+.PHONY: records-band records-spectrum
 
 # Whole circuit at the typical corner
 sim: extract model
@@ -67,6 +68,7 @@ crossed:
 # Datasheet records on the transistors, run by hand and committed under doc/records
 # Run one target at a time, because each starts up to RECORD_JOBS simulations of its own.
 # A single record target takes the netlists of the last make extract.
+comma := ,
 RECORD_CONFIG := signoff/records/records.toml
 RECORD_CORNERS := tt,slow_cold,slow_hot,fast_cold,fast_hot
 RECORD_JOBS ?= 3
@@ -84,6 +86,10 @@ BUFFER_RUN = $(SIGNOFF) sim $(RECORD_CONFIG) buffer --corner slow_cold --samples
 STAGE_RUN = $(SIGNOFF) sim signoff/output_stage.toml balance --corner slow_cold --samples $(MISMATCH_SAMPLES) -j $(RECORD_JOBS) --out $(RECORDS)/stage
 MODEL_RUN = $(SIGNOFF) sim signoff/jeweltx.toml model agree --corner $(RECORD_CORNERS) -j $(RECORD_JOBS) --out $(RECORDS)/model
 MC_RUN = $(SIGNOFF) sim $(RECORD_CONFIG) mc --corner slow_cold --samples $(MC_SAMPLES) -j $(RECORD_JOBS) --out $(RECORDS)/mc
+BAND_CORNERS := fast_cold,tt,slow_hot
+BAND_FREQUENCIES := 2402000000.0,2440000000.0,2480000000.0
+BAND_RUN = $(SIGNOFF) sim $(RECORD_CONFIG) band --corner $(BAND_CORNERS) --at lo_frequency=$(BAND_FREQUENCIES) -j $(RECORD_JOBS) --out $(RECORDS)/band
+SPECTRUM_RUN = $(SIGNOFF) sim $(RECORD_CONFIG) tx --corner tt --out $(RECORDS)/spectrum
 
 records-transistors: extract
 	$(MAKE) records-codes
@@ -101,6 +107,18 @@ records-codes:
 	$(CODES_RUN)
 	$(COLLECT) codes $(RECORDS)/codes doc/records/power_vs_code.csv --corners $(RECORD_CORNERS) --command "$(CODES_RUN)"
 	$(COLLECT) spectrum $(RECORDS)/codes doc/records/spectrum_tt.csv --command "$(CODES_RUN)"
+
+# Carrier, HD2, HD3 and range step at the band edges and the centre
+records-band:
+	$(BAND_RUN)
+	$(PYTHON) tools/record.py $(RECORDS)/band band doc/records/band_edges.csv --post \
+	  $(foreach corner,$(subst $(comma), ,$(BAND_CORNERS)),$(foreach frequency,$(subst $(comma), ,$(BAND_FREQUENCIES)),--corner $(corner)_lo_frequency_$(frequency))) \
+	  --title "made by make records-band from $(BAND_RUN) on $(CORE) and written by tools/record.py"
+
+# Spectrum at tt, code 15, high range
+records-spectrum:
+	$(SPECTRUM_RUN)
+	$(COLLECT) spectrum $(RECORDS)/spectrum doc/records/spectrum_tt.csv --command "$(SPECTRUM_RUN)"
 
 # Antenna power against supply and temperature at tt, code 15, high range
 records-supply:
@@ -132,7 +150,7 @@ records-model: extract model
 # Antenna mismatch and pin changes on the extracted core, run by hand and committed in doc/records
 # Each run takes tens of minutes a corner, so CI leaves them out.
 ROBUSTNESS_CONFIG := signoff/records/robustness.toml
-CORE := the extracted core (merged extraction of output_stage and range_attenuator with the schematic of lo_buffer and cascode_bias)
+CORE := the extracted core (merged extraction of output_stage and range_attenuator, extraction of hd3_trap with its lumped inductors, and the schematic of lo_buffer and cascode_bias)
 
 # Device peaks with the antenna at VSWR 2:1 at four phases and the largest VSWR that every device holds
 loadpull: extract

@@ -63,6 +63,8 @@ Xwire_outn_low outn_low 0 cparasitic c=20f
 Xwells_low outp_low outn_low drainp_low drainn_low 0 well_junctions
 
 * Straight wiring, drains on the balun, tuned on its own for 2.44 GHz
+* With no trap or attenuator between them, high_range_loss_db counts the loss
+* of the trap and its blockers with the attenuator's.
 Rgatep_ref lop gatep_ref 20
 Rgaten_ref lon gaten_ref 20
 Xbias_ref vdd 0 vdd vcas_ref gatep_ref gaten_ref cascode_bias
@@ -72,8 +74,8 @@ Xstage_ref vdd 0
 + vdd vdd vdd vdd vcas_ref outp_ref outn_ref output_stage
 Xbalun_ref outp_ref outn_ref vdd ant_ref 0 balun
 Rant_ref ant_ref 0 50
-Xtune_ref_p outp_ref outn_ref cap_cmim w=20.3u l=20.3u
-Xtune_ref_n outn_ref outp_ref cap_cmim w=20.3u l=20.3u
+Xtune_ref_p outp_ref outn_ref cap_cmim w=24.4u l=24.4u
+Xtune_ref_n outn_ref outp_ref cap_cmim w=24.4u l=24.4u
 * Load the joined nets with both wire estimates
 Xwire_outp_ref outp_ref 0 cparasitic c=20f
 Xwire_outn_ref outn_ref 0 cparasitic c=20f
