@@ -8,7 +8,7 @@ Xenable_n enable_b EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p
 * Header, drops under 10 mV at the replica current
 Xheader top enable_b VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 
-* Top resistor, about 1.06 kOhm, sets the unit current
+* Top resistor, about 1.05 kOhm, sets the unit current
 * It was 1.1 kOhm before the HD3 trap. The trap's capacitance raised the
 * balun's loaded Q and cost the slow corners 0.9 dB, and the fast corners
 * lost more, which left room under the on cascode's crest for 3% more current.
