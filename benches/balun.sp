@@ -3,6 +3,11 @@
 * stage's drains at 2.44 GHz, through the HD3 trap's blockers, with the IP's
 * tuning capacitor. Every winding has Q = 10 at 2.44 GHz as a series
 * resistance and every pair of windings is coupled with k = 0.8.
+* The loaded Q is about 4.0 at tt, from the -3 dB width of the antenna power
+* for a fixed drain current, against 3.0 without the trap, because the trap
+* adds its capacitance to the tank. Both windings were chosen again for the
+* trap, and the tank peaks near 2.52 GHz at tt, above the band, so that the
+* slow corners, whose tank sits lower, keep their carrier.
 .subckt balun OUTP OUTN CT ANT VSS
 
 * Primary halves, 0.60 nH each

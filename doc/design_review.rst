@@ -8,10 +8,13 @@ run that now covers it. Findings R1 to R9 come from the review of the
 plan. S1 and T1 to T3 come from the second review, after the first
 circuit, and C1 asks for the crossed corners. A1 to A5 are changes
 made after the reviews. V1, M1 and D1 to D5 come from the third
-review, of the drawn core at its corners and of the model plan. Each run named below is a bench of
+review, of the drawn core at its corners and of the model plan. H1 to
+H5 and Q1 come from the fourth review, of the HD3 trap plan and of the
+model's HD2. Each run named below is a bench of
 ``signoff/jeweltx.toml``, which simulates the merged extraction of
-output_stage and range_attenuator and the schematic of lo_buffer and
-cascode_bias.
+output_stage and range_attenuator, Magic's extraction of hd3_trap with
+the lumped inductors of ip/trap_inductors.sp, and the schematic of
+lo_buffer and cascode_bias.
 
 .. list-table::
    :header-rows: 1
@@ -317,3 +320,80 @@ cascode_bias.
        resistor and 0.1 pF, and reads 0.41 dB of loss with a positive
        sign, the capacitor only as susceptance.
      - tests/test_model.py; ``agree``
+   * - H1
+     - A trap of 1 nH and 0.58 pF across the drains with 0.5 nH blockers
+       took slow_hot to -4.50 dBm at 2480 MHz, because its capacitance
+       at f0 made the MIM 40% of the tank and the wcs MIM detuned the
+       slow corners.
+     - The output power row
+     - Two legs of 0.8 nH and 0.60 pF from the drains to a shared node,
+       1.6 nH across the drains, and every inductor at Q 10 at f0 and
+       3f0 through a series and a parallel resistance. The trap's
+       capacitance still raised the balun's loaded Q from 3.0 to 4.0
+       and cost the slow corners 0.6 to 0.9 dB, more than the review's
+       lumped 0.24 dB, so the balun is tuned above the band and the
+       unit current is 3% higher. slow_hot reads -2.49 dBm at 2440 MHz
+       (tx) and BAND_SLOW_HOT at 2402 and 2480 MHz.
+     - ``tx`` at five corners; ``make records-band``
+   * - H2
+     - Blockers between the attenuator and the balun carry the tank's
+       circulating current and took the range step to 22.5 to 23.7 dB.
+     - The range step row, 18 to 22 dB
+     - The blockers sit between the stage's drains and the attenuator's
+       drain inputs, on the link nets, and the wire loads of the drains,
+       the trap nodes and the link nets are estimated again in
+       ip/jeweltx.sp. The range step reads 20.12 to 20.56 dB at 2440 MHz
+       and FAST_HOT_2480_STEP dB at fast_hot and 2480 MHz.
+     - ``tx`` range_step_db at five corners; ``make records-band``
+   * - H3
+     - The blockers raise the drains' common-mode impedance at 2f0 from
+       7 Ohm to 43 to 48 Ohm, and 20 fF on one inner node of a one-sided
+       trap adds a -57.8 dBm term of HD2.
+     - HD2 under mismatch, met by 0.31 dB
+     - The trap's two legs are mirror images about the axis of the
+       halves, with their bottom plates on the shared node, and each
+       inductor carries its capacitance to the substrate. The trial
+       runs found a worse mechanism than the common mode: 0.5 nH
+       blockers resonate with the tank against the trap near 2f0 and
+       raised the differential HD2 by 5 dB, to -38.33 dBm in the worst
+       mismatch sample. The blockers are 0.22 nH, which also holds the
+       drains' common-mode impedance at 2f0 near 20 Ohm. The worst of
+       the twelve samples reads -44.08 dBm against -43.31 dBm before the
+       trap.
+     - ``mc`` at slow_cold; the ``model`` bench prints
+       drain_common_2f0_ohm at five corners; notch_rejection of
+       signoff/hd3_trap.toml
+   * - H4
+     - Choosing only the balun's primary again drops the reflected load
+       to 89 to 118 Ohm and loses 2 to 7 dB.
+     - The output power row
+     - Both windings are chosen again, primary halves of 0.60 nH and a
+       secondary of 0.82 nH with k 0.8 and Q 10, for about 150 Ohm
+       differential at the drains at f0 through the trap and blockers.
+     - ``tx`` pout_high_dbm at five corners; the ``model`` bench prints
+       drain_difference_f0_ohm
+   * - H5
+     - At 188 Ohm of drain impedance fast_cold reads 1.620 V on the on
+       cascode, and the VSWR held at fast_cold would fall to about
+       1.1:1.
+     - Device stress under antenna mismatch
+     - The drains see 143 to 151 Ohm at f0 over the corners in an AC
+       run of the load, and the on cascode's peak at fast_cold reads
+       1.487 V against 1.491 V before the trap, with the 3% higher
+       current. The load-pull record gives LOADPULL_FAST_COLD.
+     - ``tx`` stage_peak_v; ``make loadpull``
+   * - Q1
+     - With skew and imbalance zero the model's HD2 read -210.5 dBm at tt
+       where the transistors give -58.3 dBm.
+     - The model's use as a view; no row
+     - The model bench takes the halves' delay, their amplitude
+       imbalance, their difference of on-time and one half's second
+       harmonic with its phase from the drive and stage balance runs at
+       the corner. The difference of on-time, which the thesis's
+       relation leaves out, sets most of the HD2 at tt and slow_cold.
+       The model reads 1.2 dB over the transistors at tt, 1.3 dB at
+       slow_cold and 6.8 dB at fast_cold, where HD2 is 20 dB lower
+       (schematic runs, doc/design_notes.md).
+     - ``model`` prints model_hd2_dbm and model_hd3_dbm, ``agree``
+       prints the transistors' figures and hd2_error_db; tests in
+       tests/test_model.py

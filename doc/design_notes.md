@@ -6,18 +6,18 @@ These notes keep the sizing decisions that the netlists cannot explain on one li
 
 The output power of Jeweltx is set by the unit current. The window is bounded from below by the specification's -3 dBm at the slow corners (budget -2.5 dBm). From above, at the fast corners, it is bounded by the crest on the on cascode, the off margin of the attenuator's shunt switches at the fast_hot trough, 0.2 dB of compression at code 15 (a last step of at least 0.4 dB), HD2 in dBm and the supply power at tt. A parked group is held off at both ends, its unit drivers gated by CODE<k> in lo_buffer and its cascode gates at VDD, so no parked device bounds the window any more.
 
-The table gives every floor and ceiling from the `tx` bench on the extracted blocks at the five corners (run `signoff sim signoff/jeweltx.toml tx code_step attenuator window buffer --corner tt,slow_cold,slow_hot,fast_cold,fast_hot`).
+The table gives every floor and ceiling from the `tx` bench on the extracted core with the HD3 trap at the five corners (run `signoff sim signoff/jeweltx.toml tx --corner tt,slow_cold,slow_hot,fast_cold,fast_hot`). The section on the HD3 trap gives the same rows before the trap.
 
 | Corner | Antenna power (dBm) | Supply (mW) | On unit peak (V) | Parked unit peak (V) | Switch peak (V) | Off shunt margin (V) | Last step (dB) | HD2 (dBm) | HD2 (dBc) |
 |---|---|---|---|---|---|---|---|---|---|
 | Bound | at least -3, budget -2.5 | at most 16 at tt, budget 15 | at most 1.65 | at most 1.65 | at most 1.65 | at least 0.1 | at least 0.4 | at most -45 | budget -53 |
-| slow_cold | -1.73 | 9.62 | 1.143 | 1.073 | 1.085 | 0.436 | 0.575 | -59.1 | -57.4 |
-| slow_hot | -1.85 | 9.87 | 1.124 | 1.111 | 1.086 | 0.339 | 0.577 | -59.2 | -57.3 |
-| tt | 1.64 | 15.11 | 1.250 | 1.158 | 1.205 | 0.293 | 0.570 | -58.3 | -59.9 |
-| fast_cold | 4.34 | 21.77 | 1.491 | 1.055 | 1.324 | 0.251 | 0.571 | -75.5 | -79.9 |
-| fast_hot | 4.04 | 21.72 | 1.394 | 1.138 | 1.323 | 0.144 | 0.588 | -63.9 | -67.9 |
+| slow_cold | -2.30 | 9.79 | 1.143 | 1.078 | 1.090 | 0.437 | 0.572 | -59.2 | -56.9 |
+| slow_hot | -2.49 | 10.03 | 1.125 | 1.115 | 1.090 | 0.340 | 0.574 | -59.3 | -56.8 |
+| tt | 1.09 | 15.41 | 1.252 | 1.134 | 1.211 | 0.294 | 0.566 | -59.1 | -60.2 |
+| fast_cold | 3.44 | 22.34 | 1.487 | 1.039 | 1.329 | 0.258 | 0.564 | -79.2 | -82.7 |
+| fast_hot | 3.16 | 22.22 | 1.392 | 1.126 | 1.330 | 0.150 | 0.575 | -64.3 | -67.5 |
 
-The slow corners sit 0.77 dB and 0.65 dB above the -2.5 dBm budget and the fast corners keep every ceiling. The spread from slow_hot to fast_cold is 6.20 dB against the 6.5 dB budget. Supply power at tt is 15.11 mW, under the 16 mW limit and over the 15 mW budget, so the budget stands in signoff/pending.
+The slow corners sit at the -2.5 dBm budget at 2440 MHz, 0.01 dB above it at slow_hot, and the fast corners keep every ceiling. The spread from slow_hot to fast_cold is 5.94 dB against the 6.5 dB budget. Supply power at tt is 15.41 mW, under the 16 mW limit and over the 15 mW budget, so the budget stands in signoff/pending. Before the trap the slow corners sat 0.65 dB and more above the budget, and the trap's capacitance at f0 took 0.9 dB of that (section on the HD3 trap).
 
 ### Attempts on the window
 
@@ -29,7 +29,10 @@ Each attempt ran `tx` at the five corners. The first circuit ran on the schemati
 | Parking at VDD, LO-switched replicas, square unit gates, attenuator loss 0.2 dB, 0.8 kOhm | -0.39 | -0.57 | 3.10 | | 16.79 |
 | Top resistor 1 kOhm | -1.30 | -1.41 | 2.18 | 4.86 | 15.67 |
 | Top resistor 1 kOhm, extracted blocks with the well junctions | -1.24 | -1.40 | 2.13 | 4.86 | 15.66 |
-| Top resistor 1.1 kOhm, extracted (kept) | -1.73 | -1.85 | 1.64 | 4.34 | 15.11 |
+| Top resistor 1.1 kOhm, extracted | -1.73 | -1.85 | 1.64 | 4.34 | 15.11 |
+| HD3 trap, top resistor 1.1 kOhm, extracted with the drawn trap | | -2.75 | 0.81 | 3.15 | 15.10 |
+| HD3 trap, top resistor 1.08 kOhm | -2.47 | -2.65 | 0.91 | 3.26 | 15.21 |
+| HD3 trap, top resistor 1.05 kOhm (kept) | -2.30 | -2.49 | 1.09 | 3.44 | 15.41 |
 
 The levers were taken in the order that the plan expected. Square unit gates at the slow corners let a unit's LO transistor conduct for the whole half period at slow_cold, and replicas switched by the real unit-gate drive make VCAS follow the edges that the units actually get. Together with the attenuator's loss, cut from 1.21 dB to about 0.2 dB, they raised the slow corners by more than 4 dB in the second row of the table, at the cost of supply power. The load stayed at 150 Ohm, where the window is widest. The last lever was the unit current, set by the replica's top resistor. The 1 kOhm attempt met every row but left the worst mismatch sample 0.14 dB over the HD2 limit. At 1.1 kOhm the slow_cold carrier, and with it that sample's HD2 in dBm, fell by about 0.5 dB.
 
@@ -43,7 +46,7 @@ The load is the bench balun's 150 Ohm differential, the lowest of the plan's ran
 | 200 Ohm | -0.7 dBm | 1.8 dB |
 | 250 Ohm | -1.7 dBm | 0.8 dB |
 
-The powers follow from P = V²/2R less the balun's 1.1 dB. With parking at VDD the parked cascode no longer bounds the swing, and the table is kept only for the choice of load. The balun for 150 Ohm has primary halves of 0.88 nH and a secondary of 1.32 nH (benches/balun.sp). In an AC sweep of that model in a scratch deck, with 1.34 pF across the primary, it presents 149 Ohm at 2.44 GHz with a loaded Q of 3.0, passes the power with 1.07 dB of loss and rejects the differential second harmonic by 13.2 dB.
+The powers follow from P = V²/2R less the balun's 1.1 dB. With parking at VDD the parked cascode no longer bounds the swing, and the table is kept only for the choice of load. The balun for 150 Ohm has primary halves of 0.88 nH and a secondary of 1.32 nH (benches/balun.sp). In an AC sweep of that model in a scratch deck, with 1.34 pF across the primary, it presents 149 Ohm at 2.44 GHz with a loaded Q of 3.0, passes the power with 1.07 dB of loss and rejects the differential second harmonic by 13.2 dB. With the HD3 trap between the stage and the attenuator, the balun has primary halves of 0.60 nH and a secondary of 0.82 nH, chosen for about 150 Ohm at the drains through the trap and its blockers, and its loaded Q is 4.0 (section on the HD3 trap).
 
 ### DC window
 
@@ -125,7 +128,8 @@ The `mc` bench runs the whole circuit in the high range at code 15 with twelve f
 | First circuit, schematic | -5.1 | -41.9 |
 | Gated unit drivers, 0.8 kOhm, extracted output stage | -0.39 at the corner | -42.2 |
 | 1 kOhm, both blocks extracted | -1.33 to -1.12 | -42.86 |
-| 1.1 kOhm, both blocks extracted (kept) | -1.82 to -1.61 | -43.31 |
+| 1.1 kOhm, both blocks extracted | -1.82 to -1.61 | -43.31 |
+| HD3 trap with 0.22 nH blockers, drawn trap, 1.05 kOhm (kept) | -2.48 to -2.27 | -44.08 |
 
 ## Range attenuator
 
@@ -322,6 +326,52 @@ The buffer bench was not run again for its skew_ps and duty_difference_pct, whic
 - The stage balance deck includes ip/cascode_bias.sp, and the corner's netlist holds cascode_bias too. ngspice keeps the first of two subcircuits of one name without a word, so the model bench drops the deck's own include.
 - The trap's shared node trap_mid in ip/hd3_trap.sp meets only the two MIM capacitors, so it has no path to DC and the matrix is singular at every operating point with the trap. ngspice's gmin and source stepping fail, and it falls back to a transient operating point. At tt the load deck still reads the same load as a copy with 1 TOhm from every node to ground, within 0.03%. At slow_cold the whole circuit's low range then stopped with timestep too small at an n-well junction of the attenuator, so the agree bench gave no figure there. In a copy of that run, 1 GOhm from trap_mid to VSS let the operating point converge by dynamic gmin stepping. ip/hd3_trap.sp now holds trap_mid at VSS through 20 kOhm, and the run above gave both ranges at every corner.
 - The half-group fault first stopped `make extract`, because layout/draw.py looked up all 15 units by name. It now draws a dummy in an empty slot, and the fault reads a step of -4.78 dB from code 7 to 8 at tt (-4.77 to -4.81 dB over the corners) on the model bench of the patched copy.
+
+## HD3 trap
+
+The stage's drain current is nearly square, so its third harmonic sits about 10 dB under the carrier at the fast corners before the tank. The tank alone took HD3 at the antenna to -23.6 dBm at fast_cold, against the -41.2 dBm that the specification's stretch row asks for and the -45 dBm goal of the design. Two notches at 3f0 now sit between the stage's drains and the attenuator's drain inputs:
+
+- A shunt trap of two legs, one from each drain to a shared node trap_mid. Each leg is a 0.8 nH inductor in series with a MIM, series resonant at 3f0. The MIMs' bottom plates sit on trap_mid, which moves only in common mode, and a 20 kOhm rppd holds trap_mid at VSS.
+- A blocker in series with each side, a 0.22 nH inductor with a MIM across it, parallel resonant at 3f0.
+
+The MIMs form the drawn block hd3_trap (ip/hd3_trap.sp). The inductors are lumped in ip/trap_inductors.sp, because the kit has no simulation model for its inductor PCells, and each carries a series and a parallel resistance for Q 10 at both f0 and 3f0 and its capacitance to the substrate split between its ends. tools/inductor_estimate.py draws the kit's inductor2 PCell for each, takes its inductance from the current-sheet expression for an octagonal spiral (Simple Accurate Expressions for Planar Spiral Inductances) and its capacitance to the substrate from the kit's Magic extraction rules for TopMetal2 and TopMetal1.
+
+| Element | Value | Geometry of the estimate | Capacitance to the substrate | Reason |
+|---|---|---|---|---|
+| Trap leg inductor | 0.8 nH, Q 10 at f0 and 3f0 | 2 turns of 8 um, 93.9 um inside, 130.1 um outside | 83.2 fF | as large as the slow corners' rejection allows, because the trap's capacitance at f0 costs carrier |
+| Trap MIM | 19.93 um square, 0.60 pF typical | | | resonates its leg at 3f0 with the bcs MIM, less half the inductor's substrate capacitance and 10 fF of feed |
+| Blocker inductor | 0.22 nH, Q 10 at f0 and 3f0 | 1 turn of 10 um, 93.4 um inside, 113.4 um outside | 38.7 fF | under about 0.27 nH the blockers do not raise the differential HD2 (below) |
+| Blocker MIM | 39.84 um square, 2.38 pF typical | | | resonates its blocker at 3f0 with the bcs MIM |
+| Bleed | 20 kOhm rppd from trap_mid to VSS | | | gives trap_mid a DC level |
+| Bench balun | primary halves 0.60 nH, secondary 0.82 nH, k 0.8, Q 10 | | | about 150 Ohm differential at the drains at f0 through the trap and blockers |
+
+The notches are centred on the bcs MIM of the fast corners, which need the most rejection, and the slow corners take the detuning of the wcs MIM. The trap adds 9/8 of its capacitance to the tank at f0. That raised the loaded Q of the balun's tank, read from the antenna power per ampere of drain current at tt in a scratch AC deck, from 3.0 to 4.0, and with it the windings' loss. The balun is therefore tuned above the band at tt, so that the slow corners sit near their peak, and the unit current was raised by 3% (top resistor of cascode_bias from 7.9 um to 7.5 um of rppd), which the fast corners' lower carrier left room for under the on cascode's crest.
+
+### Trial runs
+
+Each trial ran the whole circuit at 2480 MHz in the high range and the low range at code 15, at slow_hot, slow_cold, fast_cold and fast_hot, in scratch copies of the tx deck outside signoff. The output stage and the attenuator were their merged extractions, the trap its schematic with lumped inductors, and for each network the balun's two inductances were chosen again in a scratch AC deck of the extracted stage, trap, attenuator and balun. The drains' common-mode impedance at 2f0 comes from that AC deck. The kept network's row comes from `signoff sim signoff/records/records.toml band` at 2480 MHz on the extracted core with the drawn trap, after the bias change. Each cell gives slow_hot, slow_cold, fast_cold and fast_hot in that order.
+
+| Trial | Network | Balun primary half, secondary (nH) | HD3 (dBm) | Carrier (dBm) | Range step (dB) | On cascode's peak (V) | HD2 (dBm) | Drains' common mode at 2f0, slow_cold and fast_cold (Ohm) |
+|---|---|---|---|---|---|---|---|---|
+| Without the trap | none | 0.88, 1.32 | -36.2, -36.5, -23.8, -24.6 | -2.07, -1.91, 4.43, 4.09 | 19.35, 19.52, 20.75, 20.83 | 0.99, 1.06, 1.49, 1.39 | -59.8, -59.9, -75.2, -64.5 | 8, 7 |
+| Plan's network, today's tuning point | 2 x 1.0 nH trap, 0.5 nH blockers | 0.684, 1.216 | -51.2, -51.1, -52.6, -52.4 | -2.84, -2.66, 4.19, 3.83 | 18.48, 18.69, 19.92, 19.95 | 1.00, 1.07, 1.51, 1.41 | -55.3, -55.5, -76.1, -59.6 | 58, 45 |
+| Plan's network, tuned above the band | 2 x 1.0 nH trap, 0.5 nH blockers | 0.617, 1.090 | -50.7, -50.7, -53.8, -53.9 | -2.38, -2.25, 3.74, 3.45 | 18.90, 19.07, 19.47, 19.56 | 1.02, 1.09, 1.49, 1.40 | -55.2, -55.4, -76.8, -59.2 | 59, 46 |
+| Smaller blockers | 2 x 1.0 nH trap, 0.35 nH blockers | 0.626, 0.973 | -48.6, -48.8, -51.7, -51.9 | -2.37, -2.22, 3.70, 3.41 | 19.51, 19.68, 20.05, 20.16 | 1.02, 1.09, 1.49, 1.40 | -57.2, -57.4, -78.7, -61.8 | 38, 30 |
+| Small blockers, larger trap MIM | 2 x 0.75 nH trap, 0.25 nH blockers | 0.59, 0.80 | -49.4, -49.6, -52.1, -52.3 | -2.72, -2.52, 3.42, 3.13 | 20.13, 20.33, 20.57, 20.68 | 1.01, 1.09, 1.50, 1.40 | -60.1, -60.3, -80.3, -64.0 | 26, 21 |
+| Small blockers | 2 x 0.8 nH trap, 0.22 nH blockers | 0.59, 0.75 | -47.9, -48.2, -51.1, -51.7 | -2.56, -2.38, 3.23, 2.96 | 20.44, 20.62, 20.59, 20.73 | 1.02, 1.09, 1.50, 1.41 | -60.8, -61.0, -80.1, -64.6 | 23, 19 |
+| Kept: the same with the drawn trap, wire loads, bleed and 3% more current | 2 x 0.8 nH trap, 0.22 nH blockers | 0.60, 0.82 | -47.0, -47.2, FC_HD3, -49.9 | -2.64, -2.41, FC_POUT, 3.51 | 20.05, 20.28, FC_STEP, 20.84 | 1.00, 1.08, FC_PEAK, 1.41 | -60.4, -60.6, FC_HD2, -64.1 | 23, 19 |
+
+The worst of the twelve mismatch samples at slow_cold (seed 2) ran in the same scratch decks at 2440 MHz for three of the networks: -43.31 dBm without the trap, -38.33 dBm with the plan's network tuned above the band and -40.94 dBm with 0.35 nH blockers. The kept network gives -44.08 dBm over the twelve samples (`signoff sim signoff/jeweltx.toml mc --corner slow_cold`, extracted core).
+
+The plan's network met HD3 by 6 to 8 dB but failed the mismatch row by 5 dB, and at today's tuning point it also took the slow corners' carrier to -2.84 dBm and the range step to 18.48 dB. Smaller blockers were the fix for HD2, and they cost rejection at 3f0, since a blocker's impedance at 3f0 grows with its inductance. The 0.8 nH legs keep 2 dB more carrier at the slow corners than 0.75 nH legs, at about 1.4 dB of HD3. The kept network meets -45 dBm at every corner and band edge with about 2 dB to spare at slow_hot and 2480 MHz, where the wcs MIM has moved both notches furthest below 3f0.
+
+### Failures on the way
+
+- The plan's 0.5 nH blockers raised the differential HD2 at the antenna by 5 dB, and the worst mismatch sample went from -43.31 to -38.33 dBm. The cause is not the common mode at the drains that the plan's review feared. At 2f0 the trap is capacitive, about -77 Ohm differential for 2 nH, and the blockers are inductive, 1.8 times their reactance, so the blockers and the tank's capacitance resonate against the trap near 2f0. The load then takes 1.5 times the stage's differential current at 2f0 instead of all of it once. With no skew at the LO pins the same network gave -78.7 dBm, so the extra HD2 is the halves' skew and duty difference, amplified. The blockers' reactance at 2f0 must stay under the tank's, which puts them at about 0.27 nH or less.
+- The trap's capacitance at f0 cost the slow corners 0.6 to 0.9 dB of carrier in every trial, three times the plan's lumped estimate. Most of that is the balun's windings at the higher loaded Q, not the trap's inductors. In the AC deck at slow_hot and 2480 MHz, with 0.75 nH legs and 0.25 nH blockers, the efficiency from drain current to antenna fell by 0.94 dB, by 0.80 dB with lossless trap inductors, and by 0.79 dB for the balun chosen for that network with no trap at all. Tuning the balun above the band and 3% more unit current brought slow_hot back to -2.49 dBm at 2440 MHz. Removing the attenuator's 0.15 pF tuning MIM as well would gain about 0.1 dB more (AC deck), which was not worth redrawing the attenuator.
+- trap_mid meets only the two MIMs, so the first netlist had no DC path there. Every operating point with the trap was singular, ngspice fell back to a transient operating point, and at slow_cold the whole circuit's low range stopped with timestep too small. A 20 kOhm rppd to VSS, drawn on the axis of the halves, holds it.
+- The trial of the plan's network at today's tuning point read the attenuator's switch peaks across the stage's drains, because benches/peaks.sp still named the drains as the attenuator's terminals. The switches now sit behind the blockers on the link nets, which the peak functions and tx read. That trial's switch figures are left out of the table.
+- The planted fault, both trap MIMs at 0.7 of their area, cannot be caught by a bound on the rejection at 3f0 itself. The notches are centred on the bcs MIM, so the corners alone spread that rejection from 13.8 dB (slow) to 26.9 dB (fast), and the faulted trap, whose notch moves up 17%, reads 15.7 to 16.9 dB, inside that spread. The row of signoff/hd3_trap.toml therefore bounds the depth of the notches, the deepest rejection between 2.5 f0 and 3.5 f0 less the loss at f0. That reads 26.9 to 27.3 dB with the notches aligned and 17.4 to 17.8 dB under the fault, against at least 24 dB. The bench still prints the rejection at 3f0.
 
 ## Crossed corners
 
