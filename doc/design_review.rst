@@ -333,7 +333,7 @@ lo_buffer and cascode_bias.
        and cost the slow corners 0.6 to 0.9 dB, more than the review's
        lumped 0.24 dB, so the balun is tuned above the band and the
        unit current is 3% higher. slow_hot reads -2.49 dBm at 2440 MHz
-       (tx) and BAND_SLOW_HOT at 2402 and 2480 MHz.
+       (tx) and -2.47 and -2.64 dBm at 2402 and 2480 MHz.
      - ``tx`` at five corners; ``make records-band``
    * - H2
      - Blockers between the attenuator and the balun carry the tank's
@@ -343,8 +343,10 @@ lo_buffer and cascode_bias.
        drain inputs, on the link nets, and the wire loads of the drains,
        the trap nodes and the link nets are estimated again in
        ip/jeweltx.sp. The range step reads 20.12 to 20.56 dB at 2440 MHz
-       and FAST_HOT_2480_STEP dB at fast_hot and 2480 MHz.
-     - ``tx`` range_step_db at five corners; ``make records-band``
+       and 20.84 dB at fast_hot and 2480 MHz.
+     - ``tx`` range_step_db at five corners; ``make records-band``;
+       ``signoff sim signoff/records/records.toml band --corner
+       slow_cold,fast_hot --at lo_frequency=2480000000.0``
    * - H3
      - The blockers raise the drains' common-mode impedance at 2f0 from
        7 Ohm to 43 to 48 Ohm, and 20 fF on one inner node of a one-sided
@@ -377,11 +379,14 @@ lo_buffer and cascode_bias.
        cascode, and the VSWR held at fast_cold would fall to about
        1.1:1.
      - Device stress under antenna mismatch
-     - The drains see 143 to 151 Ohm at f0 over the corners in an AC
-       run of the load, and the on cascode's peak at fast_cold reads
+     - The drains see 144 to 151 Ohm differential at f0 over the corners
+       in the load deck of the ``model`` bench, and the on cascode's peak at fast_cold reads
        1.487 V against 1.491 V before the trap, with the 3% higher
-       current. The load-pull record gives LOADPULL_FAST_COLD.
-     - ``tx`` stage_peak_v; ``make loadpull``
+       current. Every device holds 1.65 V up to VSWR 1.78:1 at fast_cold,
+       against 1.5:1 before the trap, and up to at least 3.97:1 at tt.
+       The load-pull ran at 2440 MHz only. At fast_cold and 2480 MHz the
+       on cascode reads 1.501 V at 50 Ohm.
+     - ``tx`` stage_peak_v; ``make loadpull``; ``make records-band``
    * - Q1
      - With skew and imbalance zero the model's HD2 read -210.5 dBm at tt
        where the transistors give -58.3 dBm.

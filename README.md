@@ -1,22 +1,24 @@
 # Jeweltx
 
-Jeweltx is the 2.44 GHz transmit output driver of a Bluetooth Low Energy radio on IHP SG13G2. It takes a complementary LO and drives the primary of a centre-tapped transformer balun whose secondary feeds a 50 Ohm antenna port. The two halves of the driver are identical and switch in antiphase, so their even harmonics flow in common mode into the centre tap and cancel at the secondary. That balance is what lets the radio drop its external harmonic filter. Weak cross-coupled inverters between the two LO chains hold the phases 180 degrees apart, and a replica bias, switched by the same LO drive as the units, sets the unit current. The driver runs from 1.08 to 1.32 V and has two power ranges about 20 dB apart and a 4-bit power code.
+Jeweltx is the 2.44 GHz transmit output driver of a Bluetooth Low Energy radio on IHP SG13G2. It takes a complementary LO and drives the primary of a centre-tapped transformer balun whose secondary feeds a 50 Ohm antenna port. The two halves of the driver are identical and switch in antiphase, so their even harmonics flow in common mode into the centre tap and cancel at the secondary. Two notches at 3f0 between the stage and the attenuator, a shunt trap across the drains and a blocker in series with each side, take out the third harmonic. Together they let the radio drop its external harmonic filter. Weak cross-coupled inverters between the two LO chains hold the phases 180 degrees apart, and a replica bias, switched by the same LO drive as the units, sets the unit current. The driver runs from 1.08 to 1.32 V and has two power ranges about 20 dB apart and a 4-bit power code.
 
-Every block is hand-written SPICE with sg13_lv transistors and the kit's rppd resistors and MIM capacitors. The output stage and the range attenuator are drawn from the kit's PCells by layout/draw.py. The balun, the LO source and the antenna load are bench models outside the IP.
+Every block is hand-written SPICE with sg13_lv transistors and the kit's rppd resistors and MIM capacitors. The output stage, the range attenuator and the HD3 trap's capacitors are drawn from the kit's PCells by layout/draw.py. The trap's four inductors are lumped elements outside the drawn core, because the kit has no simulation model for its inductor PCells. The balun, the LO source and the antenna load are bench models outside the IP.
 
 ## Block diagram
 
 ```
-          50 Ohm      +-----------+ GATEP<14:0> +--------------+ DRAINP  +------------------+ OUTP  +-------+
-LOP ---/\/\/--------->|           |------------>|              |-------->|                  |------>|       |
-                      | lo_buffer |             | output_stage |         | range_attenuator |       | balun |--> ANT, 50 Ohm
-LON ---/\/\/--------->|           |------------>|              |-------->|                  |------>|  CT   |
-          50 Ohm      +-----------+ GATEN<14:0> +--------------+ DRAINN  +------------------+ OUTN  +---+---+
-                            ^ EN, CODE<3:0>       ^ CODE<3:0>               ^ EN, RANGE                 |
-                            | REPLICAP, REPLICAN  | VCAS                                               VDD
-                      +--------------+            |
-EN ------------------>| cascode_bias |------------+
-                      +--------------+
+          50 Ohm      +-----------+ GATEP<14:0> +--------------+ DRAINP  +----------+ LINKP  +------------------+ OUTP  +-------+
+LOP ---/\/\/--------->|           |------------>|              |-------->|          |------->|                  |------>|       |
+                      | lo_buffer |             | output_stage |         | hd3_trap |        | range_attenuator |       | balun |--> ANT, 50 Ohm
+LON ---/\/\/--------->|           |------------>|              |-------->|          |------->|                  |------>|  CT   |
+          50 Ohm      +-----------+ GATEN<14:0> +--------------+ DRAINN  +----------+ LINKN  +------------------+ OUTN  +---+---+
+                            ^ EN, CODE<3:0>       ^ CODE<3:0>                 |                ^ EN, RANGE                 |
+                            | REPLICAP, REPLICAN  | VCAS                      | pads                                      VDD
+                      +--------------+            |                   +----------------+
+EN ------------------>| cascode_bias |------------+                   | trap_inductors |
+                      +--------------+                                | lumped, beside |
+                                                                      | the core       |
+                                                                      +----------------+
 ```
 
 | Block | File | Contents |
@@ -25,39 +27,77 @@ EN ------------------>| cascode_bias |------------+
 | well_junctions | ip/well_junctions.sp | the attenuator's n-well junctions to the substrate, which the extraction leaves out, for the top level and the attenuator benches |
 | lo_buffer | ip/lo_buffer.sp | two tapered inverter chains with a NAND on EN, cross-coupled inverters between the chains, one driver per unit gate behind a header for each group, and a driver for each replica gate |
 | output_stage | ip/output_stage.sp | 15 cascoded unit cells a half in groups of 1, 2, 4 and 8, with the code switches that park a group's cascode gates at VDD |
+| hd3_trap | ip/hd3_trap.sp | the MIMs of the trap's two legs on a shared node, the MIMs of the two blockers, and the 20 kOhm bleed that holds the shared node at VSS |
+| trap_inductors | ip/trap_inductors.sp | the trap's and blockers' inductors as lumped elements with Q 10 at f0 and 3f0 and their capacitance to the substrate |
 | range_attenuator | ip/range_attenuator.sp | switched rppd pi for the low range, its midpoint divider, and the tuning capacitor |
 | cascode_bias | ip/cascode_bias.sp | rppd into two replica unit cells, one on each LO phase, for VCAS, with EN power-down |
 
+## Output network
+
+The IP needs these parts around its core. The trap's inductors connect to the labelled pads of hd3_trap, and the balun to OUTP and OUTN. tools/inductor_estimate.py draws the kit's inductor2 PCell for each trap inductor and estimates its inductance and its capacitance to the substrate, which ip/trap_inductors.sp carries.
+
+| Part | Between | Inductance | Q | Capacitance to the substrate | Kit PCell of the estimate, footprint |
+|---|---|---|---|---|---|
+| Trap leg, two | DRAINP and TRAPP, DRAINN and TRAPN | 0.8 nH | 10 at 2.44 and 7.32 GHz | 83.2 fF, half at each end | inductor2, 2 turns of 8 um, 93.9 um inside, 190 by 190 um |
+| Blocker, two | DRAINP and LINKP, DRAINN and LINKN | 0.22 nH | 10 at 2.44 and 7.32 GHz | 38.7 fF, half at each end | inductor2, 1 turn of 10 um, 93.4 um inside, 173 by 173 um |
+| Balun primary halves | OUTP and the centre tap, the centre tap and OUTN | 0.60 nH each | 10 at 2.44 GHz | not modelled | bench model benches/balun.sp |
+| Balun secondary | ANT and VSS | 0.82 nH | 10 at 2.44 GHz | not modelled | coupled with k 0.8 to each primary half |
+
+The centre tap sits at VDD. The drains see about 150 Ohm differential at 2.44 GHz through the trap and blockers, and the balun's tank has a loaded Q of about 4.0 at tt. An inductor with less Q or more capacitance to the substrate than this moves the notches and costs carrier, so check a replacement against the `trap` bench of signoff/hd3_trap.toml and the whole circuit.
+
 ## Results
 
-These figures come from `signoff sim signoff/jeweltx.toml tx code_step --corner tt,slow_cold,slow_hot,fast_cold,fast_hot`, `signoff sim signoff/jeweltx.toml mc --corner slow_cold --samples 12` and `make records-model`, which runs the `model` and `agree` benches at the five corners. These are the benches that `make test` judges. The transistor figures simulate the merged extraction of the drawn output stage and range attenuator with the schematic of lo_buffer and cascode_bias, and the bench balun tuned for 150 Ohm differential. The rows marked model come from the Verilog-A model with the parameters that the `model` bench took from block runs at the same corner.
+These figures come from the `make test` of one `.ci/run` on a fresh clone, whose `signoff run signoff/jeweltx.toml` runs `tx`, `code_step`, `mc` (twelve samples at slow_cold), `model` and `agree` at the five corners. The transistor figures simulate the merged extraction of the drawn output stage and range attenuator and Magic's extraction of the drawn HD3 trap, with the trap's lumped inductors, the schematic of lo_buffer and cascode_bias, and the bench balun of benches/balun.sp. The rows marked model come from the Verilog-A model with the parameters that the `model` bench took from block runs at the same corner.
 
 | Figure | Specification | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| Output power, high range, code 15 (dBm) | at least -3 | 1.64 | -1.73 | -1.85 | 4.35 | 4.04 |
-| Low range below high range, code 15 (dB) | 18 to 22 | 20.22 | 19.64 | 19.50 | 20.64 | 20.74 |
-| Last step, code 14 to 15 (dB) | | 0.570 | 0.575 | 0.577 | 0.571 | 0.588 |
-| HD2, high range, code 15 (dBm) | at most -45 | -58.3 | -59.1 | -59.2 | -75.5 | -63.9 |
-| HD2, worst of 12 mismatch samples (dBm) | at most -43 | | -43.3 | | | |
-| HD3, high range, code 15 (dBm) | stretch, at most -41.2 | -28.2 | -36.0 | -35.7 | -23.6 | -24.4 |
-| Supply power, high range, code 15 (mW) | at most 16 at tt | 15.11 | 9.62 | 9.87 | 21.77 | 21.72 |
-| Drain efficiency (%) | stretch, at least 15 | 15.1 | 12.0 | 11.2 | 18.5 | 17.4 |
+| Output power, high range, code 15 (dBm) | at least -3 | 1.09 | -2.30 | -2.49 | 3.44 | 3.16 |
+| Low range below high range, code 15 (dB) | 18 to 22 | 20.56 | 20.30 | 20.12 | 20.32 | 20.44 |
+| Last step, code 14 to 15 (dB) | | 0.566 | 0.572 | 0.574 | 0.564 | 0.575 |
+| HD2, high range, code 15 (dBm) | at most -45 | -59.1 | -59.2 | -59.3 | -79.2 | -64.3 |
+| HD2, worst of 12 mismatch samples (dBm) | at most -43 | | -44.1 | | | |
+| HD3, high range, code 15 (dBm) | stretch, at most -41.2 | -48.4 | -49.1 | -48.9 | -51.8 | -52.8 |
+| Supply power, high range, code 15 (mW) | at most 16 at tt | 15.41 | 9.79 | 10.03 | 22.34 | 22.22 |
+| Drain efficiency (%) | stretch, at least 15 | 12.9 | 10.3 | 9.4 | 14.5 | 13.7 |
 | Carrier with EN high over EN low (dB) | at least 40 | 180 | 173 | 168 | 191 | 184 |
-| Output power, low range, code 15 (dBm) | | -18.58 | -21.37 | -21.35 | -16.30 | -16.70 |
+| Output power, low range, code 15 (dBm) | | -19.47 | -22.60 | -22.61 | -16.88 | -17.29 |
 | Supply current with EN low (uA) | 20 at tt, own row | 4.14 | 3.98 | 4.05 | 4.23 | 6.02 |
-| Peak device voltage of an on unit (V) | 1.65, own row | 1.250 | 1.143 | 1.124 | 1.491 | 1.394 |
-| Peak device voltage of a parked unit, code 14 (V) | 1.65, own row | 1.158 | 1.073 | 1.111 | 1.055 | 1.138 |
-| Peak device voltage of an attenuator switch (V) | 1.65, own row | 1.205 | 1.085 | 1.086 | 1.324 | 1.323 |
-| Off shunt switch margin under \|Vth\| (V) | 0.1, own row | 0.293 | 0.436 | 0.339 | 0.251 | 0.144 |
-| VCAS time constant after code 7 to 8 (ns) | 1, own row | 0.71 | 0.48 | 0.54 | 0.39 | 0.50 |
-| Drain DC level, high and low range (V) | | 1.18, 1.08 | 1.07, 0.99 | 1.07, 0.99 | 1.30, 1.16 | 1.30, 1.16 |
-| Power steps, code 4 to 15, high range (dB, model) | 0.3 to 2.5 | 0.574 to 1.912 | 0.582 to 1.920 | 0.583 to 1.922 | 0.568 to 1.905 | 0.571 to 1.909 |
-| Power steps, code 4 to 15, low range (dB, model) | 0.3 to 2.5 | 0.590 to 1.929 | 0.593 to 1.932 | 0.593 to 1.932 | 0.589 to 1.927 | 0.590 to 1.929 |
-| Model minus transistors, high range, code 15 (dB, model and extracted) | -0.5 to 0.5 | +0.018 | +0.039 | +0.041 | +0.027 | +0.027 |
-| Model minus transistors, low range, code 15 (dB, model and extracted) | -0.5 to 0.5 | +0.162 | +0.206 | +0.164 | +0.163 | +0.144 |
-| Load-line loss at code 15, high and low range (dB, model) | | 0.39, 0.13 | 0.27, 0.10 | 0.25, 0.09 | 0.49, 0.16 | 0.44, 0.14 |
+| Peak device voltage of an on unit (V) | 1.65, own row | 1.252 | 1.143 | 1.125 | 1.487 | 1.392 |
+| Peak device voltage of a parked unit, code 14 (V) | 1.65, own row | 1.134 | 1.078 | 1.115 | 1.039 | 1.126 |
+| Peak device voltage of an attenuator switch (V) | 1.65, own row | 1.211 | 1.090 | 1.090 | 1.329 | 1.330 |
+| Off shunt switch margin under \|Vth\| (V) | 0.1, own row | 0.294 | 0.437 | 0.340 | 0.258 | 0.150 |
+| VCAS time constant after code 7 to 8 (ns) | 1, own row | 0.70 | 0.47 | 0.53 | 0.39 | 0.49 |
+| Drain DC level, high and low range (V) | | 1.18, 1.07 | 1.07, 0.99 | 1.07, 0.99 | 1.31, 1.16 | 1.30, 1.16 |
+| Drains' impedance, differential at f0 and common mode at 2f0 (Ohm) | | 151, 21 | 147, 24 | 144, 24 | 144, 19 | 145, 19 |
+| Power steps, code 4 to 15, high range (dB, model) | 0.3 to 2.5 | 0.573 to 1.911 | 0.581 to 1.919 | 0.582 to 1.921 | 0.571 to 1.909 | 0.574 to 1.912 |
+| Power steps, code 4 to 15, low range (dB, model) | 0.3 to 2.5 | 0.592 to 1.931 | 0.594 to 1.933 | 0.595 to 1.933 | 0.590 to 1.929 | 0.591 to 1.930 |
+| Model minus transistors, high range, code 15 (dB, model and extracted) | -0.5 to 0.5 | +0.047 | +0.061 | +0.058 | +0.075 | +0.057 |
+| Model minus transistors, low range, code 15 (dB, model and extracted) | -0.5 to 0.5 | +0.173 | +0.220 | +0.176 | +0.175 | +0.154 |
+| Load-line loss at code 15, high and low range (dB, model) | | 0.40, 0.11 | 0.28, 0.08 | 0.26, 0.07 | 0.43, 0.14 | 0.40, 0.12 |
+| HD2, model and transistors, high range, code 15 (dBm) | | -58.2, -59.1 | -58.4, -59.2 | -58.4, -59.3 | -73.7, -79.2 | -65.7, -64.3 |
+| HD3, model and transistors, high range, code 15 (dBm) | | -49.8, -48.4 | -50.2, -49.1 | -49.8, -48.9 | -51.3, -51.8 | -52.0, -52.8 |
 
-With EN low the carrier at the antenna is at the simulator's numerical floor, so the keyed figure says only that no path was found. The full table of a run is in build/signoff/jeweltx/spec/table.md after `make test`. The items not met yet stand in signoff/pending with their reasons and best figures: the stretch rows, the n-well junctions that the extraction leaves out (a row that starts with 'tool:', with the kit's diodes standing in at the top level), and three design budgets (supply power at tt, HD2 of the worst mismatch sample, and the buffer's skew under mismatch). doc/design_notes.md gives the analysis and the attempts behind each of them, and doc/design_review.rst the findings of the reviews with the run that covers each. doc/datasheet.md is the user's datasheet, with every figure, its run and its source, and the curves.
+The drains' impedances come from the load deck of the `model` bench, an AC run of the stage at code 15 with its unit gates low, the trap, the attenuator and the balun.
+
+### Harmonics at the band edges
+
+`make records-band` runs the whole circuit at code 15 at 2402, 2440 and 2480 MHz (extracted, doc/records/band_edges.csv). HD3 meets -45 dBm at each point, and the carrier meets -3 dBm.
+
+| Corner | Frequency (MHz) | Output power (dBm) | HD2 (dBm) | HD3 (dBm) | Range step (dB) | On cascode's peak (V) |
+|---|---|---|---|---|---|---|
+| fast_cold | 2402 | 3.01 | -79.4 | -50.9 | 19.86 | 1.482 |
+| fast_cold | 2440 | 3.44 | -79.2 | -51.8 | 20.32 | 1.487 |
+| fast_cold | 2480 | 3.83 | -80.3 | -49.7 | 20.74 | 1.501 |
+| tt | 2402 | 0.85 | -59.5 | -50.8 | 20.27 | 1.239 |
+| tt | 2440 | 1.09 | -59.1 | -48.4 | 20.56 | 1.252 |
+| tt | 2480 | 1.22 | -59.3 | -45.9 | 20.74 | 1.260 |
+| slow_hot | 2402 | -2.47 | -61.3 | -50.8 | 20.06 | 1.010 |
+| slow_hot | 2440 | -2.49 | -59.3 | -48.9 | 20.12 | 1.009 |
+| slow_hot | 2480 | -2.64 | -60.4 | -47.0 | 20.05 | 1.004 |
+
+At 2480 MHz the `band` bench also ran at slow_cold and fast_hot (`signoff sim signoff/records/records.toml band --corner slow_cold,fast_hot --at lo_frequency=2480000000.0`, extracted): -2.41 and 3.51 dBm of carrier, -47.2 and -49.9 dBm of HD3, and 20.28 and 20.84 dB of range step.
+
+With EN low the carrier at the antenna is at the simulator's numerical floor, so the keyed figure says only that no path was found. The full table of a run is in build/signoff/jeweltx/spec/table.md after `make test`. The items not met yet stand in signoff/pending with their reasons and best figures: the stretch row on drain efficiency, the n-well junctions that the extraction leaves out (a row that starts with 'tool:', with the kit's diodes standing in at the top level), and three design budgets (the slow corners' output power at the band edges, supply power at tt, and the buffer's skew under mismatch). doc/design_notes.md gives the analysis and the attempts behind each of them, and doc/design_review.rst the findings of the reviews with the run that covers each. doc/datasheet.md is the user's datasheet, with every figure, its run and its source, and the curves.
 
 ### Switching RANGE and EN
 
@@ -69,11 +109,11 @@ After EN rises the carrier is within 0.2 dB of its final level in 2.7 ns at fast
 
 | Block | Size (um) | Area (um²) | Own row, extracted, five corners | Planted fault |
 |---|---|---|---|---|
-| output_stage | 200.35 by 22.00 | 4408 | imbalance of the halves' drain currents 0.04 to 0.15%, against ±1% | one unit left out of the N half, caught by LVS; half of group 3 deleted from the netlist, caught by the model's steps_high in signoff/jeweltx.toml |
-| range_attenuator | 229.30 by 48.80 | 11190 | ratio of the ranges 19.42 to 20.47 dB, against 19 to 21 dB, and drain balance in the low range -0.32 to -0.08%, against ±1%, on its merged extraction | the P series arm at half its width, caught by the balance row |
+| output_stage | 200.35 by 22.00 | 4408 | imbalance of the halves' drain currents 0.04 to 0.14%, against ±1% | one unit left out of the N half, caught by LVS; half of group 3 deleted from the netlist, caught by the model's steps_high in signoff/jeweltx.toml |
+| range_attenuator | 229.30 by 48.80 | 11190 | ratio of the ranges 19.62 to 20.00 dB, against 19 to 21 dB, and drain balance in the low range -0.22 to -0.08%, against ±1%, on its merged extraction, driven through the HD3 trap | the P series arm at half its width, caught by the balance row |
 | hd3_trap | 68.23 by 101.54 | 6928 | depth of the trap's and blockers' notches between 2.5 f0 and 3.5 f0, less their loss at f0, 26.92 to 27.27 dB, against at least 24 dB, with the lumped inductors (the rejection at 3f0 itself reads 13.8 to 26.9 dB) | both trap MIMs at 0.7 of their area, caught by the notch row at 17.43 to 17.76 dB |
 
-The hd3_trap row comes from `signoff run signoff/hd3_trap.toml` after `make layout extract`, on the extracted layout at the five corners, and its fault figures from the same run's fault check. The pictures are drawn by layout/picture.py from build/layout.
+The rows come from the `make test` of the CI run in the section on run time, on the extracted layouts at the five corners, and the fault figures of hd3_trap from a `signoff run signoff/hd3_trap.toml` whose fault check reruns its row on the patched copy. The pictures are drawn by layout/picture.py from build/layout.
 
 ![Output stage layout](doc/output_stage_layout.png)
 
@@ -99,7 +139,7 @@ Run the harmonic measurement's tests and the whole sign-off, then print the open
 
     signoff sim signoff/jeweltx.toml model agree --corner tt
 
-The long records of the datasheet run outside CI into doc/records, as doc/records/README.md describes. `make records-model` runs the model and agree benches at the five corners and evaluates the model over code, supply, temperature and the mismatch samples. `make records-transistors` runs the transistor points and mismatch samples, `make loadpull` and `make switching` the antenna mismatch and the pin changes, and `make plots` draws the datasheet's curves from the records. doc/datasheet.md is written from those records and from `make test`.
+The long records of the datasheet run outside CI into doc/records, as doc/records/README.md describes. `make records-model` runs the model and agree benches at the five corners and evaluates the model over code, supply, temperature and the mismatch samples. `make records-transistors` runs the transistor points and mismatch samples, `make records-band` the carrier and harmonics at the band edges, `make records-spectrum` the spectrum at tt, `make loadpull` and `make switching` the antenna mismatch and the pin changes, and `make plots` draws the datasheet's curves from the records. doc/datasheet.md is written from those records and from `make test`.
 
 ## Ports
 
@@ -127,6 +167,8 @@ The subcircuit is `jeweltx VDD VSS EN RANGE CODE0 CODE1 CODE2 CODE3 LOP LON OUTP
 | benches/range_attenuator.sp | ratio, loss, DC drop and switch margins of the attenuator |
 | benches/attenuator_ratio.sp | ratio and low-range drain balance, the attenuator's own row |
 | benches/stage_balance.sp | balance of the output stage's halves, its own row and the model's imbalance |
+| benches/hd3_trap.sp | depth of the trap's notches and its rejection at 3f0, on the extracted MIMs with their lumped inductors, the trap's own row |
+| benches/band.sp | whole circuit at code 15 in both ranges at one LO frequency, for the band edges in the records |
 | benches/harmonics.py | carrier, HD2 and HD3 from the raw file of tx and mc |
 | benches/model.py | the `model` and `agree` command benches: block runs, the model's card, the model over codes 4 to 15, the whole circuit at code 15 |
 | benches/model_bias.sp, model_load.sp, model_drive.sp | block runs of the model's parameters: operating points, AC of the load with the HD3 trap at f0, 2f0 and 3f0, the stage's drive and the unit gates' skew with its drains at VDD, and the drive with its drains forced |
@@ -142,21 +184,22 @@ benches/stimulus.sp holds the LO, supplies, pins, balun and antenna that tx and 
 
 ## Run time
 
-A whole CI run, `.ci/run` on a fresh clone of main with CI=true and an empty HOME, took 24.8 minutes of wall time on this 8-core machine, of which `make test` took 1451 s, inside the 30 minute budget. The signoff run of signoff/jeweltx.toml took 1033 s for its rows and 166 s for its planted fault, and the two drawn blocks took 1.3 and 3.1 minutes with theirs.
+A whole CI run, `.ci/run` on a fresh clone of main with CI=true and an empty HOME, took 25.1 minutes of wall time on this 8-core machine, of which `make test` took 1471 s, inside the 30 minute budget. Another job of five simulations at a time ran on the same machine for the whole of that run, so the figure is an upper bound. The signoff run of signoff/jeweltx.toml took 1069 s for its rows and 115 s for its planted fault, signoff/hd3_trap.toml took 0.7 minutes, and the output stage and the attenuator took 1.3 and 3.0 minutes with their faults.
 
-Its run folders, each timed from the first file that signoff wrote there to the last, add up to 146 core-minutes of simulation:
+Its run folders, each timed from the first file that signoff wrote there to the last, add up to 148 core-minutes of simulation:
 
 | Bench | Core-minutes |
 |---|---|
-| tx, five corners | 46.0 |
-| agree, five corners | 32.9 |
-| mc, twelve samples | 23.5 |
-| model, five corners | 11.7 |
-| code_step, five corners | 10.9 |
-| model under fault_half_group | 10.3 |
-| ratio and balance of the drawn blocks, with the attenuator's fault | 10.5 |
+| tx, five corners | 46.8 |
+| agree, five corners | 35.8 |
+| mc, twelve samples | 23.4 |
+| code_step, five corners | 13.1 |
+| model, five corners | 11.8 |
+| model under fault_half_group | 7.0 |
+| ratio and balance of the drawn blocks, with the attenuator's fault | 9.8 |
+| notches of the HD3 trap, with its fault | 0.1 |
 
-The whole run took 150 CPU-minutes, by the shell's `time`. On 2 cores that is at least 75 minutes, against the 100 minute budget. A run on 2 cores was not made.
+On 2 cores those 148 core-minutes alone take at least 74 minutes, against the 100 minute budget. The CPU time of the whole run was not measured this time, and a run on 2 cores was not made.
 
 ## References
 

@@ -1,31 +1,34 @@
 # Jeweltx datasheet
 
-Jeweltx is the transmit output driver of a 2.44 GHz Bluetooth Low Energy radio on IHP SG13G2. It takes a complementary LO and drives the primary of a centre-tapped transformer balun, whose secondary feeds the 50 Ohm antenna port. The two halves of the driver are identical and switch in antiphase, so their even harmonics flow in common mode into the centre tap and cancel at the secondary. That balance keeps the second harmonic under the FCC 15.249 level without an external filter. Each half is a 4-bit binary-segmented stage of cascoded sg13_lv unit cells, driven from an inverter chain whose phases are held 180 degrees apart by weak cross-coupled inverters. A replica cascode bias sets the unit current, and an rppd pi attenuator switched by PMOS gives a second power range about 20 dB down. The driver runs from a 1.2 V rail down to 1.08 V, from -40 to 85 °C, with no trim and no logic.
+Jeweltx is the transmit output driver of a 2.44 GHz Bluetooth Low Energy radio on IHP SG13G2. It takes a complementary LO and drives the primary of a centre-tapped transformer balun, whose secondary feeds the 50 Ohm antenna port. The two halves of the driver are identical and switch in antiphase, so their even harmonics flow in common mode into the centre tap and cancel at the secondary. That balance keeps the second harmonic under the FCC 15.249 level without an external filter. Each half is a 4-bit binary-segmented stage of cascoded sg13_lv unit cells, driven from an inverter chain whose phases are held 180 degrees apart by weak cross-coupled inverters. A replica cascode bias sets the unit current, and an rppd pi attenuator switched by PMOS gives a second power range about 20 dB down. Two notches at 3f0 between the stage and the attenuator, a shunt trap across the drains and a blocker in series with each side, keep the third harmonic under the same level. The driver runs from a 1.2 V rail down to 1.08 V, from -40 to 85 °C, with no trim and no logic.
 
-Every figure in this datasheet names the run that made it and says whether it comes from the model, from the transistors with the drawn blocks extracted, or from schematics. "Extracted" means the merged extraction of the drawn output_stage and range_attenuator with the schematics of lo_buffer and cascode_bias, which is what signoff/jeweltx.toml simulates.
+Every figure in this datasheet names the run that made it and says whether it comes from the model, from the transistors with the drawn blocks extracted, or from schematics. "Extracted" means the merged extraction of the drawn output_stage and range_attenuator and Magic's extraction of the drawn hd3_trap, with the trap's lumped inductors and the schematics of lo_buffer and cascode_bias, which is what signoff/jeweltx.toml simulates.
 
 ## Features
 
-- 0 dBm class output at 2.44 GHz into 50 Ohm through a 150 Ohm differential balun: +1.64 dBm at tt, -1.85 dBm at the worst corner (extracted)
-- Pseudo-differential stage whose balance cancels HD2: -58.3 dBm at worst over the five corners and -43.3 dBm for the worst of twelve mismatch samples, with no filter for the second harmonic (extracted)
-- 4-bit power code in two ranges 19.5 to 20.7 dB apart, monotonic steps of 0.57 to 1.93 dB from code 4 to 15 (model)
-- 15.1 mW from the supply at tt and code 15 (extracted), 4.1 uA with EN low
-- Every sg13_lv device at 1.5 V or less at every corner with a 50 Ohm antenna (extracted)
-- A Verilog-A figure model of power and HD2 against code, range, supply and temperature, with its parameters taken from block runs at each corner, agreeing with the transistors within 0.05 dB in the high range and 0.21 dB in the low range
+- 0 dBm class output at 2.44 GHz into 50 Ohm through a 150 Ohm differential balun: +1.09 dBm at tt, -2.49 dBm at the worst corner and -2.64 dBm at the worst band edge (extracted)
+- Pseudo-differential stage whose balance cancels HD2: -59.1 dBm at worst over the five corners and -44.1 dBm for the worst of twelve mismatch samples (extracted)
+- Two notches at 3f0, a shunt trap and series blockers, that hold HD3 at -48.4 dBm or less over the five corners and -45.9 dBm or less at the band edges, so that neither harmonic needs a filter (extracted)
+- 4-bit power code in two ranges 20.1 to 20.6 dB apart, monotonic steps of 0.57 to 1.93 dB from code 4 to 15 (model)
+- 15.4 mW from the supply at tt and code 15 (extracted), 4.1 uA with EN low
+- Every sg13_lv device at 1.51 V or less at every corner and band edge with a 50 Ohm antenna (extracted)
+- A Verilog-A figure model of power, HD2 and HD3 against code, range, supply and temperature, with its parameters taken from block runs at each corner, agreeing with the transistors within 0.08 dB in the high range and 0.22 dB in the low range
 
 ## Block diagram
 
 ```
-          50 Ohm      +-----------+ GATEP<14:0> +--------------+ DRAINP  +------------------+ OUTP  +-------+
-LOP ---/\/\/--------->|           |------------>|              |-------->|                  |------>|       |
-                      | lo_buffer |             | output_stage |         | range_attenuator |       | balun |--> ANT, 50 Ohm
-LON ---/\/\/--------->|           |------------>|              |-------->|                  |------>|  CT   |
-          50 Ohm      +-----------+ GATEN<14:0> +--------------+ DRAINN  +------------------+ OUTN  +---+---+
-                            ^ EN, CODE<3:0>       ^ CODE<3:0>               ^ EN, RANGE                 |
-                            | REPLICAP, REPLICAN  | VCAS                                               VDD
-                      +--------------+            |
-EN ------------------>| cascode_bias |------------+
-                      +--------------+
+          50 Ohm      +-----------+ GATEP<14:0> +--------------+ DRAINP  +----------+ LINKP  +------------------+ OUTP  +-------+
+LOP ---/\/\/--------->|           |------------>|              |-------->|          |------->|                  |------>|       |
+                      | lo_buffer |             | output_stage |         | hd3_trap |        | range_attenuator |       | balun |--> ANT, 50 Ohm
+LON ---/\/\/--------->|           |------------>|              |-------->|          |------->|                  |------>|  CT   |
+          50 Ohm      +-----------+ GATEN<14:0> +--------------+ DRAINN  +----------+ LINKN  +------------------+ OUTN  +---+---+
+                            ^ EN, CODE<3:0>       ^ CODE<3:0>                 |                ^ EN, RANGE                 |
+                            | REPLICAP, REPLICAN  | VCAS                      | pads                                      VDD
+                      +--------------+            |                   +----------------+
+EN ------------------>| cascode_bias |------------+                   | trap_inductors |
+                      +--------------+                                | lumped, beside |
+                                                                      | the core       |
+                                                                      +----------------+
 ```
 
 | Block | Contents | Drawn |
@@ -34,6 +37,8 @@ EN ------------------>| cascode_bias |------------+
 | output_stage | 15 cascoded unit cells a half in groups of 1, 2, 4 and 8, and the pass gates that connect a group's cascode gates to VCAS or park them at VDD | yes |
 | range_attenuator | differential rppd pi with PMOS switches on the outer ends of its shunt arms, PMOS bypasses on its series arms, a midpoint divider, and the primary's tuning MIM | yes |
 | cascode_bias | rppd divider into two replica unit cells, one on each LO phase, with EN power-down and MIM decoupling on VCAS | no |
+| hd3_trap | the MIMs of the trap's two legs on a shared node held at VSS through 20 kOhm, and the MIMs of the two blockers, with a pad for each inductor | yes |
+| trap_inductors | the trap's and blockers' inductors, lumped, beside the core | no, see the output network |
 
 The balun, the LO source and the antenna are outside the IP.
 
@@ -58,41 +63,74 @@ The subcircuit is `jeweltx VDD VSS EN RANGE CODE0 CODE1 CODE2 CODE3 LOP LON OUTP
 | Supply | 1.08 to 1.32 V, typical 1.20 V |
 | Temperature | -40 to 85 °C |
 | LO | complementary square wave, 0 to VDD, 2.44 GHz, 30 ps edges from 10 to 90%, from 50 Ohm per side, up to 5 ps of skew between LOP and LON |
-| Load at OUTP and OUTN | centre-tapped balun with its centre tap at VDD, 150 Ohm differential at 2.44 GHz with the IP's tuning MIM, loaded Q about 3, coupling 0.8 and Q of 10 in every winding (benches/balun.sp) |
+| Load at OUTP and OUTN | centre-tapped balun with its centre tap at VDD, primary halves of 0.60 nH and a secondary of 0.82 nH, coupling 0.8 and Q of 10 in every winding (benches/balun.sp), which gives about 150 Ohm differential at the drains at 2.44 GHz through the HD3 trap, with a loaded Q of about 4.0 at tt |
+| Trap inductors | as in the section on the output network |
 | Antenna | 50 Ohm; every device holds 1.65 V up to the VSWR in the section on antenna mismatch |
 | Process corners | tt, ss and ff with resistors and capacitors at wcs at ss and bcs at ff |
 
+## Output network
+
+The IP needs these parts around its core. The trap's inductors connect to the labelled pads of hd3_trap, and the balun to OUTP and OUTN. tools/inductor_estimate.py draws the kit's inductor2 PCell for each trap inductor and estimates its inductance and its capacitance to the substrate, which ip/trap_inductors.sp carries.
+
+| Part | Between | Inductance | Q | Capacitance to the substrate | Kit PCell of the estimate, footprint |
+|---|---|---|---|---|---|
+| Trap leg, two | DRAINP and TRAPP, DRAINN and TRAPN | 0.8 nH | 10 at 2.44 and 7.32 GHz | 83.2 fF, half at each end | inductor2, 2 turns of 8 um, 93.9 um inside, 190 by 190 um |
+| Blocker, two | DRAINP and LINKP, DRAINN and LINKN | 0.22 nH | 10 at 2.44 and 7.32 GHz | 38.7 fF, half at each end | inductor2, 1 turn of 10 um, 93.4 um inside, 173 by 173 um |
+| Balun primary halves | OUTP and the centre tap, the centre tap and OUTN | 0.60 nH each | 10 at 2.44 GHz | not modelled | bench model benches/balun.sp |
+| Balun secondary | ANT and VSS | 0.82 nH | 10 at 2.44 GHz | not modelled | coupled with k 0.8 to each primary half |
+
+The centre tap sits at VDD. The drains see about 150 Ohm differential at 2.44 GHz through the trap and blockers, and the balun's tank has a loaded Q of about 4.0 at tt. An inductor with less Q or more capacitance to the substrate than this moves the notches and costs carrier, so check a replacement against the `trap` bench of signoff/hd3_trap.toml and the whole circuit.
+
 ## Performance
 
-The table gives every row of the specification and of the project's own configuration at the five corners. The figures come from one `.ci/run` on a fresh clone. Its `make test` runs `signoff run signoff/jeweltx.toml`, whose benches `tx`, `mc`, `code_step`, `model` and `agree` simulate the extracted core, and `signoff run` on signoff/output_stage.toml and signoff/range_attenuator.toml for the drawn blocks on their own (Magic's extraction of the output stage, the merged extraction of the attenuator). The corners are tt (1.20 V, 27 °C), slow_cold (ss, 1.08 V, -40 °C), slow_hot (ss, 1.08 V, 85 °C), fast_cold (ff, 1.32 V, -40 °C) and fast_hot (ff, 1.32 V, 85 °C).
+The table gives every row of the specification and of the project's own configurations at the five corners. The figures come from one `.ci/run` on a fresh clone. Its `make test` runs `signoff run signoff/jeweltx.toml`, whose benches `tx`, `mc`, `code_step`, `model` and `agree` simulate the extracted core, and `signoff run` on signoff/output_stage.toml, signoff/range_attenuator.toml and signoff/hd3_trap.toml for the drawn blocks on their own (Magic's extraction of the output stage and of the trap, the merged extraction of the attenuator). The corners are tt (1.20 V, 27 °C), slow_cold (ss, 1.08 V, -40 °C), slow_hot (ss, 1.08 V, 85 °C), fast_cold (ff, 1.32 V, -40 °C) and fast_hot (ff, 1.32 V, 85 °C).
 
 | Row | Limit | Source | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| Output power, high range, code 15 (dBm) | at least -3 | extracted | 1.64 | -1.73 | -1.85 | 4.35 | 4.04 |
-| Low range below high range, code 15 (dB) | 18 to 22 | extracted | 20.22 | 19.64 | 19.50 | 20.64 | 20.74 |
-| HD2, high range, code 15 (dBm) | at most -45 | extracted | -58.3 | -59.1 | -59.2 | -75.5 | -63.9 |
-| HD2, worst of 12 mismatch samples (dBm) | at most -43 | extracted | | -43.3 | | | |
-| Power steps, codes 4 to 15, high range (dB) | 0.3 to 2.5 | model | 0.574 to 1.912 | 0.582 to 1.920 | 0.583 to 1.922 | 0.568 to 1.905 | 0.571 to 1.909 |
-| Power steps, codes 4 to 15, low range (dB) | 0.3 to 2.5 | model | 0.590 to 1.929 | 0.593 to 1.932 | 0.593 to 1.932 | 0.589 to 1.927 | 0.590 to 1.929 |
-| Supply power, high range, code 15 (mW) | at most 16 at tt | extracted | 15.11 | 9.62 | 9.87 | 21.77 | 21.72 |
-| Model minus transistors, high range, code 15 (dB) | -0.5 to 0.5 | model and extracted | +0.018 | +0.039 | +0.041 | +0.027 | +0.027 |
-| Model minus transistors, low range, code 15 (dB) | -0.5 to 0.5 | model and extracted | +0.162 | +0.206 | +0.164 | +0.163 | +0.144 |
-| HD3, high range, code 15 (dBm) | stretch, at most -41.2 | extracted | -28.2 | -36.0 | -35.7 | -23.6 | -24.4 |
-| Drain efficiency (%) | stretch, at least 15 | extracted | 15.1 | 12.0 | 11.2 | 18.5 | 17.4 |
+| Output power, high range, code 15 (dBm) | at least -3 | extracted | 1.09 | -2.30 | -2.49 | 3.44 | 3.16 |
+| Low range below high range, code 15 (dB) | 18 to 22 | extracted | 20.56 | 20.30 | 20.12 | 20.32 | 20.44 |
+| HD2, high range, code 15 (dBm) | at most -45 | extracted | -59.1 | -59.2 | -59.3 | -79.2 | -64.3 |
+| HD2, worst of 12 mismatch samples (dBm) | at most -43 | extracted | | -44.1 | | | |
+| Power steps, codes 4 to 15, high range (dB) | 0.3 to 2.5 | model | 0.573 to 1.911 | 0.581 to 1.919 | 0.582 to 1.921 | 0.571 to 1.909 | 0.574 to 1.912 |
+| Power steps, codes 4 to 15, low range (dB) | 0.3 to 2.5 | model | 0.592 to 1.931 | 0.594 to 1.933 | 0.595 to 1.933 | 0.590 to 1.929 | 0.591 to 1.930 |
+| Supply power, high range, code 15 (mW) | at most 16 at tt | extracted | 15.41 | 9.79 | 10.03 | 22.34 | 22.22 |
+| Model minus transistors, high range, code 15 (dB) | -0.5 to 0.5 | model and extracted | +0.047 | +0.061 | +0.058 | +0.075 | +0.057 |
+| Model minus transistors, low range, code 15 (dB) | -0.5 to 0.5 | model and extracted | +0.173 | +0.220 | +0.176 | +0.175 | +0.154 |
+| HD3, high range, code 15 (dBm) | stretch, at most -41.2 | extracted | -48.4 | -49.1 | -48.9 | -51.8 | -52.8 |
+| Drain efficiency (%) | stretch, at least 15 | extracted | 12.9 | 10.3 | 9.4 | 14.5 | 13.7 |
 | Carrier with EN high over EN low (dB) | at least 40 | extracted | 180 | 173 | 168 | 191 | 184 |
-| Peak device voltage of an on unit (V) | at most 1.65 | extracted | 1.250 | 1.143 | 1.124 | 1.491 | 1.394 |
-| Peak device voltage of a parked unit, code 14 (V) | at most 1.65 | extracted | 1.158 | 1.073 | 1.111 | 1.055 | 1.138 |
-| Peak device voltage of an attenuator switch (V) | at most 1.65 | extracted | 1.205 | 1.085 | 1.086 | 1.324 | 1.323 |
-| Off shunt switch margin under \|Vth\| (V) | at least 0.1 | extracted | 0.293 | 0.436 | 0.339 | 0.251 | 0.144 |
-| Last step, code 14 to 15 (dB) | at least 0.4 | extracted | 0.570 | 0.575 | 0.577 | 0.571 | 0.588 |
+| Peak device voltage of an on unit (V) | at most 1.65 | extracted | 1.252 | 1.143 | 1.125 | 1.487 | 1.392 |
+| Peak device voltage of a parked unit, code 14 (V) | at most 1.65 | extracted | 1.134 | 1.078 | 1.115 | 1.039 | 1.126 |
+| Peak device voltage of an attenuator switch (V) | at most 1.65 | extracted | 1.211 | 1.090 | 1.090 | 1.329 | 1.330 |
+| Off shunt switch margin under \|Vth\| (V) | at least 0.1 | extracted | 0.294 | 0.437 | 0.340 | 0.258 | 0.150 |
+| Last step, code 14 to 15 (dB) | at least 0.4 | extracted | 0.566 | 0.572 | 0.574 | 0.564 | 0.575 |
 | Supply current with EN low (uA) | at most 20 at tt | extracted | 4.14 | 3.98 | 4.05 | 4.23 | 6.02 |
-| VCAS time constant after code 7 to 8 (ns) | at most 1 | extracted | 0.71 | 0.48 | 0.54 | 0.39 | 0.50 |
-| Group 3 cascode gate time constant after code 7 to 8 (ns) | at most 1 | extracted | 0.47 | 0.60 | 0.60 | 0.37 | 0.38 |
-| Output stage, imbalance of the halves (%) | -1 to 1 | extracted block | 0.07 | 0.15 | 0.09 | 0.05 | 0.04 |
-| Range attenuator, ratio of the ranges (dB) | 19 to 21 | extracted block | 20.03 | 19.46 | 19.42 | 20.33 | 20.47 |
-| Range attenuator, drain balance in the low range (%) | -1 to 1 | extracted block | -0.14 | -0.32 | -0.23 | -0.08 | -0.10 |
+| VCAS time constant after code 7 to 8 (ns) | at most 1 | extracted | 0.70 | 0.47 | 0.53 | 0.39 | 0.49 |
+| Group 3 cascode gate time constant after code 7 to 8 (ns) | at most 1 | extracted | 0.47 | 0.59 | 0.59 | 0.37 | 0.38 |
+| Output stage, imbalance of the halves (%) | -1 to 1 | extracted block | 0.07 | 0.14 | 0.09 | 0.05 | 0.04 |
+| Range attenuator, ratio of the ranges (dB) | 19 to 21 | extracted block | 20.00 | 19.87 | 19.81 | 19.62 | 19.78 |
+| Range attenuator, drain balance in the low range (%) | -1 to 1 | extracted block | -0.12 | -0.22 | -0.17 | -0.08 | -0.09 |
+| HD3 trap, depth of the notches (dB) | at least 24 | extracted block | 27.13 | 27.27 | 27.27 | 26.92 | 26.92 |
 
-The supply, HD2 and mismatch rows meet the specification, and three design budgets behind them are missed, as the section on known limits describes. The output power in the low range at code 15 is -18.58, -21.37, -21.35, -16.30 and -16.70 dBm at the five corners (extracted).
+The rows meet the specification, and the stretch row on HD3 is met at every corner. Two design budgets behind them are missed, and a third concerns the buffer alone, as the section on known limits describes. The output power in the low range at code 15 is -19.47, -22.60, -22.61, -16.88 and -17.29 dBm at the five corners (extracted). The HD3 trap's block row bounds the depth of its notches, because its rejection at 3f0 alone moves with the MIM's corner (13.9 dB at the slow corners, 21.6 dB at tt and 26.9 dB at the fast ones, against the same load driven straight).
+
+## Harmonics at the band edges
+
+The BLE band runs from 2402 to 2480 MHz. The MIM's corner moves the notches by about 5% either way, and they are centred on the fast corners' MIM, so the third harmonic is largest at the upper band edge at tt and the slow corners. These figures come from the whole circuit at code 15 (`make records-band`, extracted, doc/records/band_edges.csv):
+
+| Corner | Frequency (MHz) | Output power (dBm) | HD2 (dBm) | HD3 (dBm) | Range step (dB) | On cascode's peak (V) |
+|---|---|---|---|---|---|---|
+| fast_cold | 2402 | 3.01 | -79.4 | -50.9 | 19.86 | 1.482 |
+| fast_cold | 2440 | 3.44 | -79.2 | -51.8 | 20.32 | 1.487 |
+| fast_cold | 2480 | 3.83 | -80.3 | -49.7 | 20.74 | 1.501 |
+| tt | 2402 | 0.85 | -59.5 | -50.8 | 20.27 | 1.239 |
+| tt | 2440 | 1.09 | -59.1 | -48.4 | 20.56 | 1.252 |
+| tt | 2480 | 1.22 | -59.3 | -45.9 | 20.74 | 1.260 |
+| slow_hot | 2402 | -2.47 | -61.3 | -50.8 | 20.06 | 1.010 |
+| slow_hot | 2440 | -2.49 | -59.3 | -48.9 | 20.12 | 1.009 |
+| slow_hot | 2480 | -2.64 | -60.4 | -47.0 | 20.05 | 1.004 |
+
+At 2480 MHz slow_cold gives -2.41 dBm, -47.2 dBm of HD3 and 20.28 dB of range step, and fast_hot 3.51 dBm, -49.9 dBm and 20.84 dB (`signoff sim signoff/records/records.toml band --corner slow_cold,fast_hot --at lo_frequency=2480000000.0`, extracted). slow_cold and fast_hot at 2402 MHz were not run.
 
 ## Output power against code
 
@@ -114,22 +152,22 @@ At tt and code 15 the antenna power rises by 3.2 dB from 1.08 to 1.32 V and fall
 
 | Harmonic | Frequency (GHz) | Level at the antenna (dBm) |
 |---|---|---|
-| 1 | 2.44 | 1.64 |
-| 2 | 4.88 | -58.27 |
-| 3 | 7.32 | -28.15 |
-| 4 | 9.76 | -69.32 |
-| 5 | 12.20 | -42.57 |
+| 1 | 2.44 | 1.09 |
+| 2 | 4.88 | -59.06 |
+| 3 | 7.32 | -48.36 |
+| 4 | 9.76 | -64.87 |
+| 5 | 12.20 | -41.44 |
 
-These come from the whole circuit at tt, high range, code 15 (`make records-codes`, extracted). The even harmonics cancel in the balun, and the odd ones pass through the tank's loaded Q of about 3.
+These come from the whole circuit at tt, high range, code 15 (`make records-spectrum`, extracted). The even harmonics cancel in the balun, the notches take the third, and the fifth passes through the tank's loaded Q of about 4 with nothing more. Before the trap the fifth read -42.57 dBm at tt. It now lies 0.24 dB under the -41.2 dBm level that the specification sets for the second and third, and the specification sets no row for it.
 
 ## Supply current
 
 | Condition | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| EN high, high range, code 15 (mA) | 12.59 | 8.91 | 9.14 | 16.49 | 16.45 |
+| EN high, high range, code 15 (mA) | 12.84 | 9.06 | 9.29 | 16.92 | 16.83 |
 | EN low, LO running, worst of codes 0, 14 and 15 (uA) | 4.14 | 3.98 | 4.05 | 4.23 | 6.02 |
 
-The current with EN high is the supply power of `tx` over the corner's supply (extracted). The LO buffer takes 4.46 mW of it at tt (`buffer` bench, buffer schematic loaded by the extracted stage). With EN low, the LO buffer parks every unit gate low, VCAS is pulled to VSS and the divider currents stop.
+The current with EN high is the supply power of `tx` over the corner's supply (extracted). The LO buffer takes 4.46 mW of it at tt (`buffer` bench, buffer schematic loaded by the extracted stage, run before the HD3 trap, which does not load the buffer). With EN low, the LO buffer parks every unit gate low, VCAS is pulled to VSS and the divider currents stop.
 
 ## Turn-on and range switching
 
@@ -150,29 +188,29 @@ Allow 5 ns after EN rises and 60 ns after a change of RANGE. HD2, read over eigh
 
 ## Antenna mismatch
 
-A load other than 50 Ohm changes the drain swing. These figures come from the whole circuit at code 15 in the high range with the antenna at VSWR 2:1 at four phases, each realised at 2.44 GHz with a resistor and an inductor in series or a capacitor across (`make loadpull`, extracted).
+A load other than 50 Ohm changes the drain swing. These figures come from the whole circuit at code 15 in the high range at 2.44 GHz with the antenna at VSWR 2:1 at four phases, each realised with a resistor and an inductor in series or a capacitor across (`make loadpull`, extracted).
 
-| Antenna | Corner | Power into the antenna (dBm) | HD2 (dBm) | Largest device voltage (V) |
-|---|---|---|---|---|
-| 50 Ohm | fast_cold | 4.35 | -75.5 | 1.491 |
-| 100 Ohm | fast_cold | 5.50 | -78.9 | 1.763 |
-| 40+j30 Ohm | fast_cold | 3.15 | -80.3 | 1.553 |
-| 25 Ohm | fast_cold | 2.35 | -73.1 | 1.371 |
-| 40-j30 Ohm | fast_cold | 4.25 | -73.7 | 1.470 |
-| 50 Ohm | tt | 1.64 | -58.3 | 1.250 |
-| 100 Ohm | tt | 2.79 | -61.1 | 1.426 |
-| 40+j30 Ohm | tt | 1.21 | -62.1 | 1.304 |
-| 25 Ohm | tt | -0.32 | -55.8 | 1.249 |
-| 40-j30 Ohm | tt | 0.77 | -58.6 | 1.266 |
+| Antenna | Corner | Power into the antenna (dBm) | HD2 (dBm) | HD3 (dBm) | Largest device voltage (V) |
+|---|---|---|---|---|---|
+| 50 Ohm | fast_cold | 3.44 | -79.2 | -51.8 | 1.487 |
+| 100 Ohm | fast_cold | 3.15 | -69.7 | -57.8 | 1.678 |
+| 40+j30 Ohm | fast_cold | 1.42 | -80.4 | -58.7 | 1.502 |
+| 25 Ohm | fast_cold | 2.41 | -77.2 | -48.4 | 1.371 |
+| 40-j30 Ohm | fast_cold | 4.71 | -74.8 | -48.6 | 1.594 |
+| 50 Ohm | tt | 1.09 | -59.1 | -48.4 | 1.252 |
+| 100 Ohm | tt | 1.30 | -58.9 | -49.8 | 1.403 |
+| 40+j30 Ohm | tt | -0.25 | -63.7 | -55.8 | 1.257 |
+| 25 Ohm | tt | -0.19 | -57.1 | -46.5 | 1.250 |
+| 40-j30 Ohm | tt | 1.42 | -59.5 | -47.4 | 1.280 |
 
 The largest voltage is the on cascode's drain to source, except at 25 Ohm where it is the LO transistor's. A bisection along the worst phase, the resistive side above 50 Ohm, gives the largest VSWR at which every device holds the 1.65 V of the IHP SG13G2 process specification, section 2.1:
 
 | Corner | Largest VSWR | Peak there (V) | Other three phases there (V) |
 |---|---|---|---|
-| fast_cold | 1.5:1 | 1.647 | 1.527 at most |
-| tt | at least 3.97:1, the top of the search | 1.630 | 1.379 at most |
+| fast_cold | 1.78:1 | 1.648 | 1.570 at most |
+| tt | at least 3.97:1, the top of the search | 1.535 | 1.349 at most |
 
-fast_hot, which peaks at 1.394 V at 50 Ohm, and the slow corners were not run.
+Before the HD3 trap fast_cold held 1.5:1, and 2:1 on the 100 Ohm side reached 1.763 V with a drain crest of 2.11 V. With the trap and the balun chosen again, that antenna lifts the drain crest only to 1.99 V. The cause was not analysed. HD3 stays at -46.5 dBm or less over the four phases. fast_hot, which peaks at 1.392 V at 50 Ohm, the slow corners and the band edges were not run.
 
 ## HD2 under mismatch
 
@@ -221,12 +259,15 @@ Za is negative at f0 because of the balun's winding sense, and only its magnitud
 |---|---|---|
 | output_stage | 200.35 by 22.00 | 4408 |
 | range_attenuator | 229.30 by 48.80 | 11190 |
+| hd3_trap | 68.23 by 101.54 | 6928 |
 
-The sizes come from the drawn GDS (`make layout`). lo_buffer and cascode_bias are not drawn.
+The sizes come from the drawn GDS (`make layout`). lo_buffer and cascode_bias are not drawn. The trap's four inductors lie beside the core: the kit's inductor2 PCells of the estimate keep out 190 by 190 um for each trap leg and 173 by 173 um for each blocker, 0.13 mm² in all, nearly six times the area of the three drawn blocks together.
 
 ![Output stage layout](output_stage_layout.png)
 
 ![Range attenuator layout](range_attenuator_layout.png)
+
+![HD3 trap layout](hd3_trap_layout.png)
 
 ## Crossed corners
 
@@ -234,10 +275,12 @@ The block benches ran once at eight crossings of process, supply, temperature an
 
 ## Known limits
 
-- HD3 lies above the -41.2 dBm stretch bound at every corner, from -36.0 dBm at slow_cold to -23.6 dBm at fast_cold (extracted). The tank alone rejects the third harmonic by about 28 dB, so you still need a filter for the third harmonic.
-- Drain efficiency reaches the 15% stretch bound only at tt and the fast corners, with 11.2% at slow_hot (extracted).
-- With the antenna at VSWR 2:1 on the 100 Ohm side, the on cascode reaches 1.763 V at fast_cold, over the 1.65 V of the process specification. Every device holds 1.65 V up to a VSWR of 1.5:1 at fast_cold and up to at least 3.97:1 at tt. At the fast corners, keep the antenna within 1.5:1, or the on cascode is stressed beyond the process specification's limit.
-- Three design budgets are missed while their limits are met. Supply power is 15.11 mW at tt against a 15 mW budget (limit 16 mW). HD2 of the worst mismatch sample is -43.31 dBm against a -44 dBm budget (limit -43 dBm). The buffer's per-edge skew under mismatch reaches 7.35 ps for the worst of twelve samples against 5 ps, and 8 of 100 samples exceed 5 ps (`make records-buffer`, schematic buffer with the extracted stage).
-- The model reads 0.14 to 0.21 dB high in the low range, because the drains sit below VDD there while the model's block runs hold them at VDD, and 0.15 dB high at 85 °C at tt. Its HD2 output reads about 3 dB under the whole-circuit mismatch samples.
+- The HD3 trap's capacitance at f0 raises the balun tank's loaded Q from 3.0 to 4.0 and costs the slow corners 0.6 to 0.9 dB of carrier. slow_hot gives -2.49 dBm at 2440 MHz and -2.64 dBm at 2480 MHz (extracted), inside the -3 dBm limit and, at the band edge, 0.14 dB short of the -2.5 dBm design budget.
+- HD3 meets -45 dBm at every corner and band edge that was run, with the least room at tt and 2480 MHz (-45.9 dBm). The notches move with the MIM's corner and with the inductors. The inductors are lumped estimates from the kit's inductor2 geometry, with Q 10 assumed at f0 and 3f0, and were not simulated electromagnetically. An inductor whose value, Q or capacitance to the substrate differs from the table in the section on the output network moves the notches, so check the inductors that you use against it. slow_cold and fast_hot at 2402 MHz were not run.
+- The fifth harmonic is -41.44 dBm at tt (extracted), 0.24 dB under the -41.2 dBm level of the second and third, and the notches do not act on it. It was not run at the other corners.
+- Drain efficiency reaches 9.4 to 14.5% over the five corners, under the 15% stretch bound at every corner (extracted).
+- With the antenna at VSWR 2:1 on the 100 Ohm side, the on cascode reaches 1.678 V at fast_cold, over the 1.65 V of the process specification. Every device holds 1.65 V up to a VSWR of 1.78:1 at fast_cold and up to at least 3.97:1 at tt, at 2440 MHz. At fast_cold and 2480 MHz the on cascode reads 1.501 V with a matched antenna, 14 mV more than at 2440 MHz, and the load-pull was not run there. At the fast corners, keep the antenna within 1.78:1.
+- Two design budgets are missed while their limits are met: the slow corners' carrier at the band edge above, and supply power, 15.41 mW at tt against a 15 mW budget (limit 16 mW). The buffer's per-edge skew under mismatch reaches 7.35 ps for the worst of twelve samples against a 5 ps budget, and 8 of 100 samples exceed 5 ps (`make records-buffer`, schematic buffer with the extracted stage, run before the trap).
+- The model reads 0.15 to 0.22 dB high in the low range, because the drains sit below VDD there while the model's block runs hold them at VDD. Its HD2 reads 0.8 to 0.9 dB over the transistors at tt and the slow corners, and 5.5 dB over them at fast_cold, where HD2 lies 20 dB lower. Its HD3 reads within 1.5 dB.
 - The n-well junctions of the attenuator's switches are not in the extraction. The kit's diodes, sized from the drawn wells, stand in for them at the top level (ip/well_junctions.sp).
-- Only output_stage and range_attenuator are drawn. The figures above carry estimated wire loads between the blocks and the schematics of lo_buffer and cascode_bias.
+- output_stage, range_attenuator and hd3_trap are drawn. The figures above carry estimated wire loads between the blocks and to the trap's inductors, and the schematics of lo_buffer and cascode_bias.

@@ -349,7 +349,7 @@ The notches are centred on the bcs MIM of the fast corners, which need the most 
 
 ### Trial runs
 
-Each trial ran the whole circuit at 2480 MHz in the high range and the low range at code 15, at slow_hot, slow_cold, fast_cold and fast_hot, in scratch copies of the tx deck outside signoff. The output stage and the attenuator were their merged extractions, the trap its schematic with lumped inductors, and for each network the balun's two inductances were chosen again in a scratch AC deck of the extracted stage, trap, attenuator and balun. The drains' common-mode impedance at 2f0 comes from that AC deck. The kept network's row comes from `signoff sim signoff/records/records.toml band` at 2480 MHz on the extracted core with the drawn trap, after the bias change. Each cell gives slow_hot, slow_cold, fast_cold and fast_hot in that order.
+Each trial ran the whole circuit at 2480 MHz in the high range and the low range at code 15, at slow_hot, slow_cold, fast_cold and fast_hot, in scratch copies of the tx deck outside signoff. The output stage and the attenuator were their merged extractions, the trap its schematic with lumped inductors, and for each network the balun's two inductances were chosen again in a scratch AC deck of the extracted stage, trap, attenuator and balun. The drains' common-mode impedance at 2f0 comes from that AC deck. The kept network's row comes from the `band` bench of signoff/records/records.toml at 2480 MHz on the extracted core with the drawn trap, after the bias change: `make records-band` for slow_hot and fast_cold, and `signoff sim signoff/records/records.toml band --corner slow_cold,fast_hot --at lo_frequency=2480000000.0` for the other two. Each cell gives slow_hot, slow_cold, fast_cold and fast_hot in that order.
 
 | Trial | Network | Balun primary half, secondary (nH) | HD3 (dBm) | Carrier (dBm) | Range step (dB) | On cascode's peak (V) | HD2 (dBm) | Drains' common mode at 2f0, slow_cold and fast_cold (Ohm) |
 |---|---|---|---|---|---|---|---|---|
@@ -359,11 +359,11 @@ Each trial ran the whole circuit at 2480 MHz in the high range and the low range
 | Smaller blockers | 2 x 1.0 nH trap, 0.35 nH blockers | 0.626, 0.973 | -48.6, -48.8, -51.7, -51.9 | -2.37, -2.22, 3.70, 3.41 | 19.51, 19.68, 20.05, 20.16 | 1.02, 1.09, 1.49, 1.40 | -57.2, -57.4, -78.7, -61.8 | 38, 30 |
 | Small blockers, larger trap MIM | 2 x 0.75 nH trap, 0.25 nH blockers | 0.59, 0.80 | -49.4, -49.6, -52.1, -52.3 | -2.72, -2.52, 3.42, 3.13 | 20.13, 20.33, 20.57, 20.68 | 1.01, 1.09, 1.50, 1.40 | -60.1, -60.3, -80.3, -64.0 | 26, 21 |
 | Small blockers | 2 x 0.8 nH trap, 0.22 nH blockers | 0.59, 0.75 | -47.9, -48.2, -51.1, -51.7 | -2.56, -2.38, 3.23, 2.96 | 20.44, 20.62, 20.59, 20.73 | 1.02, 1.09, 1.50, 1.41 | -60.8, -61.0, -80.1, -64.6 | 23, 19 |
-| Kept: the same with the drawn trap, wire loads, bleed and 3% more current | 2 x 0.8 nH trap, 0.22 nH blockers | 0.60, 0.82 | -47.0, -47.2, FC_HD3, -49.9 | -2.64, -2.41, FC_POUT, 3.51 | 20.05, 20.28, FC_STEP, 20.84 | 1.00, 1.08, FC_PEAK, 1.41 | -60.4, -60.6, FC_HD2, -64.1 | 23, 19 |
+| Kept: the same with the drawn trap, wire loads, bleed and 3% more current | 2 x 0.8 nH trap, 0.22 nH blockers | 0.60, 0.82 | -47.0, -47.2, -49.7, -49.9 | -2.64, -2.41, 3.83, 3.51 | 20.05, 20.28, 20.74, 20.84 | 1.00, 1.08, 1.50, 1.41 | -60.4, -60.6, -80.3, -64.1 | 23, 19 |
 
 The worst of the twelve mismatch samples at slow_cold (seed 2) ran in the same scratch decks at 2440 MHz for three of the networks: -43.31 dBm without the trap, -38.33 dBm with the plan's network tuned above the band and -40.94 dBm with 0.35 nH blockers. The kept network gives -44.08 dBm over the twelve samples (`signoff sim signoff/jeweltx.toml mc --corner slow_cold`, extracted core).
 
-The plan's network met HD3 by 6 to 8 dB but failed the mismatch row by 5 dB, and at today's tuning point it also took the slow corners' carrier to -2.84 dBm and the range step to 18.48 dB. Smaller blockers were the fix for HD2, and they cost rejection at 3f0, since a blocker's impedance at 3f0 grows with its inductance. The 0.8 nH legs keep 2 dB more carrier at the slow corners than 0.75 nH legs, at about 1.4 dB of HD3. The kept network meets -45 dBm at every corner and band edge with about 2 dB to spare at slow_hot and 2480 MHz, where the wcs MIM has moved both notches furthest below 3f0.
+The plan's network met HD3 by 6 to 8 dB but failed the mismatch row by 5 dB, and at today's tuning point it also took the slow corners' carrier to -2.84 dBm and the range step to 18.48 dB. Smaller blockers were the fix for HD2, and they cost rejection at 3f0, since a blocker's impedance at 3f0 grows with its inductance. The 0.8 nH legs keep 2 dB more carrier at the slow corners than 0.75 nH legs, at about 1.4 dB of HD3. The kept network meets -45 dBm at every corner and band edge that was run. The tightest point is tt at 2480 MHz, -45.94 dBm, and slow_hot at 2480 MHz reads -46.95 dBm, where the wcs MIM has moved both notches furthest below 3f0 (`make records-band`).
 
 ### Failures on the way
 
