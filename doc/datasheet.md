@@ -136,7 +136,7 @@ At 2480 MHz slow_cold gives -2.41 dBm, -47.2 dBm of HD3 and 20.28 dB of range st
 
 ![Antenna power against code](power_vs_code.png)
 
-The model's curves come from `make records-model`, which runs the `model` and `agree` benches at the five corners and evaluates the compiled model at every code from the cards that they wrote. The markers are the whole circuit at codes 4, 8, 12, 14 and 15 (`make records-codes`, extracted). The model lies within 0.06 dB of the transistors at every marked code of the high range. In the low range it reads high by 0.03 to 0.06 dB at code 4 and by 0.14 to 0.21 dB at code 15, because the series arms' DC drop, which the model leaves out, grows with the code's current.
+The model's curves come from `make records-model`, which runs the `model` and `agree` benches at the five corners and evaluates the compiled model at every code from the cards that they wrote. The markers are the whole circuit at codes 4, 8, 12, 14 and 15 (`make records-codes`, extracted). The model lies within 0.08 dB of the transistors at every marked code of the high range. In the low range it reads high by 0.03 to 0.06 dB at code 4 and by 0.15 to 0.22 dB at code 15, because the series arms' DC drop, which the model leaves out, grows with the code's current.
 
 ## Output power against supply and temperature
 
@@ -144,7 +144,7 @@ The model's curves come from `make records-model`, which runs the `model` and `a
 
 ![Antenna power against temperature](power_vs_temperature.png)
 
-At tt and code 15 the antenna power rises by 3.2 dB from 1.08 to 1.32 V and falls by 0.22 dB from -40 to 85 °C (transistors, `make records-supply` and `make records-temperature`, extracted). The model follows the supply within 0.18 dB. Over temperature it holds the fundamental-to-DC ratio and the output conductance of the corner, so at 85 °C it reads 0.15 dB higher than the transistors.
+At tt and code 15 the antenna power rises by 3.26 dB from 1.08 to 1.32 V and falls by 0.24 dB from -40 to 85 °C (transistors, `make records-supply` and `make records-temperature`, extracted). The model follows the supply within 0.27 dB, reading high at 1.08 V. Over temperature it holds the fundamental-to-DC ratio and the output conductance of the corner, so at 85 °C it reads 0.19 dB higher than the transistors.
 
 ## Spectrum
 
@@ -216,13 +216,13 @@ Before the HD3 trap fast_cold held 1.5:1, and 2:1 on the 100 Ohm side reached 1.
 
 ![HD2 over mismatch samples](hd2_mismatch.png)
 
-The twelve whole-circuit samples of `mc` at slow_cold give HD2 from -57.2 to -43.31 dBm, all inside the -43 dBm limit (`make test`, extracted). The model maps 100 samples of the buffer's per-edge skew and 100 samples of the stage's imbalance (`make records-buffer` and `make records-stage`) through its HD2 relation. By that mapping all 100 samples lie at or below -43 dBm, the worst at -46.0 dBm. The mapping does not hold, because the model's median lies 2.9 dB and its worst 2.7 dB under the twelve whole-circuit samples. That mapping ran before the model took the halves' difference of on-time, and it took the worse per-edge skew as a delay of one whole half. Mismatch in the buffer leaves a difference of duty between the halves as well, which gives more HD2 for the same per-edge skew, and is the likely cause. The model now holds that term, and `make records-model` has not been run again with it. Take the yield from the whole-circuit samples, which meet the limit by 0.31 dB at the worst of twelve, and not from the model.
+The twelve whole-circuit samples of `mc` at slow_cold give HD2 from -57.5 to -44.08 dBm, all inside the -43 dBm limit (`make test` and `make records-mc`, extracted). The model maps 100 samples of the buffer (`make records-buffer`, each with its delay and its difference of duty between the halves) and 100 samples of the stage's imbalance (`make records-stage`) through its HD2 at the slow_cold card. Both sets of samples were run before the HD3 trap and the 3% higher unit current, which neither block run includes. By that mapping 89 of the 100 samples lie at or below -43 dBm, the median at -50.9 dBm and the worst at -38.0 dBm. On the twelve seeds that the whole circuit also ran, the mapping reads 1.5 dB above the whole circuit at the median, from 18.1 dB under to 7.6 dB over it seed by seed, and the buffer's and stage's samples of a seed are not the whole circuit's draw of that seed. The mapping is therefore a pessimistic estimate, and it says that the -43 dBm limit, met by 1.08 dB on the twelve fixed samples, does not hold for every sample of a larger population.
 
 ## Model
 
 model/jeweltx.va is a figure model for .op or .dc, with the IP's pins as terminals and three outputs, POUT, HD2 and HD3, whose voltages are the antenna power and its second and third harmonics in dBm. It reads the supply from VDD and the temperature from the simulator. `make model` compiles it with OpenVAF into build/model/jeweltx.osdi.
 
-    .model card jeweltx current0=0.58064m ... rejection_low=3.869
+    .model card jeweltx current0=0.598812m ... rejection3_low=28.98115
     Nmodel vdd 0 en range code0 code1 code2 code3 pout hd2 hd3 card
 
 The antenna power is P = |a · Σ I_k · Za / (1 + g · Zd)|² / (2 · 50 Ohm), summed over the groups that the code turns on, with each group current scaled by (VDD - VCAS) / Rtop from the corner's operating point. Here a is the ratio of the fundamental drain current to the DC current, Za and Zd are the antenna and drain impedance of the range, and g is the output conductance at code 15 scaled by the code's share of the current. The HD2 output adds one half's second harmonic, the load's rejection at 2f0 and the imbalance relation of the thesis Low-Power and Small-Area RF Transceiver Front-End with Direct Antenna Interface, section 3.2.3, with the N half's delay and imbalance. To that relation it adds the halves' difference of on-time, which gives (π/2)·ΔD of the carrier at 2f0 for a difference ΔD of duty, as doc/design_notes.md derives. The HD3 output adds one half's third harmonic and the load's rejection at 3f0. Every logarithm takes an argument floored at 1e-21 W, so that a disabled driver reads -180 dBm.
@@ -231,27 +231,36 @@ The `model` bench of signoff/jeweltx.toml writes the card at each corner from bl
 
 | Parameter | Unit | Block run | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| Group 0 current, one unit a half | mA | model_bias.sp, code 1 | 0.5806 | 0.3941 | 0.4047 | 0.7963 | 0.7799 |
-| Group 1 current | mA | model_bias.sp, code 2 | 1.1613 | 0.7881 | 0.8093 | 1.5927 | 1.5595 |
-| Group 2 current | mA | model_bias.sp, code 4 | 2.3225 | 1.5762 | 1.6186 | 3.1854 | 3.1187 |
-| Group 3 current | mA | model_bias.sp, code 8 | 4.6451 | 3.1525 | 3.2372 | 6.3707 | 6.2370 |
-| VCAS | V | model_bias.sp, code 15 | 0.5988 | 0.6232 | 0.5983 | 0.6008 | 0.5951 |
-| VCAS against supply | V/V | model_bias.sp, supply ±60 mV | 0.1759 | 0.1552 | 0.2004 | 0.1597 | 0.2012 |
-| VCAS against temperature | mV/K | model_bias.sp, ±25 K | -0.1255 | -0.2574 | -0.1623 | -0.1276 | 0.0041 |
-| Top resistor temperature coefficient | ppm/K | model_bias.sp, ±25 K | 239 | 152 | 254 | 164 | 277 |
-| Fundamental over DC, a |  | model_drive.sp, drains at VDD | 0.6232 | 0.6332 | 0.6143 | 0.6259 | 0.6138 |
-| One half's HD2 | dBc | model_drive.sp, drains at VDD | -18.79 | -11.67 | -13.02 | -24.23 | -26.31 |
-| Antenna impedance Za, high range | Ohm | model_load.sp, AC at f0 | -72.6 + j13.1 | -67.9 + j22.9 | -66.2 + j25.3 | -74.0 - j2.4 | -74.0 + j0.3 |
-| Drain impedance Zd, high range | Ohm | model_load.sp, AC at f0 | 73.9 - j10.5 | 70.1 - j20.7 | 68.7 - j23.3 | 73.9 + j5.2 | 74.3 + j2.5 |
-| Antenna impedance Za, low range | Ohm | model_load.sp, AC at f0 | -6.4 + j3.1 | -6.5 + j3.7 | -6.5 + j3.7 | -6.3 + j2.5 | -6.2 + j2.4 |
-| Drain impedance Zd, low range | Ohm | model_load.sp, AC at f0 | 24.8 - j10.7 | 25.7 - j12.7 | 25.7 - j12.6 | 23.8 - j8.9 | 23.6 - j8.8 |
-| Rejection at 2f0, high range | dB | model_load.sp, AC at 2f0 | 13.41 | 13.70 | 13.75 | 12.64 | 12.78 |
-| Rejection at 2f0, low range | dB | model_load.sp, AC at 2f0 | 3.87 | 4.66 | 4.61 | 3.14 | 3.08 |
-| Output conductance g of a half, code 15 | mS | model_drive.sp, drains forced | 0.6271 | 0.4428 | 0.4199 | 0.7783 | 0.6949 |
-| Load-line loss, high range, code 15 | dB | model over its card | 0.394 | 0.266 | 0.247 | 0.486 | 0.437 |
-| Load-line loss, low range, code 15 | dB | model over its card | 0.134 | 0.099 | 0.093 | 0.159 | 0.141 |
+| Group 0 current, one unit a half | mA | model_bias.sp, code 1 | 0.5988 | 0.4062 | 0.4162 | 0.8229 | 0.8042 |
+| Group 1 current | mA | model_bias.sp, code 2 | 1.1976 | 0.8123 | 0.8324 | 1.6458 | 1.6082 |
+| Group 2 current | mA | model_bias.sp, code 4 | 2.3952 | 1.6246 | 1.6648 | 3.2917 | 3.2162 |
+| Group 3 current | mA | model_bias.sp, code 8 | 4.7905 | 3.2492 | 3.3296 | 6.5833 | 6.4320 |
+| VCAS | V | model_bias.sp, code 15 | 0.6053 | 0.6283 | 0.6044 | 0.6078 | 0.6035 |
+| VCAS against supply | V/V | model_bias.sp, supply ±60 mV | 0.1807 | 0.1594 | 0.2058 | 0.1641 | 0.2067 |
+| VCAS against temperature | mV/K | model_bias.sp, ±25 K | -0.1155 | -0.2521 | -0.1523 | -0.1186 | 0.0173 |
+| Top resistor temperature coefficient | ppm/K | model_bias.sp, ±25 K | 241 | 161 | 255 | 167 | 276 |
+| Fundamental over DC, a |  | model_drive.sp, drains at VDD | 0.6245 | 0.6347 | 0.6154 | 0.6270 | 0.6150 |
+| One half's HD2 | dBc | model_drive.sp, drains at VDD | -18.57 | -11.53 | -12.85 | -23.92 | -25.88 |
+| Its phase against twice the fundamental's | ° | model_drive.sp, drains at VDD | 10.0 | 11.7 | 14.5 | 7.5 | 11.6 |
+| One half's HD3 | dBc | model_drive.sp, drains at VDD | -11.88 | -16.40 | -15.85 | -10.81 | -11.10 |
+| Delay of the N half, mean of its edges | ps | model_drive.sp, unit gates 0 | 0.179 | 0.304 | 0.321 | 0.155 | 0.165 |
+| On-time of the P half less the N half's | ps | model_drive.sp, unit gates 0 | 1.345 | 1.932 | 1.946 | 0.146 | -0.408 |
+| Amplitude of the N half over the P half, less 1 | % | stage_balance.sp | -0.047 | -0.103 | -0.067 | -0.028 | -0.023 |
+| Antenna impedance Za, high range | Ohm | model_load.sp, AC at f0 | -67.1 - j4.6 | -64.3 + j11.7 | -62.6 + j13.9 | -60.1 - j23.0 | -61.1 - j21.0 |
+| Drain impedance Zd, high range | Ohm | model_load.sp, AC at f0 | 75.3 + j4.9 | 72.0 - j14.0 | 70.2 - j16.9 | 67.1 + j26.3 | 68.4 + j23.8 |
+| Antenna impedance Za, low range | Ohm | model_load.sp, AC at f0 | -5.3 + j3.3 | -5.0 + j3.8 | -5.0 + j3.8 | -5.5 + j2.7 | -5.4 + j2.6 |
+| Drain impedance Zd, low range | Ohm | model_load.sp, AC at f0 | 20.0 - j12.6 | 19.0 - j14.5 | 18.9 - j14.4 | 20.7 - j10.5 | 20.6 - j10.3 |
+| Rejection at 2f0, high range | dB | model_load.sp, AC at 2f0 | 13.68 | 13.84 | 13.77 | 12.65 | 12.75 |
+| Rejection at 2f0, low range | dB | model_load.sp, AC at 2f0 | 5.38 | 6.69 | 6.62 | 4.19 | 4.11 |
+| Rejection at 3f0, high range | dB | model_load.sp, AC at 3f0 | 39.07 | 31.52 | 31.49 | 43.99 | 44.16 |
+| Rejection at 3f0, low range | dB | model_load.sp, AC at 3f0 | 28.98 | 22.40 | 22.27 | 34.21 | 34.11 |
+| Output conductance g of a half, code 15 | mS | model_drive.sp, drains forced | 0.6320 | 0.4612 | 0.4376 | 0.7552 | 0.6786 |
+| Load-line loss, high range, code 15 | dB | model over its card | 0.404 | 0.284 | 0.263 | 0.431 | 0.395 |
+| Load-line loss, low range, code 15 | dB | model over its card | 0.110 | 0.076 | 0.072 | 0.135 | 0.121 |
 
-Za is negative at f0 because of the balun's winding sense, and only its magnitude enters the power. The group currents are per half, and Zd is the drain's swing per ampere that each half sinks.
+Za is negative at f0 because of the balun's winding sense, and only its magnitude enters the power. The group currents are per half, and Zd is the drain's swing per ampere that each half sinks. The rejections are the load's transfer from drain current to antenna voltage at f0 over that at the harmonic, with the HD3 trap in place, so the rejection at 3f0 holds the tank's and the notches' together.
+
+At code 15 in the high range the model reads HD2 of -58.2, -58.4, -58.4, -73.7 and -65.7 dBm at the five corners against -59.1, -59.2, -59.3, -79.2 and -64.3 dBm from the whole circuit, and HD3 of -49.8, -50.2, -49.8, -51.3 and -52.0 dBm against -48.4, -49.1, -48.9, -51.8 and -52.8 dBm (`make test`, the `model` and `agree` benches, extracted).
 
 ## Area
 
