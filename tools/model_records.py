@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import model  # noqa: E402
+from collect_records import RecordError, read_netlist  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 SUPPLIES = [round(1.08 + 0.02 * k, 2) for k in range(13)]
@@ -36,6 +37,14 @@ def read_card(path):
     if missing:
         raise model.ModelError(f"{path}: card lacks {', '.join(missing)}")
     return card
+
+
+def run_netlist(runs):
+    """The netlist of the model bench's runs, the same at every corner."""
+    found = {read_netlist(runs / corner) for corner in CORNERS}
+    if len(found) != 1:
+        raise model.ModelError(f"{runs}: corners differ in their netlists: {sorted(found)}")
+    return found.pop()
 
 
 def evaluate(folder, card, points):
@@ -140,9 +149,9 @@ def main(argv=None):
     runs, records, work = Path(args.runs), Path(args.records), Path(args.work)
     work.mkdir(parents=True, exist_ok=True)
     records.mkdir(parents=True, exist_ok=True)
-    source = (f"model: made by {args.command}, then tools/model_records.py on its cards; "
-              "output_stage and range_attenuator extracted with merged fingers, lo_buffer and cascode_bias schematic")
     try:
+        source = (f"model: made by {args.command}, then tools/model_records.py on its cards; "
+                  f"{run_netlist(runs)}")
         model.write_spiceinit(work)
         cards = {corner: read_card(runs / corner / "model.card") for corner in CORNERS}
 
@@ -194,7 +203,7 @@ def main(argv=None):
                     rows.append(["model", corner, name, f"{value:.6g}"])
         write_csv(records / "model_parameters.csv", source,
                   ["source", "corner", "figure", "value"], rows)
-    except (model.ModelError, OSError, ValueError) as error:
+    except (model.ModelError, RecordError, OSError, ValueError) as error:
         print(f"model_records: error: {error}", file=sys.stderr)
         return 1
     return 0
