@@ -102,11 +102,10 @@ records-mismatch:
 	$(MAKE) records-stage
 	$(MAKE) records-mc
 
-# Antenna power against code at the five corners, and the spectrum at tt
+# Antenna power against code at the five corners
 records-codes:
 	$(CODES_RUN)
 	$(COLLECT) codes $(RECORDS)/codes doc/records/power_vs_code.csv --corners $(RECORD_CORNERS) --command "$(CODES_RUN)"
-	$(COLLECT) spectrum $(RECORDS)/codes doc/records/spectrum_tt.csv --command "$(CODES_RUN)"
 
 # Carrier, HD2, HD3 and range step at the band edges and the centre
 records-band:

@@ -101,7 +101,7 @@ With EN low the carrier at the antenna is at the simulator's numerical floor, so
 
 ### Switching RANGE and EN
 
-After EN rises the carrier is within 0.2 dB of its final level in 2.7 ns at fast_cold and 4.9 ns at slow_hot. After a change of RANGE it takes 31.7 to 57.2 ns, and HD2 stays under -45 dBm through every change (`make switching`, extracted). Allow 5 ns after EN rises and 60 ns after a change of RANGE, and change RANGE with EN low, because the carrier passes through every level between the ranges meanwhile. doc/datasheet.md gives the table with the device peaks during each change.
+After EN rises the carrier is within 0.2 dB of its final level in 2.5 ns at fast_cold and 4.8 ns at slow_hot. After a change of RANGE it takes 30.6 to 55.6 ns, and HD2 stays under -45 dBm through every change (`make switching`, extracted). Allow 5 ns after EN rises and 60 ns after a change of RANGE, and change RANGE with EN low, because the carrier passes through every level between the ranges meanwhile. doc/datasheet.md gives the table with the device peaks during each change.
 
 ## Layout
 

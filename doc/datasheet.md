@@ -175,16 +175,16 @@ The driver starts from EN low with the LO running. These times come from one run
 
 | Change | Corner | Carrier within 0.2 dB of its final level (ns) | HD2 over -45 dBm (ns) | Largest device voltage during the change (V) |
 |---|---|---|---|---|
-| EN rises | fast_cold | 2.7 | 0 | 1.491 |
-| EN rises | slow_hot | 4.9 | 0 | 1.163 |
-| RANGE falls | fast_cold | 31.7 | 0 | 1.492 |
-| RANGE falls | slow_hot | 57.2 | 0 | 1.124 |
-| RANGE rises | fast_cold | 38.8 | 0 | 1.491 |
-| RANGE rises | slow_hot | 41.6 | 0 | 1.124 |
-| EN falls, carrier 40 dB down | fast_cold | 1.9 | 0 | 1.491 |
-| EN falls, carrier 40 dB down | slow_hot | 2.2 | 0 | 1.124 |
+| EN rises | fast_cold | 2.5 | 0 | 1.488 |
+| EN rises | slow_hot | 4.8 | 0 | 1.159 |
+| RANGE falls | fast_cold | 30.6 | 0 | 1.487 |
+| RANGE falls | slow_hot | 55.6 | 0 | 1.125 |
+| RANGE rises | fast_cold | 36.7 | 0 | 1.487 |
+| RANGE rises | slow_hot | 39.8 | 0 | 1.125 |
+| EN falls, carrier 40 dB down | fast_cold | 2.4 | 0 | 1.487 |
+| EN falls, carrier 40 dB down | slow_hot | 2.7 | 0 | 1.125 |
 
-Allow 5 ns after EN rises and 60 ns after a change of RANGE. HD2, read over eight LO periods, stays under -45 dBm through every change, and no device exceeds 1.5 V. While RANGE changes, the carrier passes through every level between the two ranges for up to 57 ns, so change RANGE with EN low, between packets. The record does not cover a change of RANGE with EN low followed by EN rising.
+Allow 5 ns after EN rises and 60 ns after a change of RANGE. HD2, read over eight LO periods, stays under -45 dBm through every change, and no device exceeds 1.5 V. While RANGE changes, the carrier passes through every level between the two ranges for up to 56 ns, so change RANGE with EN low, between packets. The record does not cover a change of RANGE with EN low followed by EN rising.
 
 ## Antenna mismatch
 

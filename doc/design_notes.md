@@ -415,7 +415,7 @@ No block stopped working at a crossing and no row of the project's configuration
 
 A real antenna does not present 50 Ohm, and a load above 50 Ohm raises the drain swing. `make loadpull` runs benches/load_pull.sp on the extracted core at fast_cold and tt and writes every figure to doc/records/load_pull.csv. Both corners took 23 minutes of wall time on two cores. The bench holds the high range at code 15 and sets the antenna load at 2.44 GHz with the plain elements of the antenna model in benches/stimulus.sp. A positive reactance is an inductor in series with the resistor and a negative one a capacitor across it, so the harmonics see those networks and not the same impedance again. Each run reads the device peaks of `tx` over the settled last 7 ns, and benches/harmonics.py reads the power delivered into the load's resistance.
 
-The four phases of VSWR 2:1 gave these figures (`make loadpull`, extracted core). The carrier is the power delivered into the antenna.
+The four phases of VSWR 2:1 gave these figures before the HD3 trap (`make loadpull`, extracted core). The carrier is the power delivered into the antenna. The subsection below gives the run with the trap, which doc/records/load_pull.csv now holds.
 
 | Antenna | Corner | Carrier (dBm) | HD2 (dBm) | Drain crest (V) | On cascode (V) | LO transistor (V) | Switch gate (V) | Switch drain-source (V) |
 |---|---|---|---|---|---|---|---|---|
@@ -441,24 +441,45 @@ The bench then bisects the VSWR six times along the worst phase, between 1 and 2
 
 At fast_cold the next step up, 1.53:1, reads 1.651 V. Every device therefore holds 1.65 V up to a VSWR of 1.5:1 at each of the four phases at fast_cold, the corner with the highest peaks at 50 Ohm, and up to at least 3.97:1 at tt. fast_hot (1.394 V at 50 Ohm) and the slow corners were not run. A cascode gate level that splits the crest between the cascode and the LO transistor would raise the fast_cold figure, at a cost at the slow corners that has not been measured.
 
+### With the HD3 trap
+
+The same target on the circuit with the trap, the drawn trap extracted and 3% more unit current, took 23 minutes of wall time on two cores (`make loadpull`, extracted core).
+
+| Antenna | Corner | Carrier (dBm) | HD2 (dBm) | HD3 (dBm) | Drain crest (V) | Largest device voltage (V) |
+|---|---|---|---|---|---|---|
+| 50 Ohm | fast_cold | 3.44 | -79.2 | -51.8 | 1.800 | 1.487 |
+| 100 Ohm | fast_cold | 3.15 | -69.7 | -57.8 | 1.993 | 1.678 |
+| 40+j30 Ohm | fast_cold | 1.42 | -80.4 | -58.7 | 1.798 | 1.502 |
+| 25 Ohm | fast_cold | 2.41 | -77.2 | -48.4 | 1.641 | 1.371 |
+| 40-j30 Ohm | fast_cold | 4.71 | -74.8 | -48.6 | 1.943 | 1.594 |
+| 50 Ohm | tt | 1.09 | -59.1 | -48.4 | 1.589 | 1.252 |
+| 100 Ohm | tt | 1.30 | -58.9 | -49.8 | 1.745 | 1.403 |
+| 40+j30 Ohm | tt | -0.25 | -63.7 | -55.8 | 1.562 | 1.257 |
+| 25 Ohm | tt | -0.19 | -57.1 | -46.5 | 1.451 | 1.250 |
+| 40-j30 Ohm | tt | 1.42 | -59.5 | -47.4 | 1.632 | 1.280 |
+
+The bisection along the 100 Ohm side gives 1.78:1 at fast_cold (1.648 V there, the other three phases 1.570 V at most) and at least 3.97:1 at tt, against 1.5:1 and 3.97:1 before the trap. The drain crest at 2:1 on the 100 Ohm side fell from 2.109 to 1.993 V at fast_cold, with a lower carrier into that antenna, 3.15 against 5.50 dBm. The cause of the smaller rise was not analysed. HD3 stays at -46.5 dBm or less over the four phases at both corners.
+
 ## Switching EN and RANGE
 
 `make switching` runs benches/switching.sp on the extracted core at fast_cold and slow_hot and writes every figure to doc/records/switching.csv. One run holds code 15 and starts with EN low in the high range. EN rises at 3 ns, RANGE falls at 28 ns and rises at 128 ns, and EN falls at 228 ns. The run ends at 243 ns after about 256,000 time steps, and both corners took 37 minutes of wall time on two cores. The times below count from each pin's mid-swing.
 
 benches/settling.py reads the antenna voltage in windows that slide by an eighth of an LO period. The carrier comes from one LO period. HD2 comes from eight periods with a Hann taper, because a rectangular window reads the carrier's own change as second harmonic. A segment's final level comes from the two windows of eight periods at its end, read by benches/harmonics.py as in `tx`, so a segment that has not settled to 0.05 dB gives no figure. The carrier time runs until the carrier stays within 0.2 dB of that level, or after EN falls until it stays 40 dB under its level before the change. The HD2 time runs until HD2 stays under -45 dBm and is zero where HD2 never rose above. The device peaks are the largest of the on unit's and the attenuator switches' figures of `tx` from each change to the next.
 
+The table comes from the run with the HD3 trap, the drawn trap extracted, and 3% more unit current. The run before the trap gave times within 2.2 ns of these.
+
 | Change | Corner | Carrier time (ns) | HD2 time (ns) | HD2 peak (dBm) | Final carrier (dBm) | On unit peak (V) | Switch peak (V) |
 |---|---|---|---|---|---|---|---|
-| EN rises | fast_cold | 2.67 | 0 | -56.6 | 4.35 | 1.491 | 1.326 |
-| EN rises | slow_hot | 4.92 | 0 | -59.3 | -1.85 | 1.163 | 1.087 |
-| RANGE falls | fast_cold | 31.66 | 0 | -68.7 | -16.29 | 1.492 | 1.314 |
-| RANGE falls | slow_hot | 57.23 | 0 | -60.0 | -21.30 | 1.124 | 1.081 |
-| RANGE rises | fast_cold | 38.79 | 0 | -71.1 | 4.35 | 1.491 | 1.316 |
-| RANGE rises | slow_hot | 41.60 | 0 | -60.0 | -1.85 | 1.124 | 1.080 |
-| EN falls, 40 dB down | fast_cold | 1.90 | 0 | -54.3 | keyed off | 1.491 | 1.317 |
-| EN falls, 40 dB down | slow_hot | 2.21 | 0 | -45.5 | keyed off | 1.124 | 1.080 |
+| EN rises | fast_cold | 2.46 | 0 | -57.7 | 3.46 | 1.488 | 1.331 |
+| EN rises | slow_hot | 4.77 | 0 | -59.9 | -2.47 | 1.159 | 1.090 |
+| RANGE falls | fast_cold | 30.64 | 0 | -70.9 | -16.87 | 1.487 | 1.320 |
+| RANGE falls | slow_hot | 55.59 | 0 | -60.8 | -22.56 | 1.125 | 1.085 |
+| RANGE rises | fast_cold | 36.68 | 0 | -72.6 | 3.45 | 1.487 | 1.323 |
+| RANGE rises | slow_hot | 39.76 | 0 | -60.9 | -2.48 | 1.125 | 1.085 |
+| EN falls, 40 dB down | fast_cold | 2.41 | 0 | -54.2 | keyed off | 1.487 | 1.323 |
+| EN falls, 40 dB down | slow_hot | 2.72 | 0 | -46.1 | keyed off | 1.125 | 1.086 |
 
-At these two corners, allow 60 ns after a change of RANGE and 5 ns after EN rises. These times replace the earlier estimates from the switch gates' time constants. HD2 stays under the -45 dBm limit through every change. The highest reading, -45.5 dBm at slow_hot in the 2 ns after EN falls, is the driver's own output and not the window's. In a scratch script, the measured carrier alone, rebuilt as a pure tone and read the same way, gave -63.6 dBm there. Its cause was not traced. No device exceeds 1.492 V at fast_cold or 1.163 V at slow_hot in any change, and only the EN rise at slow_hot lifts the on unit 39 mV over its settled peak. The carrier passes through every level between the ranges for up to 57 ns, so the datasheet advises changing RANGE with EN low. This record does not cover a RANGE change with EN low followed by EN rising.
+At these two corners, allow 60 ns after a change of RANGE and 5 ns after EN rises. These times replace the earlier estimates from the switch gates' time constants. HD2 stays under the -45 dBm limit through every change. The highest reading, -46.1 dBm at slow_hot in the 2 ns after EN falls (-45.5 dBm before the trap), is the driver's own output and not the window's. In a scratch script on the run before the trap, the measured carrier alone, rebuilt as a pure tone and read the same way, gave -63.6 dBm there. Its cause was not traced. No device exceeds 1.488 V at fast_cold or 1.159 V at slow_hot in any change, and only the EN rise at slow_hot lifts the on unit 34 mV over its settled peak. The carrier passes through every level between the ranges for up to 57 ns, so the datasheet advises changing RANGE with EN low. This record does not cover a RANGE change with EN low followed by EN rising.
 
 The same scratch script read the runs with a rectangular window of one LO period. It gave HD2 up to -32.0 dBm, and over -45 dBm for 7.4 ns, while RANGE falls at fast_cold, and over -45 dBm for 1.5 to 2.7 ns after each change of EN, as the carrier's own change leaks into the second harmonic. The Hann window over eight periods reads the rebuilt pure carrier at -73.2 dBm there.
 

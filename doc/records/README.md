@@ -8,7 +8,7 @@ Run `make extract` once, then one record target at a time. Each target runs `sig
 
 | Target | Runs | Record |
 |---|---|---|
-| `make records-codes` | `tx` and `codes` of signoff/records/records.toml at the five corners | power_vs_code.csv, spectrum_tt.csv |
+| `make records-codes` | `tx` and `codes` of signoff/records/records.toml at the five corners | power_vs_code.csv |
 | `make records-spectrum` | `tx` at tt | spectrum_tt.csv |
 | `make records-band` | `band` at fast_cold, tt and slow_hot, each at 2402, 2440 and 2480 MHz | band_edges.csv, a figure a row with a column a corner and frequency |
 | `make records-supply` | `point` at tt for 1.08, 1.14, 1.20, 1.26 and 1.32 V | power_vs_supply.csv |
@@ -20,7 +20,7 @@ Run `make extract` once, then one record target at a time. Each target runs `sig
 | `make switching` | `switching` of signoff/records/robustness.toml at fast_cold and slow_hot | switching.csv, a figure a row with a column a corner |
 | `make records-model` | `model` and `agree` of signoff/jeweltx.toml at the five corners, then tools/model_records.py over each corner's card | the model rows of power_vs_code.csv, power_vs_supply.csv, power_vs_temperature.csv and mismatch_mc.csv, and model_parameters.csv |
 
-`make records-transistors` runs `make extract` and then `make records-codes`, `make records-supply`, `make records-temperature`, `make records-buffer`, `make records-stage` and `make records-mc` in turn. It leaves out `make records-spectrum`, `make records-band`, `make loadpull` and `make switching`, which you run on their own. Both `make records-codes` and `make records-spectrum` write spectrum_tt.csv from the same `tx` deck at tt, and the committed file names the run that wrote it last. Run `make records-model` after `make records-buffer` and `make records-stage`, because it maps their samples through the model's HD2. `make plots` needs matplotlib from requirements.txt, so run it as `make plots PYTHON=build/venv/bin/python` outside CI.
+`make records-transistors` runs `make extract` and then `make records-codes`, `make records-supply`, `make records-temperature`, `make records-buffer`, `make records-stage` and `make records-mc` in turn. It leaves out `make records-spectrum`, `make records-band`, `make loadpull` and `make switching`, which you run on their own. Run `make records-model` after `make records-buffer` and `make records-stage`, because it maps their samples through the model's HD2. `make plots` needs matplotlib from requirements.txt, so run it as `make plots PYTHON=build/venv/bin/python` outside CI.
 
 ## Format
 
