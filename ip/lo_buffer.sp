@@ -27,15 +27,21 @@ Xcode_n3 code_b3 CODE3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17
 
 * Build the P chain
 * NAND with LO on the bottom device, so a parked buffer's LO toggles only the stack node
-Xnand_lo_pp nand_p LOP VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-Xnand_enable_pp nand_p EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-Xnand_enable_np nand_p EN stack_p VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-Xnand_lo_np stack_p LOP VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-* Second stage, fan-out of 3 into the third
+* Its gates hang on the LO pins, so its width costs no supply power. It is three times the
+* first cut because its output edge sets how far the second stage's threshold mismatch
+* moves the duty cycle of one half against the other, which is what turns into HD2.
+* Keep the EN PMOS as wide as the LO PMOS. With EN low the pairs' rails float, and a 2u
+* EN PMOS let a pair pull nand_n down, so that the N gates rose in the operating point.
+Xnand_lo_pp nand_p LOP VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+Xnand_enable_pp nand_p EN VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+Xnand_enable_np nand_p EN stack_p VSS sg13_lv_nmos w=9u l=0.13u ng=6 as=2.16p ad=1.71p ps=14.88u pd=11.28u
+Xnand_lo_np stack_p LOP VSS VSS sg13_lv_nmos w=9u l=0.13u ng=6 as=2.16p ad=1.71p ps=14.88u pd=11.28u
+* Second stage, fan-out of about 2 into the third
+* It is 1.3 times the first cut, for the same reason as the NAND, and costs 0.06 mW at tt.
 * Its PMOS width trims the balance of rise and fall delay through the chain, which shows
-* as skew between opposite edges. One percent of width moves it by 0.3 ps at the slow corners.
-Xsecond_pp second_p nand_p VDD VDD sg13_lv_pmos w=7.3u l=0.13u ng=5 as=1.606p ad=1.606p ps=10.96u pd=10.96u
-Xsecond_np second_p nand_p VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u
+* as skew between opposite edges. One percent of width moves it by 0.37 ps at slow_cold.
+Xsecond_pp second_p nand_p VDD VDD sg13_lv_pmos w=9.88u l=0.13u ng=5 as=2.1736p ad=2.1736p ps=14.056u pd=14.056u
+Xsecond_np second_p nand_p VSS VSS sg13_lv_nmos w=4.55u l=0.13u ng=2 as=1.547p ad=0.8645p ps=10.46u pd=5.31u
 * Third stage, shared by the 15 unit drivers and the replica driver of the half
 * Its falling edge starts every unit gate's rise and its rising edge every fall, so its
 * speed at slow_cold sets both how square the gates are and how far a driver's offset
@@ -111,13 +117,13 @@ Xreplica_np REPLICAP third_p VSS VSS sg13_lv_nmos w=2u l=0.155u ng=1 as=0.68p ad
 
 * Build the N chain, a copy of the P chain
 * NAND
-Xnand_lo_pn nand_n LON VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-Xnand_enable_pn nand_n EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-Xnand_enable_nn nand_n EN stack_n VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-Xnand_lo_nn stack_n LON VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+Xnand_lo_pn nand_n LON VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+Xnand_enable_pn nand_n EN VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+Xnand_enable_nn nand_n EN stack_n VSS sg13_lv_nmos w=9u l=0.13u ng=6 as=2.16p ad=1.71p ps=14.88u pd=11.28u
+Xnand_lo_nn stack_n LON VSS VSS sg13_lv_nmos w=9u l=0.13u ng=6 as=2.16p ad=1.71p ps=14.88u pd=11.28u
 * Second stage
-Xsecond_pn second_n nand_n VDD VDD sg13_lv_pmos w=7.3u l=0.13u ng=5 as=1.606p ad=1.606p ps=10.96u pd=10.96u
-Xsecond_nn second_n nand_n VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u
+Xsecond_pn second_n nand_n VDD VDD sg13_lv_pmos w=9.88u l=0.13u ng=5 as=2.1736p ad=2.1736p ps=14.056u pd=14.056u
+Xsecond_nn second_n nand_n VSS VSS sg13_lv_nmos w=4.55u l=0.13u ng=2 as=1.547p ad=0.8645p ps=10.46u pd=5.31u
 * Third stage
 Xthird_pn third_n second_n VDD VDD sg13_lv_pmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
 Xthird_nn third_n second_n VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
@@ -178,19 +184,21 @@ Xreplica_pn REPLICAN third_n replica_supply_n VDD sg13_lv_pmos w=3.3u l=0.13u ng
 Xreplica_nn REPLICAN third_n VSS VSS sg13_lv_nmos w=2u l=0.155u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Hold the chains in antiphase with weak cross-coupled inverters
-* The NAND pair is about as strong as the NAND's stack and takes 5 ps of skew at the pins
-* down to about 0.3 ps at the gates. The second and third pairs are 0.33 and 0.25 of
-* their stages. Doubling the third pair cut the mismatch skew by only 7% for 0.28 mW at tt.
-Xcross_nand_pp nand_n nand_p cross_supply VDD sg13_lv_pmos w=3.4u l=0.13u ng=2 as=1.156p ad=0.646p ps=8.16u pd=4.16u
-Xcross_nand_np nand_n nand_p cross_ground VSS sg13_lv_nmos w=1.7u l=0.13u ng=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u
-Xcross_nand_pn nand_p nand_n cross_supply VDD sg13_lv_pmos w=3.4u l=0.13u ng=2 as=1.156p ad=0.646p ps=8.16u pd=4.16u
-Xcross_nand_nn nand_p nand_n cross_ground VSS sg13_lv_nmos w=1.7u l=0.13u ng=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u
+* The NAND pair is about two thirds as strong as the NAND's stack and takes 5 ps of skew
+* at the pins down to about 0.65 ps at the gates. The second and third pairs are 0.25 and
+* 0.12 of their stages. A pair pins opposite edges together but does not restore the duty
+* cycle, and a stronger pair slows the edges that it fights. Doubling the third pair raised
+* the duty difference under mismatch by 2% and cost 0.2 mW at tt, so the later pairs are weak.
+Xcross_nand_pp nand_n nand_p cross_supply VDD sg13_lv_pmos w=6.8u l=0.13u ng=4 as=1.802p ad=1.292p ps=12.32u pd=8.32u
+Xcross_nand_np nand_n nand_p cross_ground VSS sg13_lv_nmos w=3.4u l=0.13u ng=2 as=1.156p ad=0.646p ps=8.16u pd=4.16u
+Xcross_nand_pn nand_p nand_n cross_supply VDD sg13_lv_pmos w=6.8u l=0.13u ng=4 as=1.802p ad=1.292p ps=12.32u pd=8.32u
+Xcross_nand_nn nand_p nand_n cross_ground VSS sg13_lv_nmos w=3.4u l=0.13u ng=2 as=1.156p ad=0.646p ps=8.16u pd=4.16u
 Xcross_second_pp second_n second_p cross_supply VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 Xcross_second_np second_n second_p cross_ground VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 Xcross_second_pn second_p second_n cross_supply VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 Xcross_second_nn second_p second_n cross_ground VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-Xcross_third_pp third_n third_p cross_supply VDD sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
-Xcross_third_np third_n third_p cross_ground VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-Xcross_third_pn third_p third_n cross_supply VDD sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
-Xcross_third_nn third_p third_n cross_ground VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+Xcross_third_pp third_n third_p cross_supply VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+Xcross_third_np third_n third_p cross_ground VSS sg13_lv_nmos w=1.25u l=0.13u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+Xcross_third_pn third_p third_n cross_supply VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+Xcross_third_nn third_p third_n cross_ground VSS sg13_lv_nmos w=1.25u l=0.13u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 .ends lo_buffer
