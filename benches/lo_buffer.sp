@@ -202,9 +202,14 @@ let tdel = 100e-12
 let t0 = tdel + 2*per
 let t1 = t0 + 4*per
 meas tran ioff avg i(vbuf) from=$&t0 to=$&t1
-meas tran gate_off_max_v max v(gatep0) from=$&t0 to=$&t1
 let buffer_off_ua = -1e6*ioff
-meas tran replica_off_max_v max v(replicap) from=$&t0 to=$&t1
+* Read both halves, because a floating pair can hold one half's gates up alone
+meas tran gate_off_p_v max v(gatep0) from=$&t0 to=$&t1
+meas tran gate_off_n_v max v(gaten0) from=$&t0 to=$&t1
+meas tran replica_off_p_v max v(replicap) from=$&t0 to=$&t1
+meas tran replica_off_n_v max v(replican) from=$&t0 to=$&t1
+let gate_off_max_v = max(gate_off_p_v, gate_off_n_v)
+let replica_off_max_v = max(replica_off_p_v, replica_off_n_v)
 print buffer_off_ua gate_off_max_v replica_off_max_v
 
 * Run 4: code 14, group 0 parked; its gate must stay low while the others switch
