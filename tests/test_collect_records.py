@@ -62,6 +62,12 @@ def code_runs(out, skip=None):
         write_run(out, "codes", corner, {"post.log": codes})
 
 
+# Figures of one mc sample, with LON late and then early
+MC_LOG = ("pout_high_dbm = -1.7\nhd2_high_dbm = -44\nhd3_high_dbm = -49\nhd2_high_dbc = -42.3\n"
+          "pout_lon_early_dbm = -1.8\nhd2_lon_early_dbm = -47\nhd3_lon_early_dbm = -49\n"
+          "hd2_lon_early_dbc = -45.2\n")
+
+
 # Known answers
 def test_codes_read_back(tmp_path):
     code_runs(tmp_path / "run")
@@ -92,6 +98,31 @@ def test_samples_keep_their_sign_and_seed(tmp_path):
     assert completed.returncode == 0, completed.stderr
     _, _, rows = read_rows(record)
     assert [(row[2], row[5]) for row in rows] == [("1", "-1.5"), ("2", "2.25"), ("3", "-0.75")]
+
+
+def test_mismatch_samples_give_both_skew_signs(tmp_path):
+    out = tmp_path / "run"
+    for seed, late, early in ((1, -44.5, -41.7), (2, -49.0, -52.25)):
+        log = (MC_LOG.replace("hd2_high_dbm = -44", f"hd2_high_dbm = {late}")
+               .replace("hd2_lon_early_dbm = -47", f"hd2_lon_early_dbm = {early}"))
+        write_run(out, "mc", f"slow_cold_sample_{seed}", {"post.log": log}, seed=seed)
+    record = tmp_path / "mc.csv"
+    completed = collect("mc", out, record, "--samples", "2")
+    assert completed.returncode == 0, completed.stderr
+    _, header, rows = read_rows(record)
+    assert header == ["source", "corner", "seed", "lon", "pout_dbm", "hd2_dbm", "hd2_dbc"]
+    assert [(row[2], row[3], row[5]) for row in rows] == [
+        ("1", "late", "-44.5"), ("1", "early", "-41.7"), ("2", "late", "-49"), ("2", "early", "-52.25")]
+    assert {row[4] for row in rows if row[3] == "early"} == {"-1.8"}
+
+
+def test_mismatch_sample_without_its_early_run_fails(tmp_path):
+    out = tmp_path / "run"
+    log = "".join(line + "\n" for line in MC_LOG.splitlines() if "lon_early" not in line)
+    write_run(out, "mc", "slow_cold_sample_1", {"post.log": log}, seed=1)
+    completed = collect("mc", out, tmp_path / "mc.csv", "--samples", "1")
+    assert completed.returncode != 0
+    assert "pout_lon_early_dbm printed 0 times" in completed.stderr
 
 
 def test_sweep_reads_supply_from_the_deck(tmp_path):
@@ -162,7 +193,7 @@ def test_missing_corner_fails(tmp_path):
 def test_garbled_figure_fails(tmp_path, value):
     out = tmp_path / "run"
     write_run(out, "mc", "slow_cold_sample_1", {
-        "post.log": f"pout_high_dbm = -1.7\nhd2_high_dbm = {value}\nhd2_high_dbc = -41\n"},
+        "post.log": MC_LOG.replace("hd2_high_dbm = -44", f"hd2_high_dbm = {value}")},
         seed=1)
     completed = collect("mc", out, tmp_path / "mc.csv", "--samples", "1")
     assert completed.returncode != 0
@@ -172,8 +203,7 @@ def test_garbled_figure_fails(tmp_path, value):
 def test_repeated_figure_fails(tmp_path):
     out = tmp_path / "run"
     write_run(out, "mc", "slow_cold_sample_1", {
-        "post.log": "pout_high_dbm = -1.7\nhd2_high_dbm = -44\nhd2_high_dbm = -50\n"
-                    "hd2_high_dbc = -42\n"}, seed=1)
+        "post.log": MC_LOG + "hd2_high_dbm = -50\n"}, seed=1)
     completed = collect("mc", out, tmp_path / "mc.csv", "--samples", "1")
     assert completed.returncode != 0
     assert "printed 2 times" in completed.stderr
@@ -183,8 +213,7 @@ def test_missing_sample_fails(tmp_path):
     out = tmp_path / "run"
     for seed in (1, 3):
         write_run(out, "mc", f"slow_cold_sample_{seed}", {
-            "post.log": "pout_high_dbm = -1.7\nhd2_high_dbm = -44\nhd2_high_dbc = -42\n"},
-            seed=seed)
+            "post.log": MC_LOG}, seed=seed)
     completed = collect("mc", out, tmp_path / "mc.csv", "--samples", "3")
     assert completed.returncode != 0
     assert "expected 1 to 3" in completed.stderr
@@ -193,7 +222,7 @@ def test_missing_sample_fails(tmp_path):
 def test_nominal_deck_under_a_sample_name_fails(tmp_path):
     out = tmp_path / "run"
     folder = write_run(out, "mc", "slow_cold_sample_1", {
-        "post.log": "pout_high_dbm = -1.7\nhd2_high_dbm = -44\nhd2_high_dbc = -42\n"}, seed=1)
+        "post.log": MC_LOG}, seed=1)
     with open(os.path.join(folder, "run.sp")) as handle:
         deck = handle.read().replace("mos_tt_mismatch", "mos_tt")
     with open(os.path.join(folder, "run.sp"), "w") as handle:

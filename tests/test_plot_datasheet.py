@@ -21,9 +21,11 @@ RECORDS = {
     "power_vs_temperature": "source,temp,pout_dbm\ntransistors,-40,2.0\ntransistors,85,1.1\n",
     "spectrum_tt": "source,harmonic,frequency_ghz,level_dbm\n"
                    "transistors,1,2.44,1.6\ntransistors,2,4.88,-58.3\n",
-    "mismatch_mc": "source,corner,seed,pout_dbm,hd2_dbm,hd2_dbc\n"
-                   "transistors,slow_cold,1,-1.7,-47.0,-45.3\n"
-                   "transistors,slow_cold,2,-1.8,-43.3,-41.5\n",
+    "mismatch_mc": "source,corner,seed,lon,pout_dbm,hd2_dbm,hd2_dbc\n"
+                   "transistors,slow_cold,1,late,-1.7,-47.0,-45.3\n"
+                   "transistors,slow_cold,1,early,-1.7,-49.1,-47.4\n"
+                   "transistors,slow_cold,2,late,-1.8,-43.3,-41.5\n"
+                   "transistors,slow_cold,2,early,-1.8,-44.6,-42.8\n",
 }
 PLOTS = ["power_vs_code", "power_vs_supply", "power_vs_temperature", "spectrum_tt",
          "hd2_mismatch"]
@@ -93,8 +95,9 @@ def test_missing_record_fails(tmp_path):
      "no comment"),
     ("spectrum_tt", lambda text: text.replace("transistors,", "measured,"), "no comment"),
     ("spectrum_tt", lambda text: text.replace("made by", "from"), "SOURCE: made by"),
-    ("mismatch_mc", lambda text: text.split("source,")[0] + "source,corner,seed,pout_dbm,"
+    ("mismatch_mc", lambda text: text.split("source,")[0] + "source,corner,seed,lon,pout_dbm,"
      "hd2_dbm,hd2_dbc\n", "no transistor rows"),
+    ("mismatch_mc", lambda text: text.replace("1,early", "1,sideways"), "not one of"),
 ])
 def test_garbled_record_fails(tmp_path, name, damage, message):
     write_records(tmp_path / "records", {name: damage})

@@ -31,8 +31,11 @@ COLUMNS = {
     "buffer": ["corner", "seed", "skew_rise_ps", "skew_fall_ps", "skew_edge_ps", "skew_ps",
                "skew0_ps", "unit_spread_ps", "duty_p_pct", "duty_n_pct", "duty_difference_pct"],
     "stage": ["corner", "seed", "half_p_ma", "half_n_ma", "imbalance_pct"],
-    "mc": ["corner", "seed", "pout_dbm", "hd2_dbm", "hd2_dbc"],
+    "mc": ["corner", "seed", "lon", "pout_dbm", "hd2_dbm", "hd2_dbc"],
 }
+
+# Runs of the mc deck, each with the sign of the pins' skew that it takes
+MC_RUNS = (("late", "high"), ("early", "lon_early"))
 
 
 class RecordError(Exception):
@@ -258,6 +261,20 @@ def collect_samples(runs, args, bench, log, names):
     return rows
 
 
+def collect_mc(runs, args):
+    """A row for each sample and each sign of the pins' skew, LON late first."""
+    rows = []
+    for corner, seed, folder in runs.samples("mc", args.samples):
+        print(f"collect: mc {corner} seed {seed}", file=sys.stderr)
+        figures = runs.figures(folder, "post.log")
+        path = os.path.join(folder, "post.log")
+        for lon, run in MC_RUNS:
+            rows.append([corner, seed, lon] + [figure(figures, f"{name}_{run}_{unit}", path)
+                                               for name, unit in (("pout", "dbm"), ("hd2", "dbm"),
+                                                                  ("hd2", "dbc"))])
+    return rows
+
+
 def collect(kind, runs, args):
     if kind == "codes":
         return collect_codes(runs, args)
@@ -272,8 +289,7 @@ def collect(kind, runs, args):
     if kind == "stage":
         return collect_samples(runs, args, "balance", "run.log", COLUMNS["stage"][2:])
     if kind == "mc":
-        return collect_samples(runs, args, "mc", "post.log",
-                               ["pout_high_dbm", "hd2_high_dbm", "hd2_high_dbc"])
+        return collect_mc(runs, args)
     raise RecordError(f"unknown record {kind}")
 
 

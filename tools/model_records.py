@@ -179,12 +179,13 @@ def main(argv=None):
         points = mismatch_points(read_records(records / "mismatch_buffer.csv"),
                                  read_records(records / "mismatch_stage.csv"), cold)
         results = evaluate(work, cold, points)
-        rows = [["model", "slow_cold", point["seed"], f"{pout:.4f}", f"{hd2:.3f}", f"{hd2 - pout:.3f}"]
+        # Mark the rows LON late, the skew of the buffer's samples
+        rows = [["model", "slow_cold", point["seed"], "late", f"{pout:.4f}", f"{hd2:.3f}", f"{hd2 - pout:.3f}"]
                 for point, (pout, hd2) in zip(points, results)]
         write_csv(records / "mismatch_mc.csv",
                   source + ", slow_cold card, with the skew_ps and duty_difference_pct of mismatch_buffer.csv "
                   "and the imbalance_pct of mismatch_stage.csv paired by seed",
-                  ["source", "corner", "seed", "pout_dbm", "hd2_dbm", "hd2_dbc"], rows)
+                  ["source", "corner", "seed", "lon", "pout_dbm", "hd2_dbm", "hd2_dbc"], rows)
         passing = sum(hd2 <= args.limit for _, hd2 in results)
         worst = max(hd2 for _, hd2 in results)
         print(f"model_records: HD2 at most {args.limit} dBm in {passing} of {len(results)} samples, "

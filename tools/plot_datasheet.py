@@ -16,6 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 SOURCES = ("transistors", "model")
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 RANGES = ("high", "low")
+SKEWS = ("late", "early")
 COLOURS = {"tt": "black", "slow_cold": "tab:blue", "slow_hot": "tab:purple",
            "fast_cold": "tab:green", "fast_hot": "tab:red"}
 
@@ -25,8 +26,8 @@ RECORDS = {
     "power_vs_supply": {"vdd": float, "pout_dbm": float},
     "power_vs_temperature": {"temp": float, "pout_dbm": float},
     "spectrum_tt": {"harmonic": int, "frequency_ghz": float, "level_dbm": float},
-    "mismatch_mc": {"corner": CORNERS, "seed": int, "pout_dbm": float, "hd2_dbm": float,
-                    "hd2_dbc": float},
+    "mismatch_mc": {"corner": CORNERS, "seed": int, "lon": SKEWS, "pout_dbm": float,
+                    "hd2_dbm": float, "hd2_dbc": float},
 }
 
 # Limits and budgets of the specification and the plan
@@ -202,16 +203,21 @@ def plot_spectrum(records, folder):
 def plot_mismatch(records, folder):
     comments, rows = records["mismatch_mc"]
     figure, axes = plt.subplots(figsize=(6, 4.2))
+    markers = {"late": ("o", "tab:blue"), "early": ("^", "tab:orange")}
     for source in SOURCES:
-        levels = sorted(row["hd2_dbm"] for row in rows if row["source"] == source)
-        if not levels:
-            continue
-        share = [(index + 0.5) / len(levels) for index in range(len(levels))]
-        label = f"{source}, {len(levels)} samples"
-        if source == "model":
-            axes.step(levels, share, where="mid", color="black", linewidth=1.2, label=label)
-        else:
-            axes.plot(levels, share, "o", color="tab:blue", markersize=4, label=label)
+        for lon in SKEWS:
+            levels = sorted(row["hd2_dbm"] for row in rows
+                            if row["source"] == source and row["lon"] == lon)
+            if not levels:
+                continue
+            share = [(index + 0.5) / len(levels) for index in range(len(levels))]
+            label = f"{source}, LON 5 ps {lon}, {len(levels)} samples"
+            if source == "model":
+                axes.step(levels, share, where="mid", color="black", linewidth=1.2, label=label)
+            else:
+                marker, colour = markers[lon]
+                axes.plot(levels, share, marker, color=colour, markersize=4, linestyle="none",
+                          label=label)
     axes.axvline(HD2_MISMATCH_LIMIT_DBM, color="grey", linestyle="--", linewidth=0.8,
                  label="limit")
     axes.axvline(HD2_MISMATCH_BUDGET_DBM, color="grey", linestyle=":", linewidth=0.8,
