@@ -6,7 +6,7 @@ cases through it at the worst corner. This table keeps each finding with
 its failing case, its severity, the fix or the reason for none, and the
 run that now covers it. Findings R1 to R9 come from the review of the
 plan. S1 and T1 to T3 come from the second review, after the first
-circuit, and C1 asks for the crossed corners. A1 to A5 are changes
+circuit, and C1 asks for the crossed corners. A1 to A6 are changes
 made after the reviews. V1, M1 and D1 to D5 come from the third
 review, of the drawn core at its corners and of the model plan. H1 to
 H5 and Q1 come from the fourth review, of the HD3 trap plan and of the
@@ -163,8 +163,8 @@ lo_buffer and cascode_bias.
      - Buffer power, or the slow-corner edge that the spread needs
      - A static PMOS header on each group's drivers, 24u a unit, and a
        0.3u NMOS clamp on each unit gate, so that the drivers stay
-       inverters. The buffer takes 4.46 mW at tt against its 4.5 mW
-       budget, and the unit gates rise in 48 ps at slow_cold.
+       inverters. The buffer then took 4.46 mW at tt against its 4.5 mW
+       budget, and the unit gates rose in 48 ps at slow_cold.
      - ``buffer`` prints buffer_mw, gate_rise_ps and skew_edge_ps
    * - C1
      - Crossed corners had not been run.
@@ -237,6 +237,12 @@ lo_buffer and cascode_bias.
        missing extraction as a 'tool:' row.
      - ``tx``, ``attenuator`` and ``ratio`` in
        signoff/range_attenuator.toml
+   * - A6
+     - Change after the reviews: with LON 5 ps early the worst mismatch
+       sample read -41.73 dBm from the halves' difference of on-time.
+     - Mismatch row
+     - Larger NAND and second stage, weaker later pairs: -45.93 dBm.
+     - ``mc``, both skew signs
    * - V1
      - With the antenna at VSWR 2:1 on the 100 Ohm side at fast_cold,
        code 15, the drain crest reaches 2.11 V and the on cascode's
@@ -360,8 +366,8 @@ lo_buffer and cascode_bias.
        raised the differential HD2 by 5 dB, to -38.33 dBm in the worst
        mismatch sample. The blockers are 0.22 nH, which also holds the
        drains' common-mode impedance at 2f0 near 20 Ohm. The worst of
-       the twelve samples reads -44.08 dBm against -43.31 dBm before the
-       trap.
+       the twelve samples then read -44.08 dBm against -43.31 dBm before
+       the trap.
      - ``mc`` at slow_cold; the ``model`` bench prints
        drain_common_2f0_ohm at five corners; notch_rejection of
        signoff/hd3_trap.toml

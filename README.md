@@ -47,35 +47,35 @@ The centre tap sits at VDD. The drains see about 150 Ohm differential at 2.44 GH
 
 ## Results
 
-These figures come from the `make test` of one `.ci/run` on a fresh clone, whose `signoff run signoff/jeweltx.toml` runs `tx`, `code_step`, `mc` (twelve samples at slow_cold), `model` and `agree` at the five corners. The transistor figures simulate the merged extraction of the drawn output stage and range attenuator and Magic's extraction of the drawn HD3 trap, with the trap's lumped inductors, the schematic of lo_buffer and cascode_bias, and the bench balun of benches/balun.sp. The rows marked model come from the Verilog-A model with the parameters that the `model` bench took from block runs at the same corner.
+These figures come from the `make test` of one `.ci/run` on a fresh clone, whose `signoff run signoff/jeweltx.toml` runs `tx`, `code_step`, `mc` (twelve samples at slow_cold, each with LON 5 ps late and 5 ps early), `model` and `agree` at the five corners. The transistor figures simulate the merged extraction of the drawn output stage and range attenuator and Magic's extraction of the drawn HD3 trap, with the trap's lumped inductors, the schematic of lo_buffer and cascode_bias, and the bench balun of benches/balun.sp. The rows marked model come from the Verilog-A model with the parameters that the `model` bench took from block runs at the same corner.
 
 | Figure | Specification | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| Output power, high range, code 15 (dBm) | at least -3 | 1.09 | -2.30 | -2.49 | 3.44 | 3.16 |
-| Low range below high range, code 15 (dB) | 18 to 22 | 20.56 | 20.30 | 20.12 | 20.32 | 20.44 |
+| Output power, high range, code 15 (dBm) | at least -3 | 1.08 | -2.29 | -2.49 | 3.44 | 3.15 |
+| Low range below high range, code 15 (dB) | 18 to 22 | 20.55 | 20.30 | 20.12 | 20.32 | 20.44 |
 | Last step, code 14 to 15 (dB) | | 0.566 | 0.572 | 0.574 | 0.564 | 0.575 |
-| HD2, high range, code 15 (dBm) | at most -45 | -59.1 | -59.2 | -59.3 | -79.2 | -64.3 |
-| HD2, worst of 12 mismatch samples (dBm) | at most -43 | | -44.1 | | | |
-| HD3, high range, code 15 (dBm) | stretch, at most -41.2 | -48.4 | -49.1 | -48.9 | -51.8 | -52.8 |
-| Supply power, high range, code 15 (mW) | at most 16 at tt | 15.41 | 9.79 | 10.03 | 22.34 | 22.22 |
+| HD2, high range, code 15 (dBm) | at most -45 | -62.2 | -60.7 | -61.4 | -68.3 | -63.8 |
+| HD2, worst of 12 mismatch samples (dBm) | at most -43 | | -48.8 with LON 5 ps late, -45.9 with LON 5 ps early | | | |
+| HD3, high range, code 15 (dBm) | stretch, at most -41.2 | -48.2 | -49.0 | -48.7 | -51.7 | -52.8 |
+| Supply power, high range, code 15 (mW) | at most 16 at tt | 15.65 | 10.01 | 10.27 | 22.63 | 22.49 |
 | Drain efficiency (%) | stretch, at least 15 | 12.9 | 10.3 | 9.4 | 14.5 | 13.7 |
 | Carrier with EN high over EN low (dB) | at least 40 | 180 | 173 | 168 | 191 | 184 |
-| Output power, low range, code 15 (dBm) | | -19.47 | -22.60 | -22.61 | -16.88 | -17.29 |
-| Supply current with EN low (uA) | 20 at tt, own row | 4.14 | 3.98 | 4.05 | 4.23 | 6.02 |
-| Peak device voltage of an on unit (V) | 1.65, own row | 1.252 | 1.143 | 1.125 | 1.487 | 1.392 |
-| Peak device voltage of a parked unit, code 14 (V) | 1.65, own row | 1.134 | 1.078 | 1.115 | 1.039 | 1.126 |
+| Output power, low range, code 15 (dBm) | | -19.47 | -22.60 | -22.60 | -16.88 | -17.29 |
+| Supply current with EN low (uA) | 20 at tt, own row | 4.71 | 4.30 | 4.49 | 4.87 | 7.94 |
+| Peak device voltage of an on unit (V) | 1.65, own row | 1.256 | 1.149 | 1.131 | 1.488 | 1.393 |
+| Peak device voltage of a parked unit, code 14 (V) | 1.65, own row | 1.138 | 1.081 | 1.118 | 1.042 | 1.128 |
 | Peak device voltage of an attenuator switch (V) | 1.65, own row | 1.211 | 1.090 | 1.090 | 1.329 | 1.330 |
 | Off shunt switch margin under \|Vth\| (V) | 0.1, own row | 0.294 | 0.437 | 0.340 | 0.258 | 0.150 |
-| VCAS time constant after code 7 to 8 (ns) | 1, own row | 0.70 | 0.47 | 0.53 | 0.39 | 0.49 |
-| Drain DC level, high and low range (V) | | 1.18, 1.07 | 1.07, 0.99 | 1.07, 0.99 | 1.31, 1.16 | 1.30, 1.16 |
+| VCAS time constant after code 7 to 8 (ns) | 1, own row | 0.70 | 0.46 | 0.53 | 0.39 | 0.49 |
+| Drain DC level, high and low range (V) | | 1.19, 1.07 | 1.07, 0.99 | 1.07, 0.99 | 1.31, 1.16 | 1.30, 1.16 |
 | Drains' impedance, differential at f0 and common mode at 2f0 (Ohm) | | 151, 21 | 147, 24 | 144, 24 | 144, 19 | 145, 19 |
 | Power steps, code 4 to 15, high range (dB, model) | 0.3 to 2.5 | 0.573 to 1.911 | 0.581 to 1.919 | 0.582 to 1.921 | 0.571 to 1.909 | 0.574 to 1.912 |
-| Power steps, code 4 to 15, low range (dB, model) | 0.3 to 2.5 | 0.592 to 1.931 | 0.594 to 1.933 | 0.595 to 1.933 | 0.590 to 1.929 | 0.591 to 1.930 |
-| Model minus transistors, high range, code 15 (dB, model and extracted) | -0.5 to 0.5 | +0.047 | +0.061 | +0.058 | +0.075 | +0.057 |
-| Model minus transistors, low range, code 15 (dB, model and extracted) | -0.5 to 0.5 | +0.173 | +0.220 | +0.176 | +0.175 | +0.154 |
+| Power steps, code 4 to 15, low range (dB, model) | 0.3 to 2.5 | 0.592 to 1.931 | 0.594 to 1.933 | 0.594 to 1.933 | 0.590 to 1.929 | 0.591 to 1.931 |
+| Model minus transistors, high range, code 15 (dB, model and extracted) | -0.5 to 0.5 | +0.047 | +0.060 | +0.057 | +0.075 | +0.057 |
+| Model minus transistors, low range, code 15 (dB, model and extracted) | -0.5 to 0.5 | +0.172 | +0.220 | +0.176 | +0.175 | +0.154 |
 | Load-line loss at code 15, high and low range (dB, model) | | 0.40, 0.11 | 0.28, 0.08 | 0.26, 0.07 | 0.43, 0.14 | 0.40, 0.12 |
-| HD2, model and transistors, high range, code 15 (dBm) | | -58.2, -59.1 | -58.4, -59.2 | -58.4, -59.3 | -73.7, -79.2 | -65.7, -64.3 |
-| HD3, model and transistors, high range, code 15 (dBm) | | -49.8, -48.4 | -50.2, -49.1 | -49.8, -48.9 | -51.3, -51.8 | -52.0, -52.8 |
+| HD2, model and transistors, high range, code 15 (dBm) | | -60.1, -62.2 | -59.5, -60.7 | -60.2, -61.4 | -68.1, -68.3 | -71.0, -63.8 |
+| HD3, model and transistors, high range, code 15 (dBm) | | -49.8, -48.2 | -50.1, -49.0 | -49.7, -48.7 | -51.3, -51.7 | -52.0, -52.8 |
 
 The drains' impedances come from the load deck of the `model` bench, an AC run of the stage at code 15 with its unit gates low, the trap, the attenuator and the balun.
 
@@ -85,23 +85,23 @@ The drains' impedances come from the load deck of the `model` bench, an AC run o
 
 | Corner | Frequency (MHz) | Output power (dBm) | HD2 (dBm) | HD3 (dBm) | Range step (dB) | On cascode's peak (V) |
 |---|---|---|---|---|---|---|
-| fast_cold | 2402 | 3.01 | -79.4 | -50.9 | 19.86 | 1.482 |
-| fast_cold | 2440 | 3.44 | -79.2 | -51.8 | 20.32 | 1.487 |
-| fast_cold | 2480 | 3.83 | -80.3 | -49.7 | 20.74 | 1.501 |
-| tt | 2402 | 0.85 | -59.5 | -50.8 | 20.27 | 1.239 |
-| tt | 2440 | 1.09 | -59.1 | -48.4 | 20.56 | 1.252 |
-| tt | 2480 | 1.22 | -59.3 | -45.9 | 20.74 | 1.260 |
-| slow_hot | 2402 | -2.47 | -61.3 | -50.8 | 20.06 | 1.010 |
-| slow_hot | 2440 | -2.49 | -59.3 | -48.9 | 20.12 | 1.009 |
-| slow_hot | 2480 | -2.64 | -60.4 | -47.0 | 20.05 | 1.004 |
+| fast_cold | 2402 | 3.01 | -67.6 | -50.9 | 19.86 | 1.482 |
+| fast_cold | 2440 | 3.44 | -68.3 | -51.7 | 20.32 | 1.488 |
+| fast_cold | 2480 | 3.82 | -69.1 | -49.7 | 20.74 | 1.502 |
+| tt | 2402 | 0.85 | -62.6 | -50.9 | 20.27 | 1.240 |
+| tt | 2440 | 1.08 | -62.2 | -48.2 | 20.55 | 1.252 |
+| tt | 2480 | 1.21 | -62.1 | -45.9 | 20.74 | 1.259 |
+| slow_hot | 2402 | -2.47 | -62.5 | -50.7 | 20.06 | 1.011 |
+| slow_hot | 2440 | -2.49 | -61.4 | -48.7 | 20.12 | 1.010 |
+| slow_hot | 2480 | -2.63 | -61.7 | -46.9 | 20.06 | 1.005 |
 
-At 2480 MHz the `band` bench also ran at slow_cold and fast_hot (`signoff sim signoff/records/records.toml band --corner slow_cold,fast_hot --at lo_frequency=2480000000.0`, extracted): -2.41 and 3.51 dBm of carrier, -47.2 and -49.9 dBm of HD3, and 20.28 and 20.84 dB of range step.
+At 2480 MHz the `band` bench also ran at slow_cold and fast_hot (`signoff sim signoff/records/records.toml band --corner slow_cold,fast_hot --at lo_frequency=2480000000.0`, extracted): -2.40 and 3.51 dBm of carrier, -47.2 and -49.9 dBm of HD3, and 20.28 and 20.84 dB of range step.
 
-With EN low the carrier at the antenna is at the simulator's numerical floor, so the keyed figure says only that no path was found. The full table of a run is in build/signoff/jeweltx/spec/table.md after `make test`. The items not met yet stand in signoff/pending with their reasons and best figures: the stretch row on drain efficiency, the n-well junctions that the extraction leaves out (a row that starts with 'tool:', with the kit's diodes standing in at the top level), and three design budgets (the slow corners' output power at the band edges, supply power at tt, and the buffer's skew under mismatch). doc/design_notes.md gives the analysis and the attempts behind each of them, and doc/design_review.rst the findings of the reviews with the run that covers each. doc/datasheet.md is the user's datasheet, with every figure, its run and its source, and the curves.
+With EN low the carrier at the antenna is at the simulator's numerical floor, so the keyed figure says only that no path was found. The full table of a run is in build/signoff/jeweltx/spec/table.md after `make test`. The items not met yet stand in signoff/pending with their reasons and best figures: the stretch row on drain efficiency, the n-well junctions that the extraction leaves out (a row that starts with 'tool:', with the kit's diodes standing in at the top level), and five design budgets (the slow corners' output power at the band edges, supply power at tt, the buffer's power at tt, and its per-edge skew with and without mismatch). doc/design_notes.md gives the analysis and the attempts behind each of them, and doc/design_review.rst the findings of the reviews with the run that covers each. doc/datasheet.md is the user's datasheet, with every figure, its run and its source, and the curves.
 
 ### Switching RANGE and EN
 
-After EN rises the carrier is within 0.2 dB of its final level in 2.5 ns at fast_cold and 4.8 ns at slow_hot. After a change of RANGE it takes 30.6 to 55.6 ns, and HD2 stays under -45 dBm through every change (`make switching`, extracted). Allow 5 ns after EN rises and 60 ns after a change of RANGE, and change RANGE with EN low, because the carrier passes through every level between the ranges meanwhile. doc/datasheet.md gives the table with the device peaks during each change.
+After EN rises the carrier is within 0.2 dB of its final level in 2.5 ns at fast_cold and 4.8 ns at slow_hot. After a change of RANGE it takes 30.7 to 55.6 ns, and HD2 stays under -45 dBm through every change (`make switching`, extracted). Allow 5 ns after EN rises and 60 ns after a change of RANGE, and change RANGE with EN low, because the carrier passes through every level between the ranges meanwhile. doc/datasheet.md gives the table with the device peaks during each change.
 
 ## Layout
 
@@ -161,7 +161,7 @@ The subcircuit is `jeweltx VDD VSS EN RANGE CODE0 CODE1 CODE2 CODE3 LOP LON OUTP
 |---|---|
 | benches/tx.sp | whole circuit at code 15 in the high range, at code 14, in the low range and with EN low at codes 15, 14 and 0 |
 | benches/code_step.sp | whole circuit, a code step from 7 to 8, VCAS and cascode gate recovery |
-| benches/mc.sp | whole circuit, high range, code 15, one mismatch sample |
+| benches/mc.sp | whole circuit, high range, code 15, one mismatch sample with LON 5 ps late and again 5 ps early |
 | benches/window.sp | DC bench of the bias and one unit cell, for the power window |
 | benches/lo_buffer.sp | skew, duty cycle and power of the LO buffer loaded by the output stage |
 | benches/range_attenuator.sp | ratio, loss, DC drop and switch margins of the attenuator |

@@ -11,13 +11,13 @@ The table gives every floor and ceiling from the `tx` bench on the extracted cor
 | Corner | Antenna power (dBm) | Supply (mW) | On unit peak (V) | Parked unit peak (V) | Switch peak (V) | Off shunt margin (V) | Last step (dB) | HD2 (dBm) | HD2 (dBc) |
 |---|---|---|---|---|---|---|---|---|---|
 | Bound | at least -3, budget -2.5 | at most 16 at tt, budget 15 | at most 1.65 | at most 1.65 | at most 1.65 | at least 0.1 | at least 0.4 | at most -45 | budget -53 |
-| slow_cold | -2.30 | 9.79 | 1.143 | 1.078 | 1.090 | 0.437 | 0.572 | -59.2 | -56.9 |
-| slow_hot | -2.49 | 10.03 | 1.125 | 1.115 | 1.090 | 0.340 | 0.574 | -59.3 | -56.8 |
-| tt | 1.09 | 15.41 | 1.252 | 1.134 | 1.211 | 0.294 | 0.566 | -59.1 | -60.2 |
-| fast_cold | 3.44 | 22.34 | 1.487 | 1.039 | 1.329 | 0.258 | 0.564 | -79.2 | -82.7 |
-| fast_hot | 3.16 | 22.22 | 1.392 | 1.126 | 1.330 | 0.150 | 0.575 | -64.3 | -67.5 |
+| slow_cold | -2.29 | 10.01 | 1.149 | 1.081 | 1.090 | 0.437 | 0.572 | -60.7 | -58.4 |
+| slow_hot | -2.49 | 10.27 | 1.131 | 1.118 | 1.090 | 0.340 | 0.574 | -61.4 | -58.9 |
+| tt | 1.08 | 15.65 | 1.256 | 1.138 | 1.211 | 0.294 | 0.566 | -62.2 | -63.3 |
+| fast_cold | 3.44 | 22.63 | 1.488 | 1.042 | 1.329 | 0.258 | 0.564 | -68.3 | -71.7 |
+| fast_hot | 3.15 | 22.49 | 1.393 | 1.128 | 1.330 | 0.150 | 0.575 | -63.8 | -66.9 |
 
-The slow corners sit at the -2.5 dBm budget at 2440 MHz, 0.01 dB above it at slow_hot, and the fast corners keep every ceiling. The spread from slow_hot to fast_cold is 5.94 dB against the 6.5 dB budget. Supply power at tt is 15.41 mW, under the 16 mW limit and over the 15 mW budget, so the budget stands in signoff/pending. Before the trap the slow corners sat 0.65 dB and more above the budget, and the trap's capacitance at f0 took 0.9 dB of that (section on the HD3 trap).
+The slow corners sit at the -2.5 dBm budget at 2440 MHz, 0.01 dB above it at slow_hot, and the fast corners keep every ceiling. The spread from slow_hot to fast_cold is 5.93 dB against the 6.5 dB budget. Supply power at tt is 15.65 mW, under the 16 mW limit and over the 15 mW budget, so the budget stands in signoff/pending. The LO buffer's larger early stages, sized for HD2 under mismatch, added 0.23 mW of it. Before the trap the slow corners sat 0.65 dB and more above the budget, and the trap's capacitance at f0 took 0.9 dB of that (section on the HD3 trap).
 
 ### Attempts on the window
 
@@ -32,7 +32,8 @@ Each attempt ran `tx` at the five corners. The first circuit ran on the schemati
 | Top resistor 1.1 kOhm, extracted | -1.73 | -1.85 | 1.64 | 4.34 | 15.11 |
 | HD3 trap, top resistor 1.1 kOhm, extracted with the drawn trap | | -2.75 | 0.81 | 3.15 | 15.10 |
 | HD3 trap, top resistor 1.08 kOhm | -2.47 | -2.65 | 0.91 | 3.26 | 15.21 |
-| HD3 trap, top resistor 1.05 kOhm (kept) | -2.30 | -2.49 | 1.09 | 3.44 | 15.41 |
+| HD3 trap, top resistor 1.05 kOhm | -2.30 | -2.49 | 1.09 | 3.44 | 15.41 |
+| LO buffer resized for the difference of on-time, 1.05 kOhm (kept) | -2.29 | -2.49 | 1.08 | 3.44 | 15.65 |
 
 The levers were taken in the order that the plan expected. Square unit gates at the slow corners let a unit's LO transistor conduct for the whole half period at slow_cold, and replicas switched by the real unit-gate drive make VCAS follow the edges that the units actually get. Together with the attenuator's loss, cut from 1.21 dB to about 0.2 dB, they raised the slow corners by more than 4 dB in the second row of the table, at the cost of supply power. The load stayed at 150 Ohm, where the window is widest. The last lever was the unit current, set by the replica's top resistor. The 1 kOhm attempt met every row but left the worst mismatch sample 0.14 dB over the HD2 limit. At 1.1 kOhm the slow_cold carrier, and with it that sample's HD2 in dBm, fell by about 0.5 dB.
 
@@ -64,23 +65,23 @@ The unit current spreads from 394 uA to 796 uA in DC, a factor of 2.02 or 6.1 dB
 
 ## Parking and the code step
 
-A parked group's unit drivers sit behind a PMOS header driven by the inverted code bit, and a 0.3u NMOS clamp holds each parked unit gate at VSS. The group's cascode gates go to VDD through the pass gate's park PMOS, and the pass PMOS sits in an n-well on its own cascode gate node. With EN low and the LO running, the supply draws 4.14 uA at tt and at most 6.02 uA over the corners (tx, worst of codes 0, 14 and 15). The `code_step` bench steps the code from 7 to 8 at 4 ns and averages each node over LO periods. VCAS recovers with a time constant of at most 0.71 ns and group 3's cascode gates with at most 0.60 ns over the five corners, against 1 ns.
+A parked group's unit drivers sit behind a PMOS header driven by the inverted code bit, and a 0.3u NMOS clamp holds each parked unit gate at VSS. The group's cascode gates go to VDD through the pass gate's park PMOS, and the pass PMOS sits in an n-well on its own cascode gate node. With EN low and the LO running, the supply draws 4.71 uA at tt and at most 7.94 uA over the corners (tx, worst of codes 0, 14 and 15). The `code_step` bench steps the code from 7 to 8 at 4 ns and averages each node over LO periods. VCAS recovers with a time constant of at most 0.70 ns and group 3's cascode gates with at most 0.60 ns over the five corners, against 1 ns.
 
 ## LO buffer
 
-The buffer's chains and cross-coupled pairs are sized in ip/lo_buffer.sp. Each half has a NAND on EN, a second stage and a third stage that all 15 unit drivers and the replica driver share, with the cross-coupled pair on the third stage. Each group's unit drivers take their supply through a PMOS header of 24u a unit, switched by the inverted code bit, and each unit gate has a 0.3u clamp to VSS. The unit driver is 3.0u over 1.8u, with the NMOS 0.155 um long. The replica drivers are 3.3u over 2.0u behind a header of 26.4u that is held on, so the replica gates see the edges that the units get and only EN parks them.
+The buffer's chains and cross-coupled pairs are sized in ip/lo_buffer.sp. Each half has a NAND on EN, a second stage and a third stage that all 15 unit drivers and the replica driver share, with a cross-coupled pair on each of the three. The NAND is a 12u PMOS over two 9u NMOS in series, the second stage 9.88u over 4.55u and the third 20u over 10u. The NAND pair is about two thirds as strong as the NAND's stack, and the second and third pairs are 0.25 and 0.12 of their stages. Each group's unit drivers take their supply through a PMOS header of 24u a unit, switched by the inverted code bit, and each unit gate has a 0.3u clamp to VSS. The unit driver is 3.0u over 1.8u, with the NMOS 0.155 um long. The replica drivers are 3.3u over 2.0u behind a header of 26.4u that is held on, so the replica gates see the edges that the units get and only EN parks them.
 
-The `buffer` bench runs the buffer loaded by the output stage with 5 ps of skew at the LO pins and again with none (run of the same command, the buffer's schematic loaded by the extracted output stage).
+The `buffer` bench runs the buffer loaded by the output stage with 5 ps of skew at the LO pins and again with none (run `signoff sim signoff/jeweltx.toml buffer --corner tt,slow_cold,slow_hot,fast_cold,fast_hot`, the buffer's schematic loaded by the extracted output stage).
 
 | Corner | Power (mW) | Per-edge skew, 5 ps at the pins (ps) | Duty of P (%) | Duty difference (%) | Gate rise, 20 to 80% (ps) | Gate peak (V) |
 |---|---|---|---|---|---|---|
-| slow_cold | 3.38 | 0.76 | 50.12 | 0.47 | 48.4 | 1.143 |
-| slow_hot | 3.37 | 0.65 | 50.32 | 0.47 | 52.8 | 1.124 |
-| tt | 4.46 | 0.47 | 50.24 | 0.33 | 35.4 | 1.249 |
-| fast_cold | 5.62 | 0.49 | 49.94 | 0.04 | 24.1 | 1.370 |
-| fast_hot | 5.73 | 0.42 | 49.89 | -0.10 | 27.7 | 1.360 |
+| slow_cold | 3.61 | 1.41 | 50.00 | 0.37 | 48.3 | 1.148 |
+| slow_hot | 3.61 | 0.76 | 50.18 | 0.34 | 52.6 | 1.130 |
+| tt | 4.69 | 1.20 | 50.26 | 0.25 | 35.2 | 1.255 |
+| fast_cold | 5.89 | 0.82 | 49.99 | 0.05 | 24.0 | 1.377 |
+| fast_hot | 5.97 | 0.80 | 49.95 | -0.05 | 27.5 | 1.366 |
 
-The per-edge skew without mismatch is at most 0.76 ps, inside the 1.0 ps budget at every corner, and the buffer takes 4.46 mW at tt against its 4.5 mW budget.
+The per-edge skew without mismatch reaches 1.41 ps at slow_cold and 1.20 ps at tt, over its 1.0 ps budget, and the buffer takes 4.69 mW at tt against its 4.5 mW budget. Both budgets were given up for the difference of on-time between the halves under mismatch, as the section on it below describes, and both stand in signoff/pending. About 0.65 ps of the per-edge skew is the pins' 5 ps that the weaker pairs let through, and HD2 at the five corners reads -60.7 dBm or lower (`tx`, extracted core).
 
 ### Attempts on the mismatch skew
 
@@ -101,10 +102,11 @@ The budget on the per-edge skew under mismatch is 5 ps for the worst of twelve s
 | The same with a 3u/2.2u NAND | 3.00 | 8.6 (9 seeds) |
 | Gated unit drivers with headers and square edges at slow_cold, first sizing | | 6.21 |
 | The same, second sizing | | 7.03 |
-| The same, third sizing (kept) | | 7.24 |
-| The kept sizing with the 1.1 kOhm bias, loaded by the extracted output stage | 4.46 | 7.35 (seed 7) |
+| The same, third sizing | | 7.24 |
+| The third sizing with the 1.1 kOhm bias, loaded by the extracted output stage | 4.46 | 7.35 (seed 7) |
+| Larger NAND and second stage, weaker second and third pairs, for the difference of on-time (kept) | 4.69 | 7.85 (seed 7) |
 
-The last four rows ran `signoff sim signoff/jeweltx.toml buffer --corner slow_cold --samples 12` on the buffer's schematic. The sizings differ in the unit driver, the NAND pair and the header ratio, which the failures below describe. The kept sizing is the one that holds the per-edge skew without mismatch under 1 ps at every corner, and it gives up 1 ps of the best mismatch figure. What remains comes from the threshold mismatch of the unit driver NMOS and of the second and third stages, and from the length of the third stage's PMOS. An estimate from the sample spread puts a worst of 5 ps at about 6 mW of buffer power, which the 4.5 mW budget does not allow, so the budget stands in signoff/pending. The HD2 row that the skew feeds is met.
+The gated rows up to the third sizing ran `signoff sim signoff/jeweltx.toml buffer --corner slow_cold --samples 12` on the buffer's schematic, and the last two rows are the first twelve seeds of `make records-buffer`. The first three gated sizings differ in the unit driver, the NAND pair and the header ratio, which the failures below describe. The third sizing held the per-edge skew without mismatch under 1 ps at every corner and gave up 1 ps of the best mismatch figure. The kept sizing gives up more of both, because its weaker pairs pass more of each half's own error as per-edge skew, in return for a smaller difference of on-time between the halves, which is what sets HD2 under mismatch (section below). Over 100 samples 10 exceed 5 ps, and the worst of twelve misses 5 ps in all eight groups of twelve seeds (`make records-buffer`). An estimate from the sample spread puts a worst of 5 ps at about 6 mW of buffer power, which the 4.5 mW budget does not allow, so the budget stands in signoff/pending. The HD2 rows that the skew feeds are met in both skew signs.
 
 ### Failures on the way
 
@@ -113,15 +115,56 @@ The last four rows ran `signoff sim signoff/jeweltx.toml buffer --corner slow_co
 - A longer unit NMOS, tried for mismatch, broke the tracking of rise and fall delay over the corners.
 - At 0.13 um the driver NMOS's halo raised its threshold more at cold than at hot, and the balance of rise and fall drifted by 0.8 ps from the cold corners to the hot ones. At 0.155 um it stays within 0.5 ps (buffer at the five corners, schematic).
 - The pin skew of 5 ps went through the NAND unequally for the two edges until the NAND's pair was balanced.
-- A change of any device moves the draw of every later mismatch sample, so two sizings are compared only over all twelve samples.
+- Adding or removing a device moves the draw of every later mismatch sample, so two such netlists are compared only over all twelve samples. A change of width or length alone keeps each device's draw in units of its own sigma, which the whole-circuit decks showed when read back with ngspice's @device[param].
 
 ### The average skew hid a per-edge error
 
 The buffer bench first reported the skew as the mean of the rising-edge and falling-edge pairs, 0.21 ps at tt (buffer, schematic). Taken edge by edge, the P rising edge trailed the opposite N falling edge by 4.4 ps at tt while the falling pair led by about the same, so the halves differed in duty cycle. A difference of duty between the halves converts the common-mode second harmonic into a differential one. The bench now prints each edge pair, the worse of the two as skew_edge_ps, and the duty difference of the halves.
 
+### The difference of on-time between the halves
+
+The mismatch row first ran with LON 5 ps late only. Run with LON 5 ps early as well, which the specification allows as much as the other sign, the first sizing's worst sample, seed 2, read -41.73 dBm against the -43 dBm limit, where LON late gave -44.08 dBm (`signoff sim signoff/jeweltx.toml mc --corner slow_cold --samples 12`, extracted core). The `mc` bench now runs every sample in both signs, and the row hd2_mismatch_lon_early of signoff/jeweltx.toml holds the early sign to the same limit.
+
+A threshold or length offset in one stage of one chain moves the rising and the falling crossings of its output by different amounts, so it changes that half's duty cycle. The cross-coupled inverters pin each edge of one half to the opposite edge of the other, and the error reappears as an equal and opposite one in the other half. The pairs therefore keep the per-edge skew small while the difference of on-time between the halves passes through them. Seed 2 had per-edge skews of 2.2 and -2.5 ps and a difference of on-time of 14.7 ps. Over the twelve samples the HD2 of the worst four followed -66.2 dBm plus 20 log10 of the difference in ps within about 0.5 dB. The pins' skew adds about 2 ps to the difference with its own sign, which is why seed 2 read 2.35 dB worse with LON early.
+
+The contributions come from scratch runs of the buffer bench's first run at slow_cold, outside signoff, with one device at a time moved by one sigma of the kit's mismatch model in threshold (delvto), mobility (factuo) or length (2 nm). The draws of each device in each of the twelve whole-circuit samples were read back from the `mc` decks with ngspice's @device[param]. Summed over those draws, the sensitivities of a sizing gave the HD2 of its worst sample within about 0.5 dB before `mc` ran it. These are the largest terms of the first sizing, for one device of the P chain, whose mirror in the N chain adds as much again:
+
+| Device | Difference of on-time for one sigma of threshold (ps) | For one sigma of length (ps) |
+|---|---|---|
+| NAND LO PMOS, 4u | 1.27 | 2.29 |
+| NAND EN NMOS, 3u | 1.85 | 0.35 |
+| NAND LO NMOS, 3u | 1.39 | 0.06 |
+| NAND pair NMOS, 1.7u, each of two | 1.16 and 1.04 | 0.26 |
+| Second stage NMOS, 3.5u | 2.05 | 0.34 |
+| Second stage PMOS, 7.3u | 0.76 | 1.34 |
+| Third stage PMOS, 20u | 0.37 | 1.15 |
+| Third stage NMOS, 10u | 0.97 | 0.24 |
+| One unit driver NMOS, averaged over 15 units | 1.34 | 0.24 |
+
+Together they give a sigma of 7.0 ps. The NAND and the second stage dominate because their edges were the slowest of the chain. At slow_cold the NAND's output took about 100 ps to swing against its pair, and a threshold offset moves both crossings of a slow edge. The PMOS terms come mostly from length, because the kit's 2 nm of length mismatch is 1.8% of the current of a 0.13 um PMOS whatever its width.
+
+The fix makes the early edges fast where it costs little supply power. The NAND's gates hang on the LO pins, so it is three times its first cut. Its pair is twice its first cut, so that the pins' skew is still taken out early. The second stage is 1.3 times its first cut, with its PMOS trimmed by 4% for the balance of rise and fall. The third pair is half its first cut, because a pair slows the edge that it fights. The sigma of the difference falls to 3.9 ps.
+
+| Sizing | Sigma of the difference (ps, scratch) | Buffer at tt (mW) | Worst per-edge skew without mismatch (ps) | Worst of twelve, LON late and early (dBm) |
+|---|---|---|---|---|
+| First sizing | 7.0 | 4.46 | 0.74 | -44.08 and -41.73 |
+| NAND 2 times, NAND pair 1.5 times | 5.0 | 4.60 | 0.87 | -46.68 and -44.01 |
+| NAND and second stage with 0.18 um PMOS and 0.2 um NMOS | 3.9 | 4.77 | 1.75 | not run |
+| Kept sizing with a 2u EN PMOS in the NAND | 3.8 | 4.65 | 1.26 | -48.98 and -46.16, parks the N gates high with EN low |
+| Kept sizing | 3.9 | 4.69 | 1.41 | -48.76 and -45.93 |
+
+The buffer figures come from the buffer deck's first run at the five corners, by `signoff sim signoff/jeweltx.toml buffer` for the first, fourth and last rows and by scratch copies of the deck for the other two. The HD2 comes from `signoff sim signoff/jeweltx.toml mc --corner slow_cold --samples 12` with each sizing in ip/lo_buffer.sp, except for the third row, whose HD2 was not run, and for the last row, which is the `signoff run signoff/jeweltx.toml` of the kept sizing.
+
+### Failures on the way to the kept sizing
+
+- The `mc` bench judged one sign of the pins' skew, the one in which seed 2's own imbalance cancelled part of it.
+- Longer channels in the NAND and the second stage cut a PMOS's length sensitivity from 1.8% to 0.8% of its current, but NMOS and PMOS of those lengths weaken by different amounts from slow_cold to the other corners. The balance of rise and fall then moved by 2 ps across the five corners (scratch runs of the buffer's first run). The kept sizing stays at 0.13 um.
+- Doubling the second or the third pair raised the sigma of the difference, to 5.6 and 5.1 ps from 5.0, and took 0.1 and 0.2 mW at tt (scratch).
+- With a 2u EN PMOS in the NAND, EN low left the pairs' rails floating, and in the operating point a pair pulled nand_n to 0.28 V, so every N unit gate sat at VDD (`buffer` at tt, EN-low run). The bench read only the P gate then. The EN PMOS is as wide as the LO PMOS again, and the EN-low run now reads both halves' gates and replica gates.
+
 ## Mismatch
 
-The `mc` bench runs the whole circuit in the high range at code 15 with twelve fixed mismatch seeds at slow_cold (run `signoff sim signoff/jeweltx.toml mc --corner slow_cold --samples 12`, extracted blocks). The worst sample, seed 2, gives -43.31 dBm of HD2 against the -43 dBm limit, and the twelve carriers lie from -1.82 to -1.61 dBm. That meets the limit and misses the -44 dBm budget, which stands in signoff/pending with the buffer's skew budget.
+The `mc` bench runs the whole circuit in the high range at code 15 with twelve fixed mismatch seeds at slow_cold, each once with LON 5 ps late and once with LON 5 ps early (run `signoff sim signoff/jeweltx.toml mc --corner slow_cold --samples 12`, extracted blocks). The worst sample, seed 2, gives -48.76 dBm of HD2 with LON late and -45.93 dBm with LON early, against the -43 dBm limit of both rows and the -44 dBm budget. The twelve carriers lie from -2.39 to -2.16 dBm in either sign.
 
 | Attempt | slow_cold carrier (dBm) | Worst HD2 of 12 (dBm) |
 |---|---|---|
@@ -129,7 +172,9 @@ The `mc` bench runs the whole circuit in the high range at code 15 with twelve f
 | Gated unit drivers, 0.8 kOhm, extracted output stage | -0.39 at the corner | -42.2 |
 | 1 kOhm, both blocks extracted | -1.33 to -1.12 | -42.86 |
 | 1.1 kOhm, both blocks extracted | -1.82 to -1.61 | -43.31 |
-| HD3 trap with 0.22 nH blockers, drawn trap, 1.05 kOhm (kept) | -2.48 to -2.27 | -44.08 |
+| HD3 trap with 0.22 nH blockers, drawn trap, 1.05 kOhm | -2.48 to -2.27 | -44.08 |
+| The same with 3% more unit current, LON 5 ps early | -2.40 to -2.16 | -41.73 |
+| LO buffer resized for the difference of on-time, LON late and early (kept) | -2.39 to -2.16 | -48.76 and -45.93 |
 
 ## Range attenuator
 
@@ -377,18 +422,20 @@ The plan's network met HD3 by 6 to 8 dB but failed the mismatch row by 5 dB, and
 
 Each block's shortest bench ran once where the specification's ranges cross, with `make crossed` (signoff/crossed/crossings.toml), on the schematic of every block. The crossings are the kit's sf and fs corners at -40 °C and 1.08 V and at 85 °C and 1.32 V, ff at 85 °C and 1.08 V, ss at -40 °C and 1.32 V, ss at -40 °C and 1.08 V with the resistors and capacitors at bcs, and ff at 85 °C and 1.32 V with them at wcs. The attenuator benches include the well junctions.
 
+The first table comes from the run with 3% more unit current and the LO buffer resized for HD2 under mismatch (`signoff sim signoff/crossed/crossings.toml window buffer attenuator ratio balance` at the eight crossings with `-j 3`, the command of `make crossed` on three cores).
+
 | Crossing | Unit current (uA) | VCAS (V) | Knee (V) | Half balance (%) | Buffer power (mW) | Per-edge skew (ps) | Duty of P (%) | Gate rise (ps) |
 |---|---|---|---|---|---|---|---|---|
-| sf_cold_low | 447 | 0.614 | 0.572 | 0.09 | 3.56 | 1.92 | 50.46 | 37.4 |
-| fs_cold_low | 488 | 0.568 | 0.570 | 0.09 | 3.58 | 0.42 | 50.31 | 45.8 |
-| sf_hot_high | 660 | 0.639 | 0.662 | 0.05 | 5.61 | 2.82 | 50.63 | 31.8 |
-| fs_hot_high | 698 | 0.594 | 0.654 | 0.04 | 5.63 | 0.85 | 50.36 | 37.2 |
-| ff_hot_low | 526 | 0.531 | 0.540 | 0.04 | 3.79 | 0.98 | 50.18 | 38.0 |
-| ss_cold_high | 635 | 0.670 | 0.699 | 0.07 | 5.35 | 3.00 | 50.91 | 33.5 |
-| ss_passives_fast | 442 | 0.643 | 0.562 | 0.11 | 3.34 | 2.57 | 50.79 | 47.7 |
-| ff_passives_slow | 690 | 0.564 | 0.658 | 0.03 | 5.95 | 0.81 | 50.11 | 30.0 |
+| sf_cold_low | 461 | 0.619 | 0.563 | 0.09 | 3.76 | 2.00 | 50.40 | 37.3 |
+| fs_cold_low | 503 | 0.573 | 0.562 | 0.09 | 3.78 | 1.35 | 50.35 | 45.6 |
+| sf_hot_high | 680 | 0.647 | 0.652 | 0.04 | 5.86 | 3.27 | 50.65 | 31.6 |
+| fs_hot_high | 720 | 0.602 | 0.645 | 0.04 | 5.89 | 1.89 | 50.43 | 37.0 |
+| ff_hot_low | 542 | 0.538 | 0.533 | 0.04 | 3.98 | 1.42 | 50.19 | 37.8 |
+| ss_cold_high | 656 | 0.676 | 0.688 | 0.07 | 5.62 | 3.76 | 50.93 | 33.4 |
+| ss_passives_fast | 454 | 0.648 | 0.553 | 0.10 | 3.56 | 2.60 | 50.66 | 47.5 |
+| ff_passives_slow | 712 | 0.572 | 0.649 | 0.03 | 6.19 | 1.49 | 50.17 | 29.8 |
 
-The attenuator at the same crossings, from `attenuator` and `ratio`. The loss reads 0.35 to 0.46 dB here against 0.19 to 0.21 dB on the extracted layout at the five corners, because the 7.0 um tuning MIM was sized together with the extraction's wiring capacitance, which the schematic lacks.
+The attenuator at the same crossings, from `attenuator` and `ratio` in the run before the HD3 trap. The later run's attenuator figures were not read into this table. Its high-range loss reads 1.37 dB at ss_cold_high against 0.43 dB here, and that change was not analysed. The loss reads 0.35 to 0.46 dB here against 0.19 to 0.21 dB on the extracted layout at the five corners, because the 7.0 um tuning MIM was sized together with the extraction's wiring capacitance, which the schematic lacks.
 
 | Crossing | Ratio (dB) | Low balance (%) | High-range loss (dB) | On overdrive (V) | Off margin (V) | Switch peak (V) |
 |---|---|---|---|---|---|---|
@@ -401,15 +448,15 @@ The attenuator at the same crossings, from `attenuator` and `ratio`. The loss re
 | ss_passives_fast | 19.43 | -0.30 | 0.46 | 0.428 | 0.474 | 1.088 |
 | ff_passives_slow | 19.94 | -0.15 | -0.13 | 0.783 | 0.216 | 1.327 |
 
-The buffer's skew drifts furthest at ss_cold_high, sf_hot_high and ss_passives_fast, so `tx` ran there too, with `signoff sim signoff/crossed/crossings.toml tx`, on the schematic of every block:
+The buffer's skew drifts furthest at ss_cold_high, sf_hot_high and ss_passives_fast, so `tx` ran there too, with `signoff sim signoff/crossed/crossings.toml tx --corner ss_cold_high,sf_hot_high,ss_passives_fast -j 3`, on the schematic of every block with the trap's lumped inductors, after the LO buffer was resized:
 
-| Crossing | Antenna power (dBm) | HD2 (dBm) | Supply (mW) | On unit peak (V) | Parked unit peak (V) | Off shunt margin (V) |
-|---|---|---|---|---|---|---|
-| ss_cold_high | 2.25 | -53.6 | 18.26 | 1.443 | 1.251 | 0.400 |
-| sf_hot_high | 2.45 | -73.0 | 19.27 | 1.370 | 1.105 | 0.185 |
-| ss_passives_fast | -1.05 | -56.5 | 10.33 | 1.142 | 1.041 | 0.419 |
+| Crossing | Antenna power (dBm) | HD2 (dBm) | HD3 (dBm) | Supply (mW) | On unit peak (V) | Parked unit peak (V) | Off shunt margin (V) |
+|---|---|---|---|---|---|---|---|
+| ss_cold_high | 1.16 | -59.1 | -47.6 | 18.95 | 1.412 | 1.256 | 0.408 |
+| sf_hot_high | 1.42 | -72.0 | -47.4 | 19.93 | 1.373 | 1.125 | 0.194 |
+| ss_passives_fast | -2.72 | -59.5 | -60.7 | 10.76 | 1.148 | 1.046 | 0.428 |
 
-No block stopped working at a crossing and no row of the project's configurations was missed there, so no crossing became a row. The buffer's per-edge skew without mismatch drifts to 3.00 ps at ss_cold_high, over the 1.0 ps budget that it meets at the five corners, and HD2 there is -53.6 dBm against the -45 dBm limit. Figures that only drift are recorded here and are not rows.
+No block stopped working at a crossing and no row of the project's configurations was missed there, so no crossing became a row. The buffer's per-edge skew without mismatch drifts to 3.76 ps at ss_cold_high, over the 1.0 ps budget, and HD2 there is -59.1 dBm against the -45 dBm limit. At ss_passives_fast, where the slow transistors meet the fast passives, the carrier reads -2.72 dBm, inside the -3 dBm limit and 0.22 dB under the -2.5 dBm budget of the slow corners. Figures that only drift are recorded here and are not rows.
 
 ## Antenna mismatch
 
@@ -443,22 +490,22 @@ At fast_cold the next step up, 1.53:1, reads 1.651 V. Every device therefore hol
 
 ### With the HD3 trap
 
-The same target on the circuit with the trap, the drawn trap extracted and 3% more unit current, took 23 minutes of wall time on two cores (`make loadpull`, extracted core).
+The same target on the circuit with the trap, the drawn trap extracted, 3% more unit current and the LO buffer resized for HD2 under mismatch, took 27 minutes of wall time on two cores while other record targets shared the machine (`make loadpull`, extracted core).
 
 | Antenna | Corner | Carrier (dBm) | HD2 (dBm) | HD3 (dBm) | Drain crest (V) | Largest device voltage (V) |
 |---|---|---|---|---|---|---|
-| 50 Ohm | fast_cold | 3.44 | -79.2 | -51.8 | 1.800 | 1.487 |
-| 100 Ohm | fast_cold | 3.15 | -69.7 | -57.8 | 1.993 | 1.678 |
-| 40+j30 Ohm | fast_cold | 1.42 | -80.4 | -58.7 | 1.798 | 1.502 |
-| 25 Ohm | fast_cold | 2.41 | -77.2 | -48.4 | 1.641 | 1.371 |
-| 40-j30 Ohm | fast_cold | 4.71 | -74.8 | -48.6 | 1.943 | 1.594 |
-| 50 Ohm | tt | 1.09 | -59.1 | -48.4 | 1.589 | 1.252 |
-| 100 Ohm | tt | 1.30 | -58.9 | -49.8 | 1.745 | 1.403 |
-| 40+j30 Ohm | tt | -0.25 | -63.7 | -55.8 | 1.562 | 1.257 |
-| 25 Ohm | tt | -0.19 | -57.1 | -46.5 | 1.451 | 1.250 |
-| 40-j30 Ohm | tt | 1.42 | -59.5 | -47.4 | 1.632 | 1.280 |
+| 50 Ohm | fast_cold | 3.44 | -68.3 | -51.7 | 1.801 | 1.488 |
+| 100 Ohm | fast_cold | 3.15 | -69.7 | -57.8 | 1.992 | 1.679 |
+| 40+j30 Ohm | fast_cold | 1.42 | -70.1 | -58.5 | 1.799 | 1.502 |
+| 25 Ohm | fast_cold | 2.41 | -66.2 | -48.4 | 1.641 | 1.378 |
+| 40-j30 Ohm | fast_cold | 4.70 | -67.5 | -48.7 | 1.943 | 1.594 |
+| 50 Ohm | tt | 1.08 | -62.2 | -48.2 | 1.589 | 1.256 |
+| 100 Ohm | tt | 1.29 | -62.4 | -49.3 | 1.745 | 1.403 |
+| 40+j30 Ohm | tt | -0.26 | -66.8 | -55.8 | 1.561 | 1.257 |
+| 25 Ohm | tt | -0.20 | -60.1 | -46.5 | 1.451 | 1.256 |
+| 40-j30 Ohm | tt | 1.41 | -62.2 | -47.5 | 1.632 | 1.280 |
 
-The bisection along the 100 Ohm side gives 1.78:1 at fast_cold (1.648 V there, the other three phases 1.570 V at most) and at least 3.97:1 at tt, against 1.5:1 and 3.97:1 before the trap. The drain crest at 2:1 on the 100 Ohm side fell from 2.109 to 1.993 V at fast_cold, with a lower carrier into that antenna, 3.15 against 5.50 dBm. The cause of the smaller rise was not analysed. HD3 stays at -46.5 dBm or less over the four phases at both corners.
+The bisection along the 100 Ohm side gives 1.78:1 at fast_cold (1.649 V there, the other three phases 1.571 V at most) and at least 3.97:1 at tt, against 1.5:1 and 3.97:1 before the trap. The drain crest at 2:1 on the 100 Ohm side fell from 2.109 to 1.992 V at fast_cold, with a lower carrier into that antenna, 3.15 against 5.50 dBm. The cause of the smaller rise was not analysed. HD3 stays at -46.5 dBm or less over the four phases at both corners. Against the run before the buffer was resized, the carriers moved by 0.01 dB at most and the device peaks by 7 mV at most, and HD2 with a matched antenna rose from -79.2 to -68.3 dBm at fast_cold and fell from -59.1 to -62.2 dBm at tt, as in `tx`.
 
 ## Switching EN and RANGE
 
@@ -466,20 +513,20 @@ The bisection along the 100 Ohm side gives 1.78:1 at fast_cold (1.648 V there, t
 
 benches/settling.py reads the antenna voltage in windows that slide by an eighth of an LO period. The carrier comes from one LO period. HD2 comes from eight periods with a Hann taper, because a rectangular window reads the carrier's own change as second harmonic. A segment's final level comes from the two windows of eight periods at its end, read by benches/harmonics.py as in `tx`, so a segment that has not settled to 0.05 dB gives no figure. The carrier time runs until the carrier stays within 0.2 dB of that level, or after EN falls until it stays 40 dB under its level before the change. The HD2 time runs until HD2 stays under -45 dBm and is zero where HD2 never rose above. The device peaks are the largest of the on unit's and the attenuator switches' figures of `tx` from each change to the next.
 
-The table comes from the run with the HD3 trap, the drawn trap extracted, and 3% more unit current. The run before the trap gave times within 2.2 ns of these.
+The table comes from the run with the HD3 trap, the drawn trap extracted, 3% more unit current and the LO buffer resized for HD2 under mismatch. Both corners took 43 minutes of wall time on two cores while other record targets shared the machine. The run before the trap gave times within 2.2 ns of these, and the run before the buffer was resized gave times within 0.11 ns.
 
 | Change | Corner | Carrier time (ns) | HD2 time (ns) | HD2 peak (dBm) | Final carrier (dBm) | On unit peak (V) | Switch peak (V) |
 |---|---|---|---|---|---|---|---|
-| EN rises | fast_cold | 2.46 | 0 | -57.7 | 3.46 | 1.488 | 1.331 |
-| EN rises | slow_hot | 4.77 | 0 | -59.9 | -2.47 | 1.159 | 1.090 |
-| RANGE falls | fast_cold | 30.64 | 0 | -70.9 | -16.87 | 1.487 | 1.320 |
-| RANGE falls | slow_hot | 55.59 | 0 | -60.8 | -22.56 | 1.125 | 1.085 |
-| RANGE rises | fast_cold | 36.68 | 0 | -72.6 | 3.45 | 1.487 | 1.323 |
-| RANGE rises | slow_hot | 39.76 | 0 | -60.9 | -2.48 | 1.125 | 1.085 |
-| EN falls, 40 dB down | fast_cold | 2.41 | 0 | -54.2 | keyed off | 1.487 | 1.323 |
-| EN falls, 40 dB down | slow_hot | 2.72 | 0 | -46.1 | keyed off | 1.125 | 1.086 |
+| EN rises | fast_cold | 2.46 | 0 | -56.8 | 3.45 | 1.489 | 1.331 |
+| EN rises | slow_hot | 4.82 | 0 | -61.1 | -2.47 | 1.160 | 1.090 |
+| RANGE falls | fast_cold | 30.74 | 0 | -65.5 | -16.88 | 1.487 | 1.322 |
+| RANGE falls | slow_hot | 55.64 | 0 | -62.1 | -22.56 | 1.131 | 1.086 |
+| RANGE rises | fast_cold | 36.68 | 0 | -67.0 | 3.44 | 1.488 | 1.323 |
+| RANGE rises | slow_hot | 39.76 | 0 | -62.1 | -2.47 | 1.131 | 1.085 |
+| EN falls, 40 dB down | fast_cold | 2.36 | 0 | -54.8 | keyed off | 1.476 | 1.323 |
+| EN falls, 40 dB down | slow_hot | 2.67 | 0 | -48.2 | keyed off | 1.119 | 1.086 |
 
-At these two corners, allow 60 ns after a change of RANGE and 5 ns after EN rises. These times replace the earlier estimates from the switch gates' time constants. HD2 stays under the -45 dBm limit through every change. The highest reading, -46.1 dBm at slow_hot in the 2 ns after EN falls (-45.5 dBm before the trap), is the driver's own output and not the window's. In a scratch script on the run before the trap, the measured carrier alone, rebuilt as a pure tone and read the same way, gave -63.6 dBm there. Its cause was not traced. No device exceeds 1.488 V at fast_cold or 1.159 V at slow_hot in any change, and only the EN rise at slow_hot lifts the on unit 34 mV over its settled peak. The carrier passes through every level between the ranges for up to 57 ns, so the datasheet advises changing RANGE with EN low. This record does not cover a RANGE change with EN low followed by EN rising.
+At these two corners, allow 60 ns after a change of RANGE and 5 ns after EN rises. These times replace the earlier estimates from the switch gates' time constants. HD2 stays under the -45 dBm limit through every change. The highest reading, -48.2 dBm at slow_hot in the 2 ns after EN falls (-46.1 dBm before the buffer was resized and -45.5 dBm before the trap), is the driver's own output and not the window's. In a scratch script on the run before the trap, the measured carrier alone, rebuilt as a pure tone and read the same way, gave -63.6 dBm there. Its cause was not traced. No device exceeds 1.489 V at fast_cold or 1.160 V at slow_hot in any change, and only the EN rise at slow_hot lifts the on unit 29 mV over its settled peak. The carrier passes through every level between the ranges for up to 56 ns, so the datasheet advises changing RANGE with EN low. This record does not cover a RANGE change with EN low followed by EN rising.
 
 The same scratch script read the runs with a rectangular window of one LO period. It gave HD2 up to -32.0 dBm, and over -45 dBm for 7.4 ns, while RANGE falls at fast_cold, and over -45 dBm for 1.5 to 2.7 ns after each change of EN, as the carrier's own change leaks into the second harmonic. The Hann window over eight periods reads the rebuilt pure carrier at -73.2 dBm there.
 
