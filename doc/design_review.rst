@@ -6,7 +6,7 @@ cases through it at the worst corner. This table keeps each finding with
 its failing case, its severity, the fix or the reason for none, and the
 run that now covers it. Findings R1 to R9 come from the review of the
 plan. S1 and T1 to T3 come from the second review, after the first
-circuit, and C1 asks for the crossed corners. A1 to A6 are changes
+circuit, and C1 asks for the crossed corners. A1 to A7 are changes
 made after the reviews. V1, M1 and D1 to D5 come from the third
 review, of the drawn core at its corners and of the model plan. H1 to
 H5 and Q1 come from the fourth review, of the HD3 trap plan and of the
@@ -243,6 +243,12 @@ lo_buffer and cascode_bias.
      - Mismatch row
      - Larger NAND and second stage, weaker later pairs: -45.93 dBm.
      - ``mc``, both skew signs
+   * - A7
+     - The documents said no filter was needed. The fifth reads
+       -34.54 dBm at fast_cold, HD3 -40.81 dBm at ss, 1.32 V, -40 °C.
+     - Documents only
+     - Claims narrowed to the five corners, the merge's form stated.
+     - ``tx`` of records-codes
    * - V1
      - With the antenna at VSWR 2:1 on the 100 Ohm side at fast_cold,
        code 15, the drain crest reaches 2.11 V and the on cascode's

@@ -1,6 +1,6 @@
 # Jeweltx
 
-Jeweltx is the 2.44 GHz transmit output driver of a Bluetooth Low Energy radio on IHP SG13G2. It takes a complementary LO and drives the primary of a centre-tapped transformer balun whose secondary feeds a 50 Ohm antenna port. The two halves of the driver are identical and switch in antiphase, so their even harmonics flow in common mode into the centre tap and cancel at the secondary. Two notches at 3f0 between the stage and the attenuator, a shunt trap across the drains and a blocker in series with each side, take out the third harmonic. Together they let the radio drop its external harmonic filter. Weak cross-coupled inverters between the two LO chains hold the phases 180 degrees apart, and a replica bias, switched by the same LO drive as the units, sets the unit current. The driver runs from 1.08 to 1.32 V and has two power ranges about 20 dB apart and a 4-bit power code.
+Jeweltx is the 2.44 GHz transmit output driver of a Bluetooth Low Energy radio on IHP SG13G2. It takes a complementary LO and drives the primary of a centre-tapped transformer balun whose secondary feeds a 50 Ohm antenna port. The two halves of the driver are identical and switch in antiphase, so their even harmonics flow in common mode into the centre tap and cancel at the secondary. Two notches at 3f0 between the stage and the attenuator, a shunt trap across the drains and a blocker in series with each side, take out the third harmonic. Together they keep the second and third harmonics under the FCC 15.249 level at the five corners. HD3 exceeds that level at ss with a 1.32 V supply at -40 °C (-40.81 dBm), and the fifth harmonic exceeds it at the fast corners (-34.54 dBm at fast_cold), so the radio still needs a filter for them (doc/datasheet.md, known limits). Weak cross-coupled inverters between the two LO chains hold the phases 180 degrees apart, and a replica bias, switched by the same LO drive as the units, sets the unit current. The driver runs from 1.08 to 1.32 V and has two power ranges about 20 dB apart and a 4-bit power code.
 
 Every block is hand-written SPICE with sg13_lv transistors and the kit's rppd resistors and MIM capacitors. The output stage, the range attenuator and the HD3 trap's capacitors are drawn from the kit's PCells by layout/draw.py. The trap's four inductors are lumped elements outside the drawn core, because the kit has no simulation model for its inductor PCells. The balun, the LO source and the antenna load are bench models outside the IP.
 
@@ -47,7 +47,7 @@ The centre tap sits at VDD. The drains see about 150 Ohm differential at 2.44 GH
 
 ## Results
 
-These figures come from the `make test` of one `.ci/run` on a fresh clone, whose `signoff run signoff/jeweltx.toml` runs `tx`, `code_step`, `mc` (twelve samples at slow_cold, each with LON 5 ps late and 5 ps early), `model` and `agree` at the five corners. The transistor figures simulate the merged extraction of the drawn output stage and range attenuator and Magic's extraction of the drawn HD3 trap, with the trap's lumped inductors, the schematic of lo_buffer and cascode_bias, and the bench balun of benches/balun.sp. The rows marked model come from the Verilog-A model with the parameters that the `model` bench took from block runs at the same corner.
+These figures come from the `make test` of one `.ci/run` on a fresh clone, whose `signoff run signoff/jeweltx.toml` runs `tx`, `code_step`, `mc` (twelve samples at slow_cold, each with LON 5 ps late and 5 ps early), `model` and `agree` at the five corners. The transistor figures simulate the merged extraction of the drawn output stage and range attenuator, with one device of each transistor whose ng is its finger count as the section on layout describes, and Magic's extraction of the drawn HD3 trap, with the trap's lumped inductors, the schematic of lo_buffer and cascode_bias, and the bench balun of benches/balun.sp. The rows marked model come from the Verilog-A model with the parameters that the `model` bench took from block runs at the same corner.
 
 | Figure | Specification | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -105,7 +105,7 @@ After EN rises the carrier is within 0.2 dB of its final level in 2.5 ns at fast
 
 ## Layout
 
-`make layout` draws the output stage and the range attenuator from the kit's SG13G2 PCells into build/layout/, and `make extract` extracts them and merges each transistor's fingers for the whole-circuit benches. Each block has its own sign-off configuration with DRC, LVS, its own row and a planted fault. A unit that the netlist lacks is drawn as a dummy, so a slip in ip/output_stage.sp reaches the drawn and extracted stage. `make layout` also draws the HD3 trap's four MIMs and its bleed resistor from the sizes in ip/hd3_trap.sp, mirrored about the axis of the halves, with a pad on TopMetal1 and TopMetal2 for each inductor and a substrate ring. The bleed resistor lies on the axis itself, from trap_mid to the ring. The trap's inductors stay lumped in ip/trap_inductors.sp.
+`make layout` draws the output stage and the range attenuator from the kit's SG13G2 PCells into build/layout/, and `make extract` extracts them and merges each transistor's fingers for the whole-circuit benches. tools/merge_fingers.py makes one device of each transistor, with its widths summed and ng set to its finger count, which is the form in which the kit's model describes a drawn multi-finger PCell. A netlist with one device per finger, as the extraction comes or merged with a multiplier m, reads a lower carrier at the slow corners. Each block has its own sign-off configuration with DRC, LVS, its own row and a planted fault. A unit that the netlist lacks is drawn as a dummy, so a slip in ip/output_stage.sp reaches the drawn and extracted stage. `make layout` also draws the HD3 trap's four MIMs and its bleed resistor from the sizes in ip/hd3_trap.sp, mirrored about the axis of the halves, with a pad on TopMetal1 and TopMetal2 for each inductor and a substrate ring. The bleed resistor lies on the axis itself, from trap_mid to the ring. The trap's inductors stay lumped in ip/trap_inductors.sp.
 
 | Block | Size (um) | Area (um²) | Own row, extracted, five corners | Planted fault |
 |---|---|---|---|---|

@@ -1,14 +1,14 @@
 # Jeweltx datasheet
 
-Jeweltx is the transmit output driver of a 2.44 GHz Bluetooth Low Energy radio on IHP SG13G2. It takes a complementary LO and drives the primary of a centre-tapped transformer balun, whose secondary feeds the 50 Ohm antenna port. The two halves of the driver are identical and switch in antiphase, so their even harmonics flow in common mode into the centre tap and cancel at the secondary. That balance keeps the second harmonic under the FCC 15.249 level without an external filter. Each half is a 4-bit binary-segmented stage of cascoded sg13_lv unit cells, driven from an inverter chain whose phases are held 180 degrees apart by weak cross-coupled inverters. A replica cascode bias sets the unit current, and an rppd pi attenuator switched by PMOS gives a second power range about 20 dB down. Two notches at 3f0 between the stage and the attenuator, a shunt trap across the drains and a blocker in series with each side, keep the third harmonic under the same level. The driver runs from a 1.2 V rail down to 1.08 V, from -40 to 85 °C, with no trim and no logic.
+Jeweltx is the transmit output driver of a 2.44 GHz Bluetooth Low Energy radio on IHP SG13G2. It takes a complementary LO and drives the primary of a centre-tapped transformer balun, whose secondary feeds the 50 Ohm antenna port. The two halves of the driver are identical and switch in antiphase, so their even harmonics flow in common mode into the centre tap and cancel at the secondary. That balance keeps the second harmonic under the FCC 15.249 level without an external filter. Each half is a 4-bit binary-segmented stage of cascoded sg13_lv unit cells, driven from an inverter chain whose phases are held 180 degrees apart by weak cross-coupled inverters. A replica cascode bias sets the unit current, and an rppd pi attenuator switched by PMOS gives a second power range about 20 dB down. Two notches at 3f0 between the stage and the attenuator, a shunt trap across the drains and a blocker in series with each side, keep the third harmonic under the same level at the five corners. The driver runs from a 1.2 V rail down to 1.08 V, from -40 to 85 °C, with no trim and no logic.
 
-Every figure in this datasheet names the run that made it and says whether it comes from the model, from the transistors with the drawn blocks extracted, or from schematics. "Extracted" means the merged extraction of the drawn output_stage and range_attenuator and Magic's extraction of the drawn hd3_trap, with the trap's lumped inductors and the schematics of lo_buffer and cascode_bias, which is what signoff/jeweltx.toml simulates.
+Every figure in this datasheet names the run that made it and says whether it comes from the model, from the transistors with the drawn blocks extracted, or from schematics. "Extracted" means the merged extraction of the drawn output_stage and range_attenuator and Magic's extraction of the drawn hd3_trap, with the trap's lumped inductors and the schematics of lo_buffer and cascode_bias, which is what signoff/jeweltx.toml simulates. The merge makes one device of each transistor, with its widths summed and ng set to its finger count, which is the form in which the kit's model describes a drawn multi-finger PCell. A netlist with one device per finger, as the extraction comes or merged with a multiplier m, reads a lower carrier at the slow corners.
 
 ## Features
 
 - 0 dBm class output at 2.44 GHz into 50 Ohm through a 150 Ohm differential balun: +1.09 dBm at tt, -2.49 dBm at the worst corner and -2.63 dBm at the worst band edge (extracted)
 - Pseudo-differential stage whose balance cancels HD2: -60.7 dBm at worst over the five corners, and for the worst of twelve mismatch samples -48.8 dBm with LON 5 ps late and -45.9 dBm with LON 5 ps early (extracted)
-- Two notches at 3f0, a shunt trap and series blockers, that hold HD3 at -48.2 dBm or less over the five corners and -45.9 dBm or less at the band edges, so that neither harmonic needs a filter (extracted)
+- Two notches at 3f0, a shunt trap and series blockers, that hold HD3 at -48.2 dBm or less over the five corners and -45.9 dBm or less at the band edges, so that neither harmonic needs a filter at the five corners (extracted). HD3 exceeds the FCC 15.249 level at ss with a 1.32 V supply at -40 °C (-40.81 dBm), and the fifth harmonic exceeds it at the fast corners, as the section on known limits gives
 - 4-bit power code in two ranges 20.1 to 20.6 dB apart, monotonic steps of 0.57 to 1.93 dB from code 4 to 15 (model)
 - 15.6 mW from the supply at tt and code 15 (extracted), 4.7 uA with EN low
 - Every sg13_lv device at 1.51 V or less at every corner and band edge with a 50 Ohm antenna (extracted)
@@ -159,7 +159,7 @@ At tt and code 15 the antenna power rises by 3.25 dB from 1.08 to 1.32 V and fal
 | 4 | 9.76 | -64.65 |
 | 5 | 12.20 | -41.31 |
 
-These come from the whole circuit at tt, high range, code 15 (`make records-spectrum`, extracted). The even harmonics cancel in the balun, the notches take the third, and the fifth passes through the tank's loaded Q of about 4 with nothing more. Before the trap the fifth read -42.57 dBm at tt. It now lies 0.11 dB under the -41.2 dBm level that the specification sets for the second and third, and the specification sets no row for it.
+These come from the whole circuit at tt, high range, code 15 (`make records-spectrum`, extracted). The even harmonics cancel in the balun, the notches take the third, and the fifth passes through the tank's loaded Q of about 4 with nothing more. Before the trap the fifth read -42.57 dBm at tt. It now lies 0.11 dB under the -41.2 dBm level that the specification sets for the second and third, and the specification sets no row for it. At fast_cold and fast_hot it reads -34.5 and -35.7 dBm, over that level (benches/spectrum.py on the `tx` runs of `make records-codes`, extracted).
 
 ## Supply current
 
@@ -290,8 +290,8 @@ The block benches ran once at eight crossings of process, supply, temperature an
 ## Known limits
 
 - The HD3 trap's capacitance at f0 raises the balun tank's loaded Q from 3.0 to 4.0 and costs the slow corners 0.6 to 0.9 dB of carrier. slow_hot gives -2.49 dBm at 2440 MHz and -2.63 dBm at 2480 MHz (extracted), inside the -3 dBm limit and, at the band edge, 0.13 dB short of the -2.5 dBm design budget.
-- HD3 meets -45 dBm at every corner and band edge that was run, with the least room at tt and 2480 MHz (-45.9 dBm). The notches move with the MIM's corner and with the inductors. The inductors are lumped estimates from the kit's inductor2 geometry, with Q 10 assumed at f0 and 3f0, and were not simulated electromagnetically. An inductor whose value, Q or capacitance to the substrate differs from the table in the section on the output network moves the notches, so check the inductors that you use against it. slow_cold and fast_hot at 2402 MHz were not run.
-- The fifth harmonic is -41.31 dBm at tt (extracted), 0.11 dB under the -41.2 dBm level of the second and third, and the notches do not act on it. It was not run at the other corners.
+- HD3 meets -45 dBm at the five corners and at every band edge that was run, with the least room at tt and 2480 MHz (-45.9 dBm). At ss with a 1.32 V supply at -40 °C, a crossing inside the operating conditions, HD3 reads -40.81 dBm, over the -41.2 dBm level of FCC 15.249. There the notches, centred on the fast corners' MIM, meet the slow MIM and the larger swing of the top supply. The fifth harmonic reads -40.54 dBm at that crossing (`signoff sim signoff/records/records.toml tx --corner slow_cold --at vdd=1.32`, extracted, passives at wcs). The notches move with the MIM's corner and with the inductors. The inductors are lumped estimates from the kit's inductor2 geometry, with Q 10 assumed at f0 and 3f0, and were not simulated electromagnetically. An inductor whose value, Q or capacitance to the substrate differs from the table in the section on the output network moves the notches, so check the inductors that you use against it. slow_cold and fast_hot at 2402 MHz were not run.
+- The fifth harmonic is -41.31 dBm at tt (extracted), 0.11 dB under the -41.2 dBm level of the second and third, and the notches do not act on it. It exceeds that level at the fast corners, with -34.54 dBm at fast_cold and -35.69 dBm at fast_hot, and lies at -56.3 and -57.1 dBm at slow_cold and slow_hot (benches/spectrum.py on the `tx` runs of `make records-codes`, extracted). The radio needs a filter for it.
 - Drain efficiency reaches 9.4 to 14.5% over the five corners, under the 15% stretch bound at every corner (extracted).
 - With the antenna at VSWR 2:1 on the 100 Ohm side, the on cascode reaches 1.679 V at fast_cold, over the 1.65 V of the process specification. Every device holds 1.65 V up to a VSWR of 1.78:1 at fast_cold and up to at least 3.97:1 at tt, at 2440 MHz. At fast_cold and 2480 MHz the on cascode reads 1.502 V with a matched antenna, 14 mV more than at 2440 MHz, and the load-pull was not run there. At the fast corners, keep the antenna within 1.78:1.
 - Five design budgets are missed while their limits are met. The slow corners' carrier at the band edge is the first, above. Supply power is 15.65 mW at tt against a 15 mW budget (limit 16 mW), of which the LO buffer takes 4.69 mW against its own 4.5 mW budget (extracted, and `buffer`, schematic buffer with the extracted stage). The buffer's per-edge skew without mismatch is 1.41 ps at slow_cold and 1.20 ps at tt against 1.0 ps, and under mismatch it reaches 7.85 ps for the worst of twelve samples against 5 ps, with 10 of 100 samples over 5 ps (`make records-buffer`). Its sizing trades these for a smaller difference of on-time between the halves, which sets HD2 under mismatch.
