@@ -184,22 +184,22 @@ benches/stimulus.sp holds the LO, supplies, pins, balun and antenna that tx and 
 
 ## Run time
 
-A whole CI run, `.ci/run` on a fresh clone of main with CI=true and an empty HOME, took 25.1 minutes of wall time on this 8-core machine, of which `make test` took 1471 s, inside the 30 minute budget. Another job of five simulations at a time ran on the same machine for the whole of that run, so the figure is an upper bound. The signoff run of signoff/jeweltx.toml took 1069 s for its rows and 115 s for its planted fault, signoff/hd3_trap.toml took 0.7 minutes, and the output stage and the attenuator took 1.3 and 3.0 minutes with their faults.
+A whole CI run, `.ci/run` on a fresh clone of main with CI=true and an empty HOME, took 26.1 minutes of wall time on this 8-core machine, of which `make test` took 1532 s, inside the 30 minute budget. One other simulation ran on the same machine for the first 8 minutes of that run, so the figure is an upper bound. The signoff run of signoff/jeweltx.toml took 1132 s for its rows and 134 s for its planted fault, signoff/hd3_trap.toml took 0.7 minutes, and the output stage and the attenuator took 1.0 and 2.7 minutes with their faults.
 
-Its run folders, each timed from the first file that signoff wrote there to the last, add up to 148 core-minutes of simulation:
+Its run folders, each timed from the first file that signoff wrote there to the last, add up to 157 core-minutes of simulation:
 
 | Bench | Core-minutes |
 |---|---|
-| tx, five corners | 46.8 |
-| agree, five corners | 35.8 |
-| mc, twelve samples | 23.4 |
-| code_step, five corners | 13.1 |
-| model, five corners | 11.8 |
-| model under fault_half_group | 7.0 |
-| ratio and balance of the drawn blocks, with the attenuator's fault | 9.8 |
+| mc, twelve samples, each with LON late and early | 46.6 |
+| tx, five corners | 43.3 |
+| agree, five corners | 29.5 |
+| model, five corners | 12.1 |
+| code_step, five corners | 9.3 |
+| model under fault_half_group | 7.7 |
+| ratio and balance of the drawn blocks, with the attenuator's fault | 8.3 |
 | notches of the HD3 trap, with its fault | 0.1 |
 
-On 2 cores those 148 core-minutes alone take at least 74 minutes, against the 100 minute budget. The CPU time of the whole run was not measured this time, and a run on 2 cores was not made.
+On 2 cores those 157 core-minutes alone take at least 79 minutes, against the 100 minute budget. The CPU time of the whole run was not measured this time, and a run on 2 cores was not made.
 
 ## References
 
