@@ -184,9 +184,9 @@ benches/stimulus.sp holds the LO, supplies, pins, balun and antenna that tx and 
 
 ## Run time
 
-A whole CI run, `.ci/run` on a fresh clone of main with CI=true and an empty HOME, took 26.1 minutes of wall time on this 8-core machine, of which `make test` took 1532 s, inside the 30 minute budget. One other simulation ran on the same machine for the first 8 minutes of that run, so the figure is an upper bound. The signoff run of signoff/jeweltx.toml took 1132 s for its rows and 134 s for its planted fault, signoff/hd3_trap.toml took 0.7 minutes, and the output stage and the attenuator took 1.0 and 2.7 minutes with their faults.
+Two whole CI runs, `.ci/run` on a fresh clone of main with CI=true and an empty HOME, took 26.1 and 29.4 minutes of wall time on this 8-core machine, of which `make test` took 1532 and 1727 s. Both lie inside the 30 minute budget, the second with 0.6 minutes to spare. The first shared the machine with one other simulation for its first 8 minutes and the second ran alone, so the run time varies by minutes from run to run here. In the first run the signoff run of signoff/jeweltx.toml took 1132 s for its rows and 134 s for its planted fault, signoff/hd3_trap.toml took 0.7 minutes, and the output stage and the attenuator took 1.0 and 2.7 minutes with their faults. In the second they took 1262 s, 173 s, 0.7, 1.3 and 2.8 minutes.
 
-Its run folders, each timed from the first file that signoff wrote there to the last, add up to 157 core-minutes of simulation:
+The first run's folders, each timed from the first file that signoff wrote there to the last, add up to 157 core-minutes of simulation:
 
 | Bench | Core-minutes |
 |---|---|
