@@ -263,15 +263,13 @@ def collect_samples(runs, args, bench, log, names):
 
 def collect_mc(runs, args):
     """A row for each sample and each sign of the pins' skew, LON late first."""
+    figures = [f"{name}_{run}_{unit}" for _, run in MC_RUNS
+               for name, unit in (("pout", "dbm"), ("hd2", "dbm"), ("hd2", "dbc"))]
+    count = len(figures) // len(MC_RUNS)
     rows = []
-    for corner, seed, folder in runs.samples("mc", args.samples):
-        print(f"collect: mc {corner} seed {seed}", file=sys.stderr)
-        figures = runs.figures(folder, "post.log")
-        path = os.path.join(folder, "post.log")
-        for lon, run in MC_RUNS:
-            rows.append([corner, seed, lon] + [figure(figures, f"{name}_{run}_{unit}", path)
-                                               for name, unit in (("pout", "dbm"), ("hd2", "dbm"),
-                                                                  ("hd2", "dbc"))])
+    for corner, seed, *values in collect_samples(runs, args, "mc", "post.log", figures):
+        for index, (lon, _) in enumerate(MC_RUNS):
+            rows.append([corner, seed, lon] + values[index * count:(index + 1) * count])
     return rows
 
 
