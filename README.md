@@ -162,6 +162,7 @@ The subcircuit is `jeweltx VDD VSS EN RANGE CODE0 CODE1 CODE2 CODE3 LOP LON OUTP
 | benches/tx.sp | whole circuit at code 15 in the high range, at code 14, in the low range and with EN low at codes 15, 14 and 0 |
 | benches/code_step.sp | whole circuit, a code step from 7 to 8, VCAS and cascode gate recovery |
 | benches/mc.sp | whole circuit, high range, code 15, one mismatch sample with LON 5 ps late and again 5 ps early |
+| benches/point.sp | whole circuit, high range, code 15, the first run of mc.sp alone, for the supply and temperature records |
 | benches/window.sp | DC bench of the bias and one unit cell, for the power window |
 | benches/lo_buffer.sp | skew, duty cycle and power of the LO buffer loaded by the output stage |
 | benches/range_attenuator.sp | ratio, loss, DC drop and switch margins of the attenuator |
