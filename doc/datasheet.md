@@ -6,7 +6,7 @@ Every figure in this datasheet names the run that made it and says whether it co
 
 ## Features
 
-- 0 dBm class output at 2.44 GHz into 50 Ohm through a 150 Ohm differential balun: +1.09 dBm at tt, -2.49 dBm at the worst corner and -2.63 dBm at the worst band edge (extracted)
+- 0 dBm class output at 2.44 GHz into 50 Ohm through a 150 Ohm differential balun: +1.08 dBm at tt, -2.49 dBm at the worst corner and -2.63 dBm at the worst band edge (extracted)
 - Pseudo-differential stage whose balance cancels HD2: -60.7 dBm at worst over the five corners, and for the worst of twelve mismatch samples -48.8 dBm with LON 5 ps late and -45.9 dBm with LON 5 ps early (extracted)
 - Two notches at 3f0, a shunt trap and series blockers, that hold HD3 at -48.2 dBm or less over the five corners and -45.9 dBm or less at the band edges, so that neither harmonic needs a filter at the five corners (extracted). HD3 exceeds the FCC 15.249 level at ss with a 1.32 V supply at -40 °C (-40.81 dBm), and the fifth harmonic exceeds it at the fast corners, as the section on known limits gives
 - 4-bit power code in two ranges 20.1 to 20.6 dB apart, monotonic steps of 0.57 to 1.93 dB from code 4 to 15 (model)
